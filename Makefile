@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CELLS ?=
+DESIGN ?= design/dac10.toml
+
+.PHONY: all views update-views check test signoff full clean
+
+all: views
+
+views:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) $(CELLS)
+
+# copy the rebuilt schematics and LEF over the committed ones
+update-views: views
+	mkdir -p xschem lef
+	cp build/xschem/*.sch build/xschem/*.sym xschem/
+	cp build/lef/*.lef lef/
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/dac10_ci.toml
+
+check: views
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/dac10_ci.toml
+
+# the whole table, run before a release and at each review
+full: views
+	signoff run signoff/dac10.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+Design review findings
+======================
+
+The plan was reviewed before design work began. Each finding below names the case that
+failed, its severity, the fix taken into the plan, and the test or run that covers it. An
+item is open until the issue that lands its test has run it in CI. Work-order steps that have
+no issue yet are named by their step in the plan's work order.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - R1
+     - ngspice drops the tc1 and tc2 of res_xhigh_po, so a reference sized from the model
+       card's TC moves by a factor of 2.0 over the nine corners
+     - blocker
+     - branch split taken from a simulated temperature sweep of the devices as ngspice
+       evaluates them, and the sweep repeated with the card's TC restored
+     - resistor TC test and reference temperature bench, step 7 (ref80u); open
+   * - R2
+     - a trim ladder in R2 alone scales only part of the current, so ss_m40 and ff_125 end
+       near 4.7 % off after the one-point calibration
+     - blocker
+     - ganged ladders of the same drawn ratio in R1 and R2 take the same trim bits
+     - reference at codes 0 and 15 at the extremes, step 7; open
+   * - R3
+     - one sample a period gives the spectrum of the codes, not of the held output, so
+       49.2 dB reads as 53 dB
+     - major
+     - the transient is resampled at 32 points a period before the FFT
+     - synthetic zero-order-hold records, step 9 (spectrum bench); open
+   * - R4
+     - a fault on a row still open fails the run instead of leaving it open
+     - blocker
+     - the locked pending list allows dac10:faults:* and dac10_ci:faults:*, narrowed to one
+       row a fault while the row is open and dropped while no fault is open
+     - signoff lock passes with both rows dropped (issue 2); the first fault on an open row
+       is step 8; open
+   * - R5
+     - a gradient bench that never reads the netlist, or one bound to cs_array, is refused
+     - major
+     - the bench belongs to dac10 and reads ownership from its netlist and positions from
+       its GDS
+     - gradient_inl measured on dac10, step 11; open
+   * - R6
+     - losing one unit of the trim ladder is absorbed by the one-point calibration
+     - major
+     - trim_segment loses the whole 8-unit segment of the R2 ladder
+     - trim_segment caught on full_scale_corners, step 8, and the calibration unit test,
+       step 7; open
+   * - R7
+     - the quadratic gradient survives mirroring about both axes
+     - minor
+     - the switching sequence keeps the running quadratic sum near zero, checked before
+       drawing
+     - gradient bench at 0.3 LSB or less on the product, step 11; open
+   * - R8
+     - the output resistance follows M1's margin, and a 50 mV floor left ff_125 at 48.5 MOhm
+     - minor
+     - full-swing switch drive and a cascode bias that keeps M1 100 mV out of triode
+     - rout bench with each device's margin at every corner (issue 2); the crossing run is
+       step 12
+   * - R9
+     - separate DC solutions for each code cannot fit the static bench's time
+     - minor
+     - one ngspice session a sample, one DC sweep over a code index
+     - static bench timed on dac10, step 8; open
+   * - R10
+     - the CI corners missed the corners where the full scale fails
+     - major
+     - the short form runs tt_27 and the four process and temperature extremes
+     - the locked short form's corner list, held by signoff lock (issue 2), and the full table
+       at each review
+   * - R11
+     - guard_removed aimed at a ring that did not exist yet
+     - minor
+     - guard_removed starts on the ring around cc_mirror and moves to cs_array with the tiler
+     - structure check on the clean build and on the fault copy, issue 4; open

@@ -1,0 +1,1 @@
+"""dac10 and its sub-blocks, one description each for schematic and layout."""

@@ -1,0 +1,127 @@
+"""Builds the schematic, netlist and layout views of veegrid cells."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import design as design_file
+from .blocks import abut, unit_cell
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+MAGIC_TIMEOUT = 600
+
+
+class BuildError(Exception):
+    pass
+
+
+def _unit_cell(design, done):
+    return unit_cell.describe(design), unit_cell.layout(design)
+
+
+def _abut_unit_cell(design, done):
+    cell, drawn = done["unit_cell"]
+    return abut.describe(cell), abut.layout(cell, drawn)
+
+
+# cell name, builder, cells it places
+CELLS = {
+    "unit_cell": (_unit_cell, []),
+    "abut_unit_cell": (_abut_unit_cell, ["unit_cell"]),
+}
+
+
+def order(names):
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise BuildError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(CELLS)}")
+    result = []
+
+    def visit(name):
+        for below in CELLS[name][1]:
+            visit(below)
+        if name not in result:
+            result.append(name)
+
+    for name in names:
+        visit(name)
+    return result
+
+
+def write_params(design, path):
+    lines = ["* written by veegrid.build from the sizing file; do not edit"]
+    for section, values in design.values.items():
+        for key, value in values.items():
+            if not isinstance(value, str):
+                lines.append(f".param {section}_{key}={value:g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_magic(name, tcl_text):
+    for folder in ("tcl", "mag", "gds", "lef"):
+        (BUILD / folder).mkdir(parents=True, exist_ok=True)
+    script = BUILD / "tcl" / f"{name}.tcl"
+    script.write_text(tcl_text)
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if shutil.which("magic") is None:
+        raise BuildError("magic is not on PATH")
+    try:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+            cwd=BUILD / "mag", capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
+        )
+    except subprocess.TimeoutExpired:
+        raise BuildError(f"{name}: magic did not finish in {MAGIC_TIMEOUT} s") from None
+    (BUILD / "mag" / f"{name}.out").write_text(result.stdout + result.stderr)
+    found = re.search(rf"^veegrid drc {name} (\d+)$", result.stdout, re.M)
+    gds = BUILD / "gds" / f"{name}.gds"
+    if result.returncode != 0 or found is None or not gds.is_file():
+        raise BuildError(f"{name}: magic failed (exit {result.returncode}); see build/mag/{name}.out")
+    for line in re.findall(r"^veegrid drc error: .*$", result.stdout, re.M):
+        print(f"{name}: magic {line[8:]}", file=sys.stderr)
+
+
+def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layout")):
+    names = order(names)
+    design = design_file.load(design_path)
+    if "schematic" in views:
+        from .schematic import xschem
+
+    (BUILD / "spice").mkdir(parents=True, exist_ok=True)
+    write_params(design, BUILD / "spice" / "design_params.spice")
+    done = {}
+    for name in names:
+        builder, _ = CELLS[name]
+        cell, drawn = builder(design, done)
+        done[name] = (cell, drawn)
+        if "schematic" in views:
+            xschem.write_symbol(cell, ROOT / "xschem")
+            xschem.write_schematic(cell, ROOT / "xschem")
+            xschem.netlist(name, ROOT / "xschem", BUILD / "spice" / f"{name}.spice")
+        if "layout" in views:
+            run_magic(name, drawn.tcl())
+        print(f"built {name}")
+    return done
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m veegrid.build")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--design", default=str(design_file.DEFAULT_PATH))
+    parser.add_argument("--views", default="schematic,layout")
+    args = parser.parse_args(argv)
+    try:
+        build(args.cells or list(CELLS), args.design, args.views.split(","))
+    except (BuildError, design_file.DesignError, RuntimeError, ValueError) as error:
+        print(f"veegrid.build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+"""Writes Magic Tcl that draws one cell and saves its .mag, GDS and LEF."""
+
+from dataclasses import dataclass, field
+
+from .rules import snap
+
+
+PORT_CLASS = {"in": "input", "out": "output", "inout": "inout"}
+
+
+@dataclass
+class Box:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    def __post_init__(self):
+        self.x0, self.x1 = sorted((snap(self.x0), snap(self.x1)))
+        self.y0, self.y1 = sorted((snap(self.y0), snap(self.y1)))
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def magic(self):
+        return f"{self.x0:.3f}um {self.y0:.3f}um {self.x1:.3f}um {self.y1:.3f}um"
+
+
+@dataclass
+class Placement:
+    cell: str
+    name: str
+    x: float
+    y: float
+    orientation: str  # magic getcell orientation: 0, h, v, 180
+
+
+@dataclass
+class Layout:
+    name: str
+    shapes: list = field(default_factory=list)       # (layer, Box)
+    labels: list = field(default_factory=list)       # (text, layer, Box, direction, use)
+    placements: list = field(default_factory=list)
+    boundary: Box = None
+    ring: Box = None          # outer edge of the ground ring's met1
+    ring_band: float = 0.0
+
+    def paint(self, layer, box):
+        if box.width <= 0 or box.height <= 0:
+            raise ValueError(f"{self.name}: empty {layer} box {box}")
+        self.shapes.append((layer, box))
+        return box
+
+    def port(self, text, layer, box, direction="inout", use="signal"):
+        self.labels.append((text, layer, box, direction, use))
+
+    def place(self, cell, name, x, y, orientation="0"):
+        self.placements.append(Placement(cell, name, snap(x), snap(y), orientation))
+
+    def translate(self, dx, dy):
+        self.shapes = [(layer, box.moved(dx, dy)) for layer, box in self.shapes]
+        self.labels = [(text, layer, box.moved(dx, dy), *rest) for text, layer, box, *rest in self.labels]
+        for placement in self.placements:
+            placement.x, placement.y = snap(placement.x + dx), snap(placement.y + dy)
+        if self.boundary is not None:
+            self.boundary = self.boundary.moved(dx, dy)
+        if self.ring is not None:
+            self.ring = self.ring.moved(dx, dy)
+
+    def bbox(self):
+        boxes = [box for _, box in self.shapes]
+        return Box(
+            min(b.x0 for b in boxes), min(b.y0 for b in boxes),
+            max(b.x1 for b in boxes), max(b.y1 for b in boxes),
+        )
+
+    def tcl(self, gds_dir="../gds", lef_dir="../lef"):
+        """Magic runs this in the .mag folder, so that cells keep their plain names."""
+        lines = [
+            "drc off",
+            "snap internal",
+            f"cellname rename (UNNAMED) {self.name}",
+        ]
+
+        for placement in self.placements:
+            lines += [
+                f"box {placement.x:.3f}um {placement.y:.3f}um {placement.x:.3f}um {placement.y:.3f}um",
+                f"getcell {placement.cell} {placement.orientation}",
+                f"identify {placement.name}",
+            ]
+
+        for layer, box in self.shapes:
+            lines += [f"box {box.magic()}", f"paint {layer}"]
+
+        for index, (text, layer, box, direction, use) in enumerate(self.labels, start=1):
+            lines += [
+                f"box {box.magic()}",
+                f"label {text} c {layer}",
+                f"port {text} make {index}",
+                f"port {text} class {PORT_CLASS[direction]}",
+                f"port {text} use {use}",
+            ]
+
+        if self.boundary is not None:
+            b = self.boundary
+            lines += [f"box {b.magic()}", "property FIXED_BBOX [box values]"]
+
+        lines += [
+            f"save {self.name}",
+            "drc on",
+            "select top cell",
+            "drc check",
+            "drc catchup",
+            "set errors [drc listall why]",
+            f"puts \"veegrid drc {self.name} [llength $errors]\"",
+            "foreach {why boxes} $errors { puts \"veegrid drc error: $why ([llength $boxes])\" }",
+            f"gds write {gds_dir}/{self.name}.gds",
+            f"lef write {lef_dir}/{self.name}.lef",
+            "quit -noprompt",
+        ]
+        return "\n".join(lines) + "\n"

@@ -1,0 +1,1 @@
+"""Schematic capture views of the cell descriptions."""
