@@ -100,9 +100,11 @@ def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layo
         cell, drawn = builder(design, done)
         done[name] = (cell, drawn)
         if "schematic" in views:
-            xschem.write_symbol(cell, ROOT / "xschem")
-            xschem.write_schematic(cell, ROOT / "xschem")
-            xschem.netlist(name, ROOT / "xschem", BUILD / "spice" / f"{name}.spice")
+            folder = BUILD / "xschem"
+            folder.mkdir(parents=True, exist_ok=True)
+            xschem.write_symbol(cell, folder)
+            xschem.write_schematic(cell, folder)
+            xschem.netlist(name, folder, BUILD / "spice" / f"{name}.spice")
         if "layout" in views:
             run_magic(name, drawn.tcl())
         print(f"built {name}")

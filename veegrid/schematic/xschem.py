@@ -1,5 +1,6 @@
 """xschem schematics and symbols for veegrid cells, and their LVS netlists."""
 
+import math
 import os
 import re
 import shutil
@@ -22,6 +23,7 @@ NETLIST_TIMEOUT = 300
 _PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{([^}]*)\}", re.MULTILINE)
 _NAME = re.compile(r"[^\s{}\"\\,:;]+")
 _ERROR = re.compile(r"error|not found|unable to", re.IGNORECASE)
+_PATH = re.compile(r"\S*/\S*")
 
 
 def kit_folder():
@@ -74,8 +76,8 @@ def write_symbol(cell, folder):
     left = [port for port in cell.ports if port.direction == "in"]
     right = [port for port in cell.ports if port.direction != "in"]
     rows = max(len(left), len(right), 1)
-    top = -PIN_PITCH // 2 * (rows - 1)
-    half = PIN_PITCH // 2 * (rows - 1) + PIN_PITCH
+    top = -(PIN_PITCH // 2) * (rows - 1)
+    half = -top + PIN_PITCH
 
     # pin positions by side
     places = {}
@@ -176,7 +178,7 @@ def write_schematic(cell, folder):
             subcells[instance.cell] = read_pins(path)
     reach = max((abs(py) for pins in subcells.values() for _, py in pins.values()), default=0) + 40
     row_pitch = 2 * reach + 80
-    first_row = DEVICE_PITCH * -(-len(cell.devices) // COLUMNS) + reach
+    first_row = DEVICE_PITCH * math.ceil(len(cell.devices) / COLUMNS) + reach
     for index, instance in enumerate(cell.instances):
         _check_name("instance", instance.name)
         pins = subcells[instance.cell]
@@ -185,6 +187,7 @@ def write_schematic(cell, folder):
                              f"do not match {instance.cell}.sym {sorted(pins)}")
         x = INSTANCE_PITCH * (index % COLUMNS)
         y = first_row + row_pitch * (index // COLUMNS)
+        # X prefix as in Cell.spice()
         lines.append(f"C {{{instance.cell}.sym}} {x} {_num(y)} 0 0 {{name=X{instance.name}}}")
         for pin, (px, py) in pins.items():
             net = instance.pins[pin]
@@ -203,7 +206,7 @@ def _undefined_subcircuits(text):
                for match in re.finditer(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
     missing = []
     for line in text.replace("\n+", " ").splitlines():
-        if not line[:1] in ("x", "X"):
+        if not line.lower().startswith("x"):
             continue
         words = [word for word in line.split()[1:] if "=" not in word]
         if not words or words[-1].startswith(KIT_PREFIX):
@@ -233,14 +236,15 @@ def netlist(cell_name, folder, out_path):
     # xschem looks for ~/.xschem, which a CI home does not have
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
 
-    # The cell folder goes first on the library path, so a cell named like a stock
-    # symbol (res, capa) is not shadowed by it. The bespice server is switched off
-    # to keep parallel runs from holding TCP ports.
+    # The cell folder is put first on the library path because a cell named like a
+    # stock symbol (res, capa) would otherwise resolve to that symbol. The bespice
+    # server is switched off to keep parallel runs from holding TCP ports.
     setup = "; ".join([
         "set lvs_netlist 1",
         "set bespice_listen_port {}",
         f"set XSCHEM_LIBRARY_PATH [join [list {{{folder}}} $XSCHEM_LIBRARY_PATH] :]",
     ])
+    # -r keeps stdout and stderr open, otherwise xschem drops its error messages
     command = [
         executable, "-n", "-s", "-q", "-x", "-r",
         "--rcfile", str(rcfile),
@@ -262,7 +266,8 @@ def netlist(cell_name, folder, out_path):
     problems = []
     if result.returncode != 0:
         problems.append(f"xschem exited with status {result.returncode}")
-    problems += [line for line in output.splitlines() if _ERROR.search(line)]
+    # paths are taken out before matching because a test folder can be named after an error
+    problems += [line for line in output.splitlines() if _ERROR.search(_PATH.sub("", line))]
     problems += [line for line in text.splitlines() if "IS MISSING" in line]
     if not re.search(rf"^\.subckt {re.escape(cell_name)}(\s|$)", text, re.MULTILINE | re.IGNORECASE):
         problems.append(f"no .subckt {cell_name} line in {out_path}")

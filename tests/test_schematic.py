@@ -1,0 +1,179 @@
+import pytest
+
+from veegrid.netlist import NFET, Cell, Device, Instance, Port
+from veegrid.schematic.xschem import BANNER, netlist, write_schematic, write_symbol
+
+
+def nfet_pair():
+    return Cell(
+        "nfet_pair",
+        [Port("a", "out"), Port("b", "out"), Port("g", "in"), Port("vss", "inout")],
+        devices=[
+            Device("M1", NFET, 1.0, 0.15, d="a", g="g", s="vss", b="vss"),
+            Device("M2", NFET, 2.5, 0.5, d="b", g="g", s="vss", b="vss"),
+        ],
+    )
+
+
+def pair_chain():
+    ports = [Port("g", "in"), Port("y1", "out"), Port("y2", "out"), Port("y3", "out"), Port("vss", "inout")]
+    return Cell(
+        "pair_chain",
+        ports,
+        instances=[
+            Instance("1", "nfet_pair", {"a": "mid", "b": "y1", "g": "g", "vss": "vss"}),
+            Instance("2", "nfet_pair", {"a": "y2", "b": "y3", "g": "mid", "vss": "vss"}),
+        ],
+    )
+
+
+def write(cells, folder):
+    for cell in cells:
+        write_symbol(cell, folder)
+        write_schematic(cell, folder)
+
+
+def subcircuits(text):
+    cells = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            assert words[1] not in cells, f"{words[1]} defined twice"
+            current = cells[words[1]] = {"ports": words[2:], "cards": {}}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["cards"][words[0]] = words[1:]
+    return cells
+
+
+def parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def test_flat_cell_netlist(tmp_path):
+    write([nfet_pair()], tmp_path)
+    out = netlist("nfet_pair", tmp_path, tmp_path / "lvs" / "nfet_pair.spice")
+    cells = subcircuits(out.read_text())
+
+    assert list(cells) == ["nfet_pair"]
+    assert cells["nfet_pair"]["ports"] == ["a", "b", "g", "vss"]
+
+    cards = cells["nfet_pair"]["cards"]
+    assert sorted(cards) == ["XM1", "XM2"]
+    expected = {
+        "XM1": (["a", "g", "vss", "vss"], 1.0, 0.15),
+        "XM2": (["b", "g", "vss", "vss"], 2.5, 0.5),
+    }
+    for name, (nets, width, length) in expected.items():
+        words = cards[name]
+        assert words[:5] == nets + [NFET]
+        values = parameters(words[5:])
+        assert sorted(values) == ["L", "W", "m", "nf"]
+        assert float(values["W"]) == width
+        assert float(values["L"]) == length
+        assert values["nf"] == "1"
+        assert values["m"] == "1"
+
+
+def test_hierarchical_netlist(tmp_path):
+    write([nfet_pair(), pair_chain()], tmp_path)
+    out = netlist("pair_chain", tmp_path, tmp_path / "pair_chain.spice")
+    cells = subcircuits(out.read_text())
+
+    assert sorted(cells) == ["nfet_pair", "pair_chain"]
+    assert cells["pair_chain"]["ports"] == ["g", "y1", "y2", "y3", "vss"]
+    assert cells["pair_chain"]["cards"] == {
+        "X1": ["mid", "y1", "g", "vss", "nfet_pair"],
+        "X2": ["y2", "y3", "mid", "vss", "nfet_pair"],
+    }
+    assert cells["nfet_pair"]["ports"] == ["a", "b", "g", "vss"]
+    assert sorted(cells["nfet_pair"]["cards"]) == ["XM1", "XM2"]
+
+
+def test_symbol_pins_follow_port_order(tmp_path):
+    cell = nfet_pair()
+    text = write_symbol(cell, tmp_path).read_text()
+    pins = [line.split("{")[1].rstrip("}") for line in text.splitlines() if line.startswith("B 5 ")]
+
+    assert pins == [f"name={port.name} dir={port.direction}" for port in cell.ports]
+    assert "type=subcircuit" in text
+    assert 'format="@name @pinlist @symname"' in text
+    assert 'template="name=x1"' in text
+
+
+def test_schematic_starts_with_banner(tmp_path):
+    lines = write_schematic(nfet_pair(), tmp_path).read_text().splitlines()
+
+    assert lines[0].startswith("v {xschem version=")
+    assert lines[1].startswith(f"T {{{BANNER}}} ")
+
+
+def test_output_is_deterministic(tmp_path):
+    cells = [nfet_pair(), pair_chain()]
+    names = [f"{cell.name}.{kind}" for cell in cells for kind in ("sym", "sch")]
+    write(cells, tmp_path / "first")
+    first = {name: (tmp_path / "first" / name).read_bytes() for name in names}
+
+    write(cells, tmp_path / "first")
+    write(cells, tmp_path / "second")
+    for name in names:
+        assert (tmp_path / "first" / name).read_bytes() == first[name]
+        assert (tmp_path / "second" / name).read_bytes() == first[name]
+
+    once = netlist("pair_chain", tmp_path / "first", tmp_path / "once.spice").read_bytes()
+    twice = netlist("pair_chain", tmp_path / "first", tmp_path / "twice.spice").read_bytes()
+    assert once == twice
+
+
+def test_netlist_with_empty_home(tmp_path, monkeypatch):
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    write([nfet_pair()], tmp_path / "cells")
+
+    out = netlist("nfet_pair", tmp_path / "cells", tmp_path / "nfet_pair.spice")
+
+    assert (home / ".xschem").is_dir()
+    assert "nfet_pair" in subcircuits(out.read_text())
+
+
+def test_missing_schematic_raises(tmp_path):
+    with pytest.raises(RuntimeError, match="no_such_cell"):
+        netlist("no_such_cell", tmp_path, tmp_path / "no_such_cell.spice")
+    assert not (tmp_path / "no_such_cell.spice").exists()
+
+
+def test_missing_subcell_schematic_raises(tmp_path):
+    # xschem exits 0 here and writes an empty subcircuit, so only its message gives it away
+    write_symbol(nfet_pair(), tmp_path)
+    write([pair_chain()], tmp_path)
+
+    with pytest.raises(RuntimeError, match="unable to open"):
+        netlist("pair_chain", tmp_path, tmp_path / "pair_chain.spice")
+
+
+def test_missing_subcell_symbol_is_refused(tmp_path):
+    with pytest.raises(FileNotFoundError, match="nfet_pair.sym"):
+        write_schematic(pair_chain(), tmp_path)
+
+
+def test_floating_gate_raises(tmp_path):
+    cell = Cell(
+        "floating_gate",
+        [Port("a", "out"), Port("vss", "inout")],
+        devices=[Device("M1", NFET, 1.0, 0.15, d="a", g="open", s="vss", b="vss")],
+    )
+    write([cell], tmp_path)
+
+    with pytest.raises(RuntimeError, match="undriven node: open"):
+        netlist("floating_gate", tmp_path, tmp_path / "floating_gate.spice")
+
+
+@pytest.mark.parametrize("width", [0.0, -1.0])
+def test_device_without_width_is_refused(width):
+    with pytest.raises(ValueError):
+        Device("M1", NFET, width, 0.15, d="a", g="g", s="vss", b="vss")

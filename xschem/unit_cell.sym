@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+L 4 80 -30 60 -30 {}
+L 4 80 -10 60 -10 {}
+L 4 -80 -30 -60 -30 {}
+L 4 -80 -10 -60 -10 {}
+L 4 -80 10 -60 10 {}
+L 4 -80 30 -60 30 {}
+L 4 80 10 60 10 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=outp dir=out}
+B 5 77.5 -12.5 82.5 -7.5 {name=outn dir=out}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=inp dir=in}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=inn dir=in}
+B 5 -82.5 7.5 -77.5 12.5 {name=vb1 dir=in}
+B 5 -82.5 27.5 -77.5 32.5 {name=vb2 dir=in}
+B 5 77.5 7.5 82.5 12.5 {name=vss dir=inout}
+T {outp} 55 -36 0 1 0.2 0.2 {}
+T {outn} 55 -16 0 1 0.2 0.2 {}
+T {inp} -55 -36 0 0 0.2 0.2 {}
+T {inn} -55 -16 0 0 0.2 0.2 {}
+T {vb1} -55 4 0 0 0.2 0.2 {}
+T {vb2} -55 24 0 0 0.2 0.2 {}
+T {vss} 55 4 0 1 0.2 0.2 {}
+T {@symname} -60 -75 0 0 0.25 0.25 {}
+T {@name} -60 55 0 0 0.25 0.25 {}

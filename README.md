@@ -1,0 +1,44 @@
+# veegrid
+
+Veegrid is a Python library of SKY130 layout primitives and the blocks built from them. Its
+product block is dac10, a 10-bit segmented current-steering DAC with 6 thermometer-coded
+MSBs and 4 binary-weighted LSBs, a 10 uA LSB and an 80 uA trimmed reference. Every cell is
+described once in Python. The same description writes the xschem schematic and symbol, the
+SPICE netlist for LVS, and the Magic Tcl that draws the layout.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every view into build/ (schematics, netlists, Magic Tcl, .mag, GDS, LEF) |
+| `make check` | runs the tests, then `signoff run signoff/dac10_ci.toml` |
+| `make full` | the whole specification table, nine corners with 40 mismatch samples at each |
+| `make update-views` | copies the rebuilt schematics and LEF over the committed ones in xschem/ and lef/ |
+| `make CELLS="unit_cell"` | builds only the named cells and the cells they place |
+
+The sizing file is design/dac10.toml (`make DESIGN=path` picks another). A missing file, a
+missing key, a value that is not a positive number, or an unknown cell name stops the build
+with a message that names the file and the key or cell.
+
+## Tools
+
+The build needs Magic, xschem, ngspice, netgen and the sky130A PDK under `$PDK_ROOT`, and
+Python 3.11 with the packages in requirements.txt. Sign-off needs the `signoff` command
+installed on the machine. It runs the PDK's DRC, LVS, extraction and the benches in
+benches/ on the extracted netlists, and holds each figure against the locked specification
+in signoff/dac10.limits.toml and its short form signoff/dac10_ci.limits.toml. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+on signoff/pending, the list of unmet rows and unbuilt parts, which CI prints.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| veegrid/ | the library: layout writers and rules, xschem writer, blocks, analysis |
+| design/ | the sizing file |
+| benches/ | ngspice benches |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| xschem/ | generated schematics and symbols, committed |
+| lef/ | generated LEF, committed and held equal to the rebuilt copy |
+| doc/ | reports, the design review table and the CI budget |
+| tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files from elsewhere |
