@@ -84,3 +84,48 @@ First review
      - minor
      - guard_removed starts on the ring around cc_mirror and moves to cs_array with the tiler
      - structure check on the clean build and on the fault copy, issue 4; open
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave three more cases. Nothing was
+simulated for them at the time, so each was checked here with the shortest run that could
+show it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - S1
+     - with R2 from each amplifier input to vss, the reference can rest at a wrong current set
+       by amplifier offset, current still flows, so a start-up branch that stops once the
+       loop conducts lets it stay there, and a settling time measured against the run's own
+       final current reads about 0 us
+     - major
+     - start-up turns off only once the PNPs conduct; the start-up bench measures settling
+       against the static bench's reference current at that corner, with both signs of
+       worst-case amplifier offset
+     - rule held on the pending rows veegrid:block:ref80u and ref_startup; the reference is
+       step 7; open
+   * - S2
+     - the rout bench drives Vb1 and Vb2 from bench sources, so a lower Vb2 in dac10 would
+       cut M1's margin without any row seeing it
+     - minor
+     - drive unit_cell from Vb1 and Vb2 of the extracted dac10 at its calibrated trim code
+       once dac10 exists
+     - listed as veegrid:miss:rout_bias_stand_in. With Vb2 80 mV low, M1 keeps 61 mV at
+       ss_125 and Rout is 277 MOhm (`signoff sim signoff/dac10_ci.toml rout --corner ss_125
+       --at bench_cascode_bias_v=1.37`), so the row would still hold with this cell; open
+   * - S3
+     - spectrum and carry benches at a fixed trim code run ss_m40 at about 8.9 mA, with more
+       headroom than the trimmed part has
+     - major
+     - the spectrum, carry and macromodel benches run the calibration first, apply its
+       code and print the full scale with each result
+     - rule held on the pending rows of sfdr, carry_settle and macromodel_sfdr; the benches
+       are steps 9 and 10; open

@@ -1,0 +1,83 @@
+# unit_cell
+
+unit_cell is the cascoded unit current cell with its differential switch pair. M1 sets the
+10 uA LSB current, M2 is its cascode, and M3 and M4 steer the current to outp or outn. All
+four are nfet_01v8 devices drawn by veegrid's own device code, in one row inside a p-tap
+ring that is tied to vss. The sizes come from design/dac10.toml.
+
+| device | role | W (um) | L (um) | terminals (d g s) |
+|---|---|---|---|---|
+| M1 | current source | 4.0 | 4.0 | src vb1 vss |
+| M2 | cascode | 1.0 | 1.0 | tail vb2 src |
+| M3 | switch | 2.0 | 0.15 | outp inp tail |
+| M4 | switch | 2.0 | 0.15 | outn inn tail |
+
+M1 is a first size from a hand estimate (about 0.25 V overdrive at 10 uA). The mismatch
+sizing of the thesis, equations 3.4 and 3.5, replaces it.
+
+| port | direction | function |
+|---|---|---|
+| outp, outn | output | current outputs |
+| inp, inn | input | switch gates, full 1.8 V swing |
+| vb1 | input | gate bias of M1 |
+| vb2 | input | cascode bias |
+| vss | inout | ground and substrate tap |
+
+The cell is 11.52 um by 12.21 um, or 140.66 um2 (`signoff run signoff/dac10.toml` at commit
+46b1a1f, figure unit_cell.area_um2). abut_unit_cell places four copies in the orientations
+0, mirrored in x, mirrored in y and rotated by 180 degrees, edge to edge, with the ground rings
+joined in met1 across each seam. Both cells pass DRC, LVS, extraction and the LEF check in
+that run.
+
+## Output resistance
+
+The rout bench (benches/rout.sp) drives inp to 1.8 V and inn to 0 V, holds outp at the lowest
+output voltage of 1.2885 V, and takes Rout from the change in current between 1.2835 V and
+1.2935 V. M1 is biased from a 10 uA bench source through a diode-connected device of M1's
+size, and vb2 is a bench source of 1.45 V (bench.cascode_bias_v in the sizing file). The
+simulator tolerances are tightened in the deck (reltol 1e-6, abstol 1e-15), because
+a current change of about 10 pA on 10 uA must be resolved.
+
+The extracted netlist renames its devices, so the bench cannot ask M1 to M3 for their
+saturation voltages. It holds a replica of each device at the cell's own node voltages
+(through voltage-controlled sources on xdut.src, xdut.tail and outp), and takes the margin
+Vds - Vdsat and the small-signal values from the replicas. The margins below are therefore
+from the extracted runs.
+
+| corner | Rout (MOhm) | hand (MOhm) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) | cell current (uA) |
+|---|---|---|---|---|---|---|
+| tt_m40 | 1312 | 1185 | 261 | 227 | 332 | 9.85 |
+| tt_27 | 977 | 876 | 215 | 208 | 282 | 9.86 |
+| tt_125 | 485 | 428 | 154 | 179 | 220 | 9.85 |
+| ss_m40 | 1278 | 1139 | 234 | 204 | 369 | 9.83 |
+| ss_27 | 899 | 795 | 187 | 187 | 317 | 9.84 |
+| ss_125 | 409 | 355 | 124 | 161 | 251 | 9.81 |
+| ff_m40 | 1315 | 1197 | 288 | 253 | 291 | 9.87 |
+| ff_27 | 1014 | 917 | 243 | 231 | 245 | 9.88 |
+| ff_125 | 540 | 479 | 183 | 199 | 187 | 9.87 |
+
+All figures are from `signoff run signoff/dac10.toml` at commit 46b1a1f, read from each
+corner's run.log. The specification's 50 MOhm holds with a factor of 8 to spare at the
+worst corner, ss_125, where M1 also has its least margin. The same figures at the five corners
+of the short form are repeated by every CI run.
+
+M1's margin falls with temperature because its saturation voltage rises, while the source
+node stays near 0.45 V. With vb2 80 mV lower (1.37 V), M1 keeps 61 mV at ss_125 and Rout is
+277 MOhm (`signoff sim signoff/dac10_ci.toml rout --corner ss_125 --at bench_cascode_bias_v=1.37`).
+
+## Hand check
+
+The hand value is gm3 ro3 gm2 ro2 ro1 (the thesis, section 3.1.3) with each transconductance
+taken as gm + gmbs, because the sources of M2 and M3 sit above the substrate. The test
+tests/test_rout_hand.py runs the bench on the extracted cell at tt_27 and requires Rout
+within 25 % of the hand value. It reads 977 MOhm against 876 MOhm, a ratio of 1.12. The
+product without gmbs is 681 MOhm, a ratio of 1.43, which is outside 25 %, so the body
+transconductance must be kept. A factor of 2 either way fails the test.
+
+## Open points
+
+- The bench drives vb1 and vb2 from bench sources, not from dac10's own bias at its
+  calibrated trim code. This stays on the pending list as veegrid:miss:rout_bias_stand_in
+  until dac10 exists.
+- The crossing corners (ss with low resistors, ff with high ones, sf and fs) have not been
+  run. They stand on the pending list as veegrid:run:crossings.
