@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS ?=
 DESIGN ?= design/dac10.toml
 
-.PHONY: all views update-views check test signoff full clean
+.PHONY: all views update-views check test signoff full sizing clean
 
 all: views
 
@@ -28,6 +28,14 @@ check: views
 # the whole table, run before a release and at each review
 full: views
 	signoff run signoff/dac10.toml
+
+# mismatch fit, unit sizing, unit_cell spread and segmentation sweep; rewrites design/dac10.toml
+sizing:
+	$(PYTHON) -m veegrid.study fit --design $(DESIGN)
+	$(PYTHON) -m veegrid.build --design $(DESIGN) unit_cell
+	signoff extract signoff/dac10_ci.toml unit_cell
+	$(PYTHON) -m veegrid.study spread --design $(DESIGN)
+	$(PYTHON) -m veegrid.study report --design $(DESIGN)
 
 clean:
 	rm -rf build

@@ -34,6 +34,23 @@ SCHEMA = {
         "switch_l_um": float,
     },
     "bench": {"cascode_bias_v": float},
+    "sizing": {
+        "yield": "fraction",
+        "inl_target_lsb": float,
+        "inl_limit_lsb": float,
+        "dnl_limit_lsb": float,
+        "fit_samples": int,
+        "thesis_unit_area_um2": float,
+        "thesis_decode_area_um2": float,
+        "decode_inverters_per_cell": int,
+    },
+    "mismatch": {
+        "a_vt_mv_um": float,
+        "a_vt_error_mv_um": float,
+        "a_beta_pct_um": float,
+        "a_beta_error_pct_um": float,
+        "k_prime_ua_v2": float,
+    },
 }
 
 
@@ -57,6 +74,10 @@ class Design:
 
 def _value(path, section, name, kind, raw):
     where = f"{path}: {section}.{name}"
+    if kind == "fraction":
+        if isinstance(raw, bool) or not isinstance(raw, (int, float)) or not 0 < raw < 1:
+            raise DesignError(f"{where}: must lie strictly between 0 and 1, got {raw!r}")
+        return float(raw)
     if kind is str:
         if not isinstance(raw, str) or not raw:
             raise DesignError(f"{where}: expected a name, got {raw!r}")
@@ -108,3 +129,43 @@ def load(path=DEFAULT_PATH, pdk_root=None):
         raise DesignError(f"{path}: process.pdk {pdk!r} is not installed under PDK_ROOT ({pdk_root or 'unset'})")
 
     return Design(path, values)
+
+
+def update(path, changes):
+    """Rewrites the values of existing keys in place; changes maps 'section.key' to a number.
+
+    The new text is checked by load() before it replaces the file, so a failed update leaves the
+    file as it was.
+    """
+    path = Path(path)
+    lines = path.read_text().splitlines(keepends=True)
+    section = None
+    pending = dict(changes)
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if stripped.startswith("[") and stripped.endswith("]"):
+            section = stripped[1:-1].strip()
+            continue
+        if "=" not in stripped or stripped.startswith("#"):
+            continue
+        name = stripped.split("=", 1)[0].strip()
+        key = f"{section}.{name}"
+        if key in pending:
+            value = pending.pop(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DesignError(f"{path}: {key}: refusing to write {value!r}")
+            text = repr(value) if isinstance(value, int) else f"{value:.6g}"
+            if isinstance(value, float) and "." not in text and "e" not in text:
+                text += ".0"
+            lines[index] = f"{name} = {text}\n"
+    if pending:
+        raise DesignError(f"{path}: no such keys to update: {', '.join(sorted(pending))}")
+    new_text = "".join(lines)
+    trial = path.with_name(path.name + ".new")
+    trial.write_text(new_text)
+    try:
+        load(trial)
+    except DesignError as error:
+        trial.unlink()
+        raise DesignError(f"{path}: update refused: {error}") from None
+    trial.replace(path)

@@ -12,7 +12,7 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=inn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=vb1}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=vb2}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=3.735 L=2.465 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=src}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vb1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}

@@ -1,0 +1,222 @@
+"""Mismatch runs on the PDK's tt_mm models: device-pair fits of A_VT and A_beta, and unit_cell spread."""
+
+import math
+import os
+import re
+import statistics
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+NFET = "sky130_fd_pr__nfet_01v8"
+RUN_TIMEOUT = 300
+FIRST_SEED = 1001
+GATE_LOW = 0.8
+GATE_HIGH = 1.0
+DRAIN = 1.2
+
+
+class MismatchError(RuntimeError):
+    pass
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    path = Path(root or "") / MODELS
+    if not root or not path.is_file():
+        raise MismatchError(f"PDK model library not found at {path}")
+    return path
+
+
+def run_deck(folder, deck, seed, names):
+    """One ngspice run in its own folder; returns the printed values.
+
+    The seed goes in as .option seed, because set rndseed in .spiceinit was seen to give a new
+    draw on every run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    title, _, body = deck.partition("\n")
+    (folder / "run.sp").write_text(f"{title}\n.option seed={int(seed)}\n{body}")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise MismatchError(f"{folder}: ngspice did not finish in {RUN_TIMEOUT} s") from None
+    except FileNotFoundError:
+        raise MismatchError("ngspice is not on PATH") from None
+    (folder / "run.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.M | re.I):
+        raise MismatchError(f"{folder}: ngspice failed; see run.out")
+    return parse_vectors(result.stdout, names, folder)
+
+
+def parse_vectors(text, names, where="output"):
+    """Values printed by 'print name' in batch mode, one or two points each."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise MismatchError(f"{where}: {name} printed {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise MismatchError(f"{where}: {name} is not a number: {found[0]!r}") from None
+        if not math.isfinite(value):
+            raise MismatchError(f"{where}: {name} is not finite")
+        values[name] = value
+    return values
+
+
+def two_point(gate_low, current_low, gate_high, current_high):
+    """Threshold and beta from two saturation points, sqrt(I) = sqrt(beta / 2) (Vgs - VT)."""
+    if current_low <= 0 or current_high <= current_low or gate_high <= gate_low:
+        raise MismatchError(f"two-point extraction needs rising current, got {current_low} and {current_high}")
+    root_low, root_high = math.sqrt(current_low), math.sqrt(current_high)
+    slope = (root_high - root_low) / (gate_high - gate_low)
+    threshold = gate_low - root_low / slope
+    beta = 2 * slope ** 2
+    return threshold, beta
+
+
+def pair_deck(sides, corner="tt_mm"):
+    lines = ["* nfet_01v8 pairs for the mismatch fit", f".lib {models()} {corner}", ".temp 27",
+             f"Vg g 0 {GATE_LOW}", f"Vd d 0 {DRAIN}"]
+    prints = []
+    for index, side in enumerate(sides):
+        for half in "ab":
+            name = f"{index}{half}"
+            lines.append(f"Vs{name} s{name} 0 0")
+            lines.append(f"X{name} d g s{name} 0 {NFET} w={side:g} l={side:g}")
+            prints.append(f"i(vs{name})")
+    names = []
+    lines += [".control", "set num_threads=1"]
+    for level, gate in (("low", GATE_LOW), ("high", GATE_HIGH)):
+        lines += [f"alter vg dc = {gate}", "op"]
+        for probe in prints:
+            name = f"{level}_{probe[4:-1]}"
+            lines += [f"let {name} = {probe}", f"print {name}"]
+            names.append(name)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+@dataclass
+class Fit:
+    value: float
+    error: float
+    sigmas: list   # per area: (area, sigma, sigma error)
+
+
+def fit_through_origin(points):
+    """y = A x by weighted least squares; points are (x, y, y error).
+
+    The error is scaled up by the square root of the reduced chi-square where the points scatter
+    more than their own errors allow, so a poor straight line shows as a wide error.
+    """
+    if len(points) < 2:
+        raise MismatchError("a fit needs at least two areas")
+    if any(err <= 0 for _, _, err in points):
+        raise MismatchError("every point needs a positive error")
+    weights = [1 / err ** 2 for _, _, err in points]
+    sxx = sum(w * x * x for w, (x, _, _) in zip(weights, points))
+    sxy = sum(w * x * y for w, (x, y, _) in zip(weights, points))
+    slope = sxy / sxx
+    chi2 = sum(w * (y - slope * x) ** 2 for w, (x, y, _) in zip(weights, points)) / (len(points) - 1)
+    return slope, math.sqrt(max(1.0, chi2) / sxx)
+
+
+def pair_fit(sides, samples, folder, workers):
+    """A_VT in mV um and A_beta in % um for one device, from pair differences divided by sqrt(2)."""
+    deck, names = pair_deck(sides)
+    seeds = [FIRST_SEED + index for index in range(samples)]
+
+    def one(seed):
+        return run_deck(Path(folder) / f"seed{seed}", deck, seed, names)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, seeds))
+
+    vt_points, beta_points, k_primes = [], [], []
+    for index, side in enumerate(sides):
+        dvt, dbeta = [], []
+        for values in results:
+            pair = []
+            for half in "ab":
+                key = f"{index}{half}"
+                # the source current flows out of the source, so it is positive in its 0 V probe
+                pair.append(two_point(GATE_LOW, values[f"low_{key}"], GATE_HIGH, values[f"high_{key}"]))
+            (vt_a, beta_a), (vt_b, beta_b) = pair
+            dvt.append(vt_a - vt_b)
+            dbeta.append((beta_a - beta_b) / ((beta_a + beta_b) / 2))
+            k_primes.append((beta_a + beta_b) / 2)
+        area = side * side
+        for data, points, scale in ((dvt, vt_points, 1e3), (dbeta, beta_points, 1e2)):
+            sigma = statistics.stdev(data) / math.sqrt(2) * scale
+            error = sigma / math.sqrt(2 * (len(data) - 1))
+            points.append((1 / math.sqrt(area), sigma, error))
+    a_vt, a_vt_error = fit_through_origin(vt_points)
+    a_beta, a_beta_error = fit_through_origin(beta_points)
+    k_prime = statistics.mean(k_primes) * 1e6
+    return {
+        "a_vt": Fit(a_vt, a_vt_error, [(1 / x ** 2, y, e) for x, y, e in vt_points]),
+        "a_beta": Fit(a_beta, a_beta_error, [(1 / x ** 2, y, e) for x, y, e in beta_points]),
+        "k_prime_ua_v2": k_prime,
+        "seeds": (seeds[0], seeds[-1]),
+    }
+
+
+def nominal_unit(width, length, current_ua, bias_v, folder):
+    """Gate voltage of M1 at the LSB current and its two-point threshold, on the typical models."""
+    deck = "\n".join([
+        "* nominal M1 operating point",
+        f".lib {models()} tt",
+        ".temp 27",
+        f"Ibias vdd vb1 {current_ua}u",
+        "Vdd vdd 0 1.8",
+        f"Xmirror vb1 vb1 0 0 {NFET} w={width:g} l={length:g}",
+        f"Vg g 0 {GATE_LOW}",
+        f"Vd d 0 {DRAIN}",
+        f"Vs s 0 0",
+        f"Xprobe d g s 0 {NFET} w={width:g} l={length:g}",
+        ".control", "set num_threads=1",
+        "op", "let gate = v(vb1)", "print gate", "let low = i(vs)", "print low",
+        f"alter vg dc = {GATE_HIGH}", "op", "let high = i(vs)", "print high",
+        ".endc", ".end", ""])
+    values = run_deck(folder, deck, FIRST_SEED, ["gate", "low", "high"])
+    threshold, _ = two_point(GATE_LOW, values["low"], GATE_HIGH, values["high"])
+    return values["gate"], threshold
+
+
+def unit_spread(netlist, gate_v, cascode_v, output_v, samples, folder, workers):
+    """sigma(I)/I of the extracted unit_cell with its gate held at gate_v, over fixed seeds."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MismatchError(f"extracted netlist {netlist} not found; run signoff extract first")
+    deck = "\n".join([
+        "* unit_cell current spread",
+        f".lib {models()} tt_mm",
+        ".temp 27",
+        f".include {netlist.resolve()}",
+        f"Vb1 vb1 0 {gate_v:.6f}",
+        f"Vb2 vb2 0 {cascode_v}",
+        "Vinp inp 0 1.8",
+        "Vinn inn 0 0",
+        f"Vout outp 0 {output_v}",
+        "Voutn outn 0 1.8",
+        "Xdut outp outn inp inn vb1 vb2 0 unit_cell",
+        ".control", "set num_threads=1", "op", "let cell = -i(vout)", "print cell", ".endc", ".end", ""])
+    seeds = [FIRST_SEED + index for index in range(samples)]
+
+    def one(seed):
+        return run_deck(Path(folder) / f"seed{seed}", deck, seed, ["cell"])["cell"]
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        currents = list(pool.map(one, seeds))
+    if min(currents) <= 0:
+        raise MismatchError("a unit_cell sample carried no current")
+    mean = statistics.mean(currents)
+    return {"mean_ua": mean * 1e6, "sigma_pct": 100 * statistics.stdev(currents) / mean,
+            "samples": samples, "seeds": (seeds[0], seeds[-1])}
