@@ -84,6 +84,13 @@ First review
      - minor
      - guard_removed starts on the ring around cc_mirror and moves to cs_array with the tiler
      - structure check on the clean build and on the fault copy, issue 4; open
+   * - R16
+     - the yield constant covers one code, so the worst INL of all codes passes its bound
+       with about 2.4 % probability, not 0.3 %
+     - minor
+     - the unit is sized for 0.5 LSB of INL, half the specification's limit, and the
+       per-sample yield is derived from the number of samples that must all pass
+     - a 4,000-array Monte Carlo of 1,024 units in the sizing tests (issue 3)
 
 Second review
 -------------
@@ -118,8 +125,8 @@ show it, where the part exists.
      - minor
      - drive unit_cell from Vb1 and Vb2 of the extracted dac10 at its calibrated trim code
        once dac10 exists
-     - listed as veegrid:miss:rout_bias_stand_in. With Vb2 80 mV low, M1 keeps 61 mV at
-       ss_125 and Rout is 277 MOhm (`signoff sim signoff/dac10_ci.toml rout --corner ss_125
+     - listed as veegrid:miss:rout_bias_stand_in. With Vb2 80 mV low, M1 keeps 119 mV at
+       ss_125 and Rout is 416 MOhm (`signoff sim signoff/dac10_ci.toml rout --corner ss_125
        --at bench_cascode_bias_v=1.37`), so the row would still hold with this cell; open
    * - S3
      - spectrum and carry benches at a fixed trim code run ss_m40 at about 8.9 mA, with more

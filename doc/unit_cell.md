@@ -7,13 +7,13 @@ ring that is tied to vss. The sizes come from design/dac10.toml.
 
 | device | role | W (um) | L (um) | terminals (d g s) |
 |---|---|---|---|---|
-| M1 | current source | 4.0 | 4.0 | src vb1 vss |
+| M1 | current source | 3.735 | 2.465 | src vb1 vss |
 | M2 | cascode | 1.0 | 1.0 | tail vb2 src |
 | M3 | switch | 2.0 | 0.15 | outp inp tail |
 | M4 | switch | 2.0 | 0.15 | outn inn tail |
 
-M1 is a first size from a hand estimate (about 0.25 V overdrive at 10 uA). The mismatch
-sizing of the thesis, equations 3.4 and 3.5, replaces it.
+M1 is sized by the mismatch sizing of the thesis, equations 3.4 and 3.5, for 0.5 LSB of INL
+at 99.7 % yield with 0.25 V of overdrive (doc/sizing.md).
 
 | port | direction | function |
 |---|---|---|
@@ -23,8 +23,8 @@ sizing of the thesis, equations 3.4 and 3.5, replaces it.
 | vb2 | input | cascode bias |
 | vss | inout | ground and substrate tap |
 
-The cell is 11.52 um by 12.21 um, or 140.66 um2 (`signoff run signoff/dac10.toml` at commit
-46b1a1f, figure unit_cell.area_um2). abut_unit_cell places four copies in the orientations
+The cell is 9.985 um by 11.945 um, or 119.27 um2 (`signoff run signoff/dac10.toml` at commit
+45fd53b, figure unit_cell.area_um2). abut_unit_cell places four copies in the orientations
 0, mirrored in x, mirrored in y and rotated by 180 degrees, edge to edge, with the ground rings
 joined in met1 across each seam. Both cells pass DRC, LVS, extraction and the LEF check in
 that run.
@@ -46,32 +46,32 @@ from the extracted runs.
 
 | corner | Rout (MOhm) | hand (MOhm) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) | cell current (uA) |
 |---|---|---|---|---|---|---|
-| tt_m40 | 1312 | 1185 | 261 | 227 | 332 | 9.85 |
-| tt_27 | 977 | 876 | 215 | 208 | 282 | 9.86 |
-| tt_125 | 485 | 428 | 154 | 179 | 220 | 9.85 |
-| ss_m40 | 1278 | 1139 | 234 | 204 | 369 | 9.83 |
-| ss_27 | 899 | 795 | 187 | 187 | 317 | 9.84 |
-| ss_125 | 409 | 355 | 124 | 161 | 251 | 9.81 |
-| ff_m40 | 1315 | 1197 | 288 | 253 | 291 | 9.87 |
-| ff_27 | 1014 | 917 | 243 | 231 | 245 | 9.88 |
-| ff_125 | 540 | 479 | 183 | 199 | 187 | 9.87 |
+| tt_m40 | 985 | 887 | 297 | 227 | 332 | 9.80 |
+| tt_27 | 811 | 726 | 261 | 208 | 282 | 9.83 |
+| tt_125 | 512 | 452 | 212 | 179 | 220 | 9.84 |
+| ss_m40 | 994 | 884 | 271 | 204 | 369 | 9.77 |
+| ss_27 | 793 | 700 | 233 | 187 | 317 | 9.80 |
+| ss_125 | 478 | 416 | 183 | 161 | 251 | 9.81 |
+| ff_m40 | 960 | 870 | 323 | 253 | 291 | 9.82 |
+| ff_27 | 804 | 724 | 288 | 231 | 245 | 9.85 |
+| ff_125 | 524 | 464 | 241 | 199 | 187 | 9.87 |
 
-All figures are from `signoff run signoff/dac10.toml` at commit 46b1a1f, read from each
-corner's run.log. The specification's 50 MOhm holds with a factor of 8 to spare at the
+All figures are from `signoff run signoff/dac10.toml` at commit 45fd53b, read from each
+corner's run.log. The specification's 50 MOhm holds with a factor of 9 to spare at the
 worst corner, ss_125, where M1 also has its least margin. The same figures at the five corners
 of the short form are repeated by every CI run.
 
 M1's margin falls with temperature because its saturation voltage rises, while the source
-node stays near 0.45 V. With vb2 80 mV lower (1.37 V), M1 keeps 61 mV at ss_125 and Rout is
-277 MOhm (`signoff sim signoff/dac10_ci.toml rout --corner ss_125 --at bench_cascode_bias_v=1.37`).
+node stays near 0.45 V. With vb2 80 mV lower (1.37 V), M1 keeps 119 mV at ss_125 and Rout is
+416 MOhm (`signoff sim signoff/dac10_ci.toml rout --corner ss_125 --at bench_cascode_bias_v=1.37`).
 
 ## Hand check
 
 The hand value is gm3 ro3 gm2 ro2 ro1 (the thesis, section 3.1.3) with each transconductance
 taken as gm + gmbs, because the sources of M2 and M3 sit above the substrate. The test
 tests/test_rout_hand.py runs the bench on the extracted cell at tt_27 and requires Rout
-within 25 % of the hand value. It reads 977 MOhm against 876 MOhm, a ratio of 1.12. The
-product without gmbs is 681 MOhm, a ratio of 1.43, which is outside 25 %, so the body
+within 25 % of the hand value. It reads 811 MOhm against 726 MOhm, a ratio of 1.12. The
+product without gmbs is 564 MOhm, a ratio of 1.44, which is outside 25 %, so the body
 transconductance must be kept. A factor of 2 either way fails the test.
 
 ## Open points
