@@ -84,6 +84,29 @@ First review
      - minor
      - guard_removed starts on the ring around cc_mirror and moves to cs_array with the tiler
      - structure check on the clean build and on the fault copy, issue 4; open
+   * - R12
+     - fault entries in the shared design file would aim at rows that only the short form has,
+       and would add about 720 core-minutes to the full table
+     - blocker
+     - every [[fault]] entry lives in signoff/dac10_ci.toml only
+     - signoff validate of both configurations once the first fault lands, issue 4; open
+   * - R13
+     - a series ladder of 1, 2, 4 and 8 units spanning a ratio of 1.44 has a largest step of
+       2.94 %, so 2.6 % steps end the range at -13.1 %
+     - major
+     - steps of at most 2.94 % and a calibration that also tries the neighbouring code
+     - reference at codes 0 and 15 at the extremes, step 7; open
+   * - R14
+     - bench times scaled to 2,600 devices use the whole CI budget, and the build had no line
+     - major
+     - a build line, operating points saved as nodesets, benches that save only outputs
+     - doc/budget.md measured from each CI log (issue 2 for the parts that exist); open
+   * - R15
+     - data that changes while the latches are transparent reaches the switches with skew,
+       about 42 dB SFDR at 30 ps
+     - major
+     - data changes on the falling edge and is held while clk is high in every transient bench
+     - carry and spectrum benches at ss_m40, step 9; open
    * - R16
      - the yield constant covers one code, so the worst INL of all codes passes its bound
        with about 2.4 % probability, not 0.3 %
