@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS ?=
 DESIGN ?= design/dac10.toml
 
-.PHONY: all views update-views check test signoff full sizing clean
+.PHONY: all views update-views check test signoff full sizing mirror-study clean
 
 all: views
 
@@ -23,6 +23,7 @@ signoff:
 
 check: views
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m veegrid.checks.structure
 	signoff run signoff/dac10_ci.toml
 
 # the whole table, run before a release and at each review
@@ -36,6 +37,12 @@ sizing:
 	signoff extract signoff/dac10_ci.toml unit_cell
 	$(PYTHON) -m veegrid.study spread --design $(DESIGN)
 	$(PYTHON) -m veegrid.study report --design $(DESIGN)
+
+# mismatch of the extracted cc_mirror against one extracted unit_cell
+mirror-study:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) unit_cell cc_mirror
+	signoff extract signoff/dac10_ci.toml unit_cell cc_mirror
+	$(PYTHON) -m veegrid.study mirror --design $(DESIGN)
 
 clean:
 	rm -rf build

@@ -41,12 +41,17 @@ def test_row_order_must_name_every_device(product):
         draw_row(unit_cell.describe(product), ["M1", "M2", "M3"])
 
 
-def test_gate_net_on_a_drain_is_refused():
+def test_diode_gets_both_tracks_joined_by_a_strap():
     from veegrid.netlist import Cell, Port
-    cell = Cell("bad", [Port("a", "in"), Port("vss", "inout")],
+    cell = Cell("diode", [Port("a", "in"), Port("vss", "inout")],
                 [Device("M1", NFET, 1, 1, d="a", g="a", s="vss", b="vss")])
-    with pytest.raises(ValueError, match="both a gate and a source or drain"):
-        draw_row(cell)
+    drawn = draw_row(cell)
+    assert ("a", "up") in drawn.tracks and ("a", "down") in drawn.tracks
+    low, high = drawn.tracks["a", "down"], drawn.tracks["a", "up"]
+    straps = [box for layer, box in drawn.shapes
+              if layer == "m1" and box.y0 <= low.cy and box.y1 >= high.cy]
+    assert straps
+    assert [label[0] for label in drawn.labels].count("a") == 1
 
 
 def test_empty_box_is_refused():

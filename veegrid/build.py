@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, unit_cell
+from .blocks import abut, cc_mirror, rings, unit_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -24,15 +24,37 @@ def _unit_cell(design, done):
     return unit_cell.describe(design), unit_cell.layout(design)
 
 
-def _abut_unit_cell(design, done):
-    cell, drawn = done["unit_cell"]
-    return abut.describe(cell), abut.layout(cell, drawn)
+def _cc_mirror(design, done):
+    cell, core, top = cc_mirror.layout(design)
+    return cell, top, [core]
+
+
+def _guard_ring(design, done):
+    return rings.guard_ring_cell()
+
+
+def _dummy_ring(design, done):
+    cell, core, top = rings.dummy_ring_cell(design)
+    return cell, top, [core]
+
+
+def _abut(primitive):
+    def builder(design, done):
+        cell, drawn = done[primitive]
+        return abut.describe(cell), abut.layout(cell, drawn)
+    return builder
 
 
 # cell name, builder, cells it places
 CELLS = {
     "unit_cell": (_unit_cell, []),
-    "abut_unit_cell": (_abut_unit_cell, ["unit_cell"]),
+    "abut_unit_cell": (_abut("unit_cell"), ["unit_cell"]),
+    "cc_mirror": (_cc_mirror, []),
+    "abut_cc_mirror": (_abut("cc_mirror"), ["cc_mirror"]),
+    "guard_ring": (_guard_ring, []),
+    "abut_guard_ring": (_abut("guard_ring"), ["guard_ring"]),
+    "dummy_ring": (_dummy_ring, []),
+    "abut_dummy_ring": (_abut("dummy_ring"), ["dummy_ring"]),
 }
 
 
@@ -97,7 +119,7 @@ def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layo
     done = {}
     for name in names:
         builder, _ = CELLS[name]
-        cell, drawn = builder(design, done)
+        cell, drawn, *children = builder(design, done)
         done[name] = (cell, drawn)
         if "schematic" in views:
             folder = BUILD / "xschem"
@@ -106,6 +128,8 @@ def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layo
             xschem.write_schematic(cell, folder)
             xschem.netlist(name, folder, BUILD / "spice" / f"{name}.spice")
         if "layout" in views:
+            for child in children[0] if children else []:
+                run_magic(child.name, child.tcl())
             run_magic(name, drawn.tcl())
         print(f"built {name}")
     return done

@@ -33,7 +33,7 @@ SCHEMA = {
         "switch_w_um": float,
         "switch_l_um": float,
     },
-    "bench": {"cascode_bias_v": float},
+    "bench": {"cascode_bias_v": float, "cascode_branch_ua": float},
     "sizing": {
         "yield": "fraction",
         "inl_target_lsb": float,

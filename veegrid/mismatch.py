@@ -220,3 +220,41 @@ def unit_spread(netlist, gate_v, cascode_v, output_v, samples, folder, workers):
     mean = statistics.mean(currents)
     return {"mean_ua": mean * 1e6, "sigma_pct": 100 * statistics.stdev(currents) / mean,
             "samples": samples, "seeds": (seeds[0], seeds[-1])}
+
+
+def mirror_spread(mirror_netlist, unit_netlist, reference_ua, branch_ua, output_v, samples, folder, workers):
+    """Spread of the ratio of one unit_cell's current to an eighth of the reference, both extracted."""
+    for path in (Path(mirror_netlist), Path(unit_netlist)):
+        if not path.is_file():
+            raise MismatchError(f"extracted netlist {path} not found; run signoff extract first")
+    deck = "\n".join([
+        "* cc_mirror to unit_cell ratio spread",
+        f".lib {models()} tt_mm",
+        ".temp 27",
+        f".include {Path(mirror_netlist).resolve()}",
+        f".include {Path(unit_netlist).resolve()}",
+        "Vdd vdd 0 1.8",
+        f"Iref vdd vb1 {reference_ua}u",
+        f"Ibranch vdd vb2 {branch_ua}u",
+        "Xmirror vb1 vb2 0 cc_mirror",
+        "Vinp inp 0 1.8",
+        "Vinn inn 0 0",
+        f"Vout outp 0 {output_v}",
+        "Voutn outn 0 1.8",
+        "Xdut outp outn inp inn vb1 vb2 0 unit_cell",
+        ".control", "set num_threads=1", "op", "let cell = -i(vout)", "print cell",
+        "let cascode = v(vb2)", "print cascode", ".endc", ".end", ""])
+    seeds = [FIRST_SEED + index for index in range(samples)]
+
+    def one(seed):
+        return run_deck(Path(folder) / f"seed{seed}", deck, seed, ["cell", "cascode"])
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, seeds))
+    ratios = [values["cell"] / (reference_ua * 1e-6 / 8) for values in results]
+    if min(ratios) <= 0:
+        raise MismatchError("a sample carried no current")
+    mean = statistics.mean(ratios)
+    return {"mean_ratio": mean, "sigma_pct": 100 * statistics.stdev(ratios) / mean,
+            "mean_vb2": statistics.mean(values["cascode"] for values in results),
+            "samples": samples, "seeds": (seeds[0], seeds[-1])}

@@ -83,6 +83,28 @@ def spread(design_path):
           f"equation 3.5 gives {100 * predicted:.3f} % at {overdrive * 1000:.0f} mV overdrive")
 
 
+def mirror(design_path):
+    design = design_file.load(design_path)
+    width, length = design["unit_cell.source_w_um"], design["unit_cell.source_l_um"]
+    gate, threshold = mismatch.nominal_unit(width, length, design["dac.lsb_current_ua"],
+                                            design["bench.cascode_bias_v"], WORK / "nominal")
+    measured = mismatch.mirror_spread(ROOT / "build/extracted/cc_mirror.spice", ROOT / "build/extracted/unit_cell.spice",
+                                      design["dac.reference_current_ua"], design["bench.cascode_branch_ua"],
+                                      design["dac.lowest_output_v"], design["sizing.fit_samples"],
+                                      WORK / "mirror", workers())
+    unit = sizing.predicted_sigma(width * length, design["mismatch.a_vt_mv_um"],
+                                  design["mismatch.a_beta_pct_um"], gate - threshold)
+    # the output unit against the mean of the eight diode units
+    predicted = unit * (1 + 1 / 8) ** 0.5
+    record = dict(measured, width_um=width, length_um=length, overdrive_v=gate - threshold,
+                  predicted_pct=100 * predicted,
+                  written_by="python3 -m veegrid.study mirror (make mirror-study); do not edit")
+    record["ratio"] = record["sigma_pct"] / record["predicted_pct"]
+    (DOC / "mirror_run.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"mirror ratio sigma {measured['sigma_pct']:.3f} % over {measured['samples']} samples, "
+          f"Pelgrom gives {100 * predicted:.3f} %; mean ratio {measured['mean_ratio']:.4f}")
+
+
 def inverter_area():
     """Area of a minimum inverter as two devices from Magic's generator, guard rings included."""
     folder = WORK / "inverter"
@@ -166,11 +188,11 @@ def report(design_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m veegrid.study")
-    parser.add_argument("step", choices=["fit", "spread", "report"])
+    parser.add_argument("step", choices=["fit", "spread", "report", "mirror"])
     parser.add_argument("--design", default=str(design_file.DEFAULT_PATH))
     args = parser.parse_args(argv)
     try:
-        {"fit": fit, "spread": spread, "report": report}[args.step](args.design)
+        {"fit": fit, "spread": spread, "report": report, "mirror": mirror}[args.step](args.design)
     except (design_file.DesignError, sizing.SizingError, mismatch.MismatchError, OSError, KeyError,
             subprocess.SubprocessError, RuntimeError) as error:
         print(f"veegrid.study {args.step}: {error}", file=sys.stderr)

@@ -44,10 +44,11 @@ def nfet(layout, x, y, device):
     # gates, joined by a poly bar under the diffusion
     pad_top = y - GATE_CONTACT_GAP + PAD_ENCLOSURE
     pad_bottom = pad_top - CONTACT - 2 * PAD_ENCLOSURE
-    centres = [x + SD_LENGTH + index * (l + SD_LENGTH) + l / 2 for index in range(device.nf)]
-    for cx in centres:
-        layout.paint("poly", Box(cx - l / 2, pad_top, cx + l / 2, y + w + RULE["poly.8"]))
-        cut = Box(cx - CONTACT / 2, pad_bottom + PAD_ENCLOSURE, cx + CONTACT / 2, pad_top - PAD_ENCLOSURE)
+    starts = [x + SD_LENGTH + index * (l + SD_LENGTH) for index in range(device.nf)]
+    centres = [snap(start + l / 2) for start in starts]
+    for start, cx in zip(starts, centres):
+        layout.paint("poly", Box(start, pad_top, start + l, y + w + RULE["poly.8"]))
+        cut = Box.centred(cx, pad_bottom + PAD_ENCLOSURE + CONTACT / 2, CONTACT, CONTACT)
         layout.paint("poly", cut.grow(PAD_ENCLOSURE))
         layout.paint("pc", cut)
         layout.paint("li", cut.grow(RULE["li.5"]))

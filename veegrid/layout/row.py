@@ -14,8 +14,7 @@ TAP_CONTACT = RULE["licon.1"]
 
 
 def _via(layout, cx, cy):
-    half = VIA1_DRAWN / 2
-    layout.paint("m2c", Box(cx - half, cy - half, cx + half, cy + half))
+    layout.paint("m2c", Box.centred(cx, cy, VIA1_DRAWN, VIA1_DRAWN))
 
 
 def _ring(layout, inner):
@@ -48,9 +47,13 @@ def _ring(layout, inner):
     return outer, middle
 
 
-def draw_row(cell, order=None, ground="vss"):
-    """Draws every device of cell in one row, in the given order, inside a p-tap ring."""
-    layout = Layout(cell.name)
+def draw_row(cell, order=None, ground="vss", ring=True, name=None):
+    """Draws every device of cell in one row, in the given order, inside a p-tap ring.
+
+    Without the ring the row is a core that veegrid.layout.guard encloses; its tracks then end at
+    the core's boundary, and layout.tracks gives them for the enclosing cell.
+    """
+    layout = Layout(name or cell.name)
     devices = {device.name: device for device in cell.devices}
     order = order or [device.name for device in cell.devices]
     if sorted(order) != sorted(devices):
@@ -86,35 +89,47 @@ def draw_row(cell, order=None, ground="vss"):
     tracks = {}
     for index, net in enumerate(up_nets):
         y0 = snap(top + 0.30 + index * TRACK_PITCH)
-        tracks[net] = Box(0, y0, 1, y0 + TRACK_WIDTH)
+        tracks[net, "up"] = Box(0, y0, 1, y0 + TRACK_WIDTH)
     for index, net in enumerate(down_nets):
         y1 = snap(bottom - 0.30 - index * TRACK_PITCH)
-        if net in tracks:
-            raise ValueError(f"{cell.name}: net {net} is both a gate and a source or drain")
-        tracks[net] = Box(0, y1 - TRACK_WIDTH, 1, y1)
+        tracks[net, "down"] = Box(0, y1 - TRACK_WIDTH, 1, y1)
+
+    # a net with gates and drains (a diode) joins its two tracks with a met1 strap past the row
+    half = VIA1_DRAWN / 2
+    straps = [net for net in down_nets if net in up_nets]
+    for index, net in enumerate(straps):
+        cx = snap(right + 0.5 + index * TRACK_PITCH)
+        low, high = tracks[net, "down"], tracks[net, "up"]
+        layout.paint("m1", Box(cx - half, low.cy - half - 0.03, cx + half, high.cy + half + 0.03))
+        _via(layout, cx, low.cy)
+        _via(layout, cx, high.cy)
+        right = max(right, cx + half)
 
     content_top = max(box.y1 for box in tracks.values())
     content_bottom = min(box.y0 for box in tracks.values())
     inner = Box(left - RING_CLEARANCE, content_bottom - RING_CLEARANCE,
                 right + RING_CLEARANCE, content_top + RING_CLEARANCE)
-    outer, middle = _ring(layout, inner)
+    if ring:
+        outer, middle = _ring(layout, inner)
+    else:
+        outer = inner
 
     # tracks run over the ring so that every port reaches the cell's side
-    for net, box in tracks.items():
+    for (net, side), box in tracks.items():
         track = Box(outer.x0, box.y0, outer.x1, box.y1)
         layout.paint("m2", track)
-        tracks[net] = track
-        if net in ports:
+        tracks[net, side] = track
+        if net in ports and ring and (side == "up" or (net, "up") not in tracks):
             label = Box(track.x0, track.y0, track.x0 + TRACK_WIDTH, track.y1)
             direction = next(port.direction for port in cell.ports if port.name == net)
             use = "ground" if net == ground else "signal"
             layout.port(net, "m2", label, direction, use)
-    _via(layout, snap(outer.x0 + RING_WIDTH / 2), tracks[ground].cy)
+    if ring:
+        _via(layout, snap(outer.x0 + RING_WIDTH / 2), tracks[ground, "up"].cy)
 
     # stubs from each terminal to its track
-    half = VIA1_DRAWN / 2
     for terminal in terminals:
-        track = tracks[terminal.net]
+        track = tracks[terminal.net, terminal.side]
         cx = terminal.box.cx
         if terminal.side == "up":
             stub = Box(cx - half, terminal.box.y0 + 0.1, cx + half, track.cy + half + 0.03)
@@ -123,6 +138,9 @@ def draw_row(cell, order=None, ground="vss"):
         layout.paint("m1", stub)
         _via(layout, cx, track.cy)
 
-    layout.boundary = outer.grow(CELL_MARGIN)
-    layout.translate(-layout.boundary.x0, -layout.boundary.y0)
+    layout.boundary = outer.grow(CELL_MARGIN) if ring else outer
+    layout.tracks = tracks
+    dx, dy = -layout.boundary.x0, -layout.boundary.y0
+    layout.translate(dx, dy)
+    layout.tracks = {key: box.moved(dx, dy) for key, box in tracks.items()}
     return layout

@@ -35,6 +35,12 @@ class Box:
     def cy(self):
         return (self.y0 + self.y1) / 2
 
+    @classmethod
+    def centred(cls, cx, cy, width, height):
+        """A box of exactly width x height whose lower left corner is snapped near (cx, cy)."""
+        x0, y0 = snap(cx - width / 2), snap(cy - height / 2)
+        return cls(x0, y0, x0 + width, y0 + height)
+
     def grow(self, dx, dy=None):
         dy = dx if dy is None else dy
         return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
@@ -64,6 +70,7 @@ class Layout:
     boundary: Box = None
     ring: Box = None          # outer edge of the ground ring's met1
     ring_band: float = 0.0
+    tracks: dict = field(default_factory=dict)   # (net, side) -> met2 track, for an enclosing cell
 
     def paint(self, layer, box):
         if box.width <= 0 or box.height <= 0:
