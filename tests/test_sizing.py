@@ -170,3 +170,18 @@ def test_committed_spread_run_agrees_with_equation_3_5():
 def test_spread_outside_20_percent_fails(factor):
     with pytest.raises(FigureError, match="outside"):
         agreement(factor * 1.0, 1.0, 0.20)
+
+
+def test_committed_mirror_run_agrees_with_pelgrom():
+    run = json.loads((ROOT / "doc/mirror_run.json").read_text())
+    product = design.load()
+    assert run["width_um"] == product["unit_cell.source_w_um"]
+    assert run["length_um"] == product["unit_cell.source_l_um"]
+    assert run["samples"] == 200
+    agreement(run["sigma_pct"], run["predicted_pct"], 0.25)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, 1.26, 0.74])
+def test_mirror_spread_outside_25_percent_fails(factor):
+    with pytest.raises(FigureError, match="outside"):
+        agreement(factor * 1.0, 1.0, 0.25)

@@ -1,0 +1,21 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -30 60 -30 {}
+L 4 60 -30 60 30 {}
+L 4 60 30 -60 30 {}
+L 4 -60 30 -60 -30 {}
+L 4 80 -10 60 -10 {}
+L 4 80 10 60 10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=drain dir=inout}
+B 5 77.5 7.5 82.5 12.5 {name=vss dir=inout}
+T {drain} 55 -16 0 1 0.2 0.2 {}
+T {vss} 55 4 0 1 0.2 0.2 {}
+T {@symname} -60 -55 0 0 0.25 0.25 {}
+T {@name} -60 35 0 0 0.25 0.25 {}
