@@ -2,10 +2,11 @@
 
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
+* bias from the drawn cc_mirror, fed by bench currents in place of the reference
 Vdd vdd 0 {vdd}
-Ibias vdd vb1 {dac_lsb_current_ua*1e-6}
-Xmirror vb1 vb1 0 0 sky130_fd_pr__nfet_01v8 w={unit_cell_source_w_um} l={unit_cell_source_l_um} nf=1
-Vb2 vb2 0 {bench_cascode_bias_v}
+Iref vdd vb1 {dac_reference_current_ua*1e-6}
+Ibranch vdd vb2 {bench_cascode_branch_ua*1e-6}
+Xbias vb1 vb2 0 cc_mirror
 Vinp inp 0 {vdd}
 Vinn inn 0 0
 Vout outp 0 {dac_lowest_output_v}
