@@ -83,7 +83,8 @@ First review
      - guard_removed aimed at a ring that did not exist yet
      - minor
      - guard_removed starts on the ring around cc_mirror and moves to cs_array with the tiler
-     - structure check on the clean build and on the fault copy, issue 4; open
+     - structure check on the clean build and on the fault copy (issue 4): `.ci/run` on a clean
+       clone at commit a48750c passes the check on the build and catches guard_removed
    * - R12
      - fault entries in the shared design file would aim at rows that only the short form has,
        and would add about 720 core-minutes to the full table
@@ -148,9 +149,9 @@ show it, where the part exists.
      - minor
      - drive unit_cell from Vb1 and Vb2 of the extracted dac10 at its calibrated trim code
        once dac10 exists
-     - listed as veegrid:miss:rout_bias_stand_in. With Vb2 80 mV low, M1 keeps 119 mV at
-       ss_125 and Rout is 416 MOhm (`signoff sim signoff/dac10_ci.toml rout --corner ss_125
-       --at bench_cascode_bias_v=1.37`), so the row would still hold with this cell; open
+     - partly fixed: the rout bench takes Vb1 and Vb2 from the drawn cc_mirror (issue 4), whose
+       80 uA and 2.5 uA still come from bench sources in place of ref80u at its calibrated
+       trim; listed as veegrid:miss:rout_bias_stand_in until dac10 exists; open
    * - S3
      - spectrum and carry benches at a fixed trim code run ss_m40 at about 8.9 mA, with more
        headroom than the trimmed part has

@@ -33,10 +33,10 @@ that run.
 
 The rout bench (benches/rout.sp) drives inp to 1.8 V and inn to 0 V, holds outp at the lowest
 output voltage of 1.2885 V, and takes Rout from the change in current between 1.2835 V and
-1.2935 V. M1 is biased from a 10 uA bench source through a diode-connected device of M1's
-size, and vb2 is a bench source of 1.45 V (bench.cascode_bias_v in the sizing file). The
-simulator tolerances are tightened in the deck (reltol 1e-6, abstol 1e-15), because
-a current change of about 10 pA on 10 uA must be resolved.
+1.2935 V. Vb1 and Vb2 come from the drawn cc_mirror (doc/primitives.md), fed with 80 uA and
+2.5 uA from bench sources in place of the reference. The simulator tolerances are tightened
+in the deck (reltol 1e-6, abstol 1e-15), because a current change of about 10 pA on 10 uA must
+be resolved.
 
 The extracted netlist renames its devices, so the bench cannot ask M1 to M3 for their
 saturation voltages. It holds a replica of each device at the cell's own node voltages
@@ -46,38 +46,38 @@ from the extracted runs.
 
 | corner | Rout (MOhm) | hand (MOhm) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) | cell current (uA) |
 |---|---|---|---|---|---|---|
-| tt_m40 | 985 | 887 | 297 | 227 | 332 | 9.80 |
-| tt_27 | 811 | 726 | 261 | 208 | 282 | 9.83 |
-| tt_125 | 512 | 452 | 212 | 179 | 220 | 9.84 |
-| ss_m40 | 994 | 884 | 271 | 204 | 369 | 9.77 |
-| ss_27 | 793 | 700 | 233 | 187 | 317 | 9.80 |
-| ss_125 | 478 | 416 | 183 | 161 | 251 | 9.81 |
-| ff_m40 | 960 | 870 | 323 | 253 | 291 | 9.82 |
-| ff_27 | 804 | 724 | 288 | 231 | 245 | 9.85 |
-| ff_125 | 524 | 464 | 241 | 199 | 187 | 9.87 |
+| tt_m40 | 780 | 697 | 369 | 153 | 332 | 9.85 |
+| tt_27 | 803 | 718 | 267 | 201 | 282 | 9.83 |
+| tt_125 | 452 | 399 | 137 | 258 | 220 | 9.76 |
+| ss_m40 | 620 | 540 | 372 | 99 | 369 | 9.84 |
+| ss_27 | 725 | 637 | 270 | 149 | 317 | 9.83 |
+| ss_125 | 448 | 391 | 138 | 208 | 251 | 9.76 |
+| ff_m40 | 873 | 790 | 365 | 210 | 291 | 9.85 |
+| ff_27 | 824 | 742 | 264 | 256 | 245 | 9.84 |
+| ff_125 | 430 | 380 | 134 | 310 | 186 | 9.76 |
 
-All figures are from `signoff run signoff/dac10.toml` at commit 45fd53b, read from each
-corner's run.log. The specification's 50 MOhm holds with a factor of 9 to spare at the
-worst corner, ss_125, where M1 also has its least margin. The same figures at the five corners
-of the short form are repeated by every CI run.
+All figures are from `signoff run signoff/dac10.toml` at commit 985a4a1, read from each
+corner's run.log. The specification's 50 MOhm holds with a factor of 8.6 to spare at the
+worst corner, ff_125, where M1 also has its least margin (134 mV). The same figures at the five
+corners of the short form are repeated by every CI run.
 
-M1's margin falls with temperature because its saturation voltage rises, while the source
-node stays near 0.45 V. With vb2 80 mV lower (1.37 V), M1 keeps 119 mV at ss_125 and Rout is
-416 MOhm (`signoff sim signoff/dac10_ci.toml rout --corner ss_125 --at bench_cascode_bias_v=1.37`).
+M1's margin falls with temperature, because its saturation voltage rises while Vb2, the sum
+of two diode voltages in cc_mirror, falls. M2's margin is least at ss_m40 (99 mV), where Vb2 is
+highest. The design rule of at least 100 mV applies to M1, which sets the output resistance.
 
 ## Hand check
 
 The hand value is gm3 ro3 gm2 ro2 ro1 (the thesis, section 3.1.3) with each transconductance
 taken as gm + gmbs, because the sources of M2 and M3 sit above the substrate. The test
 tests/test_rout_hand.py runs the bench on the extracted cell at tt_27 and requires Rout
-within 25 % of the hand value. It reads 811 MOhm against 726 MOhm, a ratio of 1.12. The
-product without gmbs is 564 MOhm, a ratio of 1.44, which is outside 25 %, so the body
+within 25 % of the hand value. It reads 803 MOhm against 718 MOhm, a ratio of 1.12. The
+product without gmbs is 558 MOhm, a ratio of 1.44, which is outside 25 %, so the body
 transconductance must be kept. A factor of 2 either way fails the test.
 
 ## Open points
 
-- The bench drives vb1 and vb2 from bench sources, not from dac10's own bias at its
-  calibrated trim code. This stays on the pending list as veegrid:miss:rout_bias_stand_in
-  until dac10 exists.
+- The bench feeds cc_mirror from bench current sources, not from ref80u at its calibrated
+  trim code. This stays on the pending list as veegrid:miss:rout_bias_stand_in until dac10
+  exists.
 - The crossing corners (ss with low resistors, ff with high ones, sf and fs) have not been
   run. They stand on the pending list as veegrid:run:crossings.

@@ -1,0 +1,104 @@
+# Primitives
+
+Every primitive is described once in Python and drawn by veegrid's own device code into Magic
+Tcl. Each is a sign-off cell with DRC, LVS where it holds devices, extraction and LEF, and each
+sits in an abutment cell that places four copies edge to edge in the orientations 0, mirrored in
+x, mirrored in y and rotated by 180 degrees, with the ground rings joined in met1 across each
+seam.
+
+| cell | contents | area (um2) | abutment cell |
+|---|---|---|---|
+| unit_cell | cascoded unit current cell with its switch pair (doc/unit_cell.md) | 119.27 | abut_unit_cell |
+| cc_mirror | bias mirror, 8 diode units for Vb1 and a two-unit stack for Vb2 | 633.48 | abut_cc_mirror |
+| guard_ring | closed p-tap ring round a 10 um square | 127.69 | abut_guard_ring |
+| dummy_ring | dummy units round a 2 x 2 array place, at the array's pitch | 371.63 | abut_dummy_ring |
+
+The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1.
+
+## cc_mirror
+
+All devices of cc_mirror are units of M1's size (3.735 um by 2.465 um). The generator takes
+groups of units and deals each group's pairs out from the centre of one row in turn, so every
+even group has its centroid on the row's centre, and it puts the odd units of all groups in the
+middle. A dummy unit, with every terminal on vss, closes each end of the row.
+
+| group | units | terminals (d g s) | role |
+|---|---|---|---|
+| A | 8 | vb1 vb1 vss | diode at 80 uA, sets Vb1 |
+| B | 1 | mid mid vss | lower diode of the Vb2 stack |
+| C | 1 | vb2 vb2 mid | upper diode of the Vb2 stack |
+| D | 2 | vss vss vss | dummies |
+
+The row is `D A A A A B C A A A A D`. The devices sit in a core cell (cc_mirror_core), which the
+top cell places as instance Xcore inside a guard ring, with the port tracks carried out over the
+ring and vss tied to it.
+
+| port | direction | function |
+|---|---|---|
+| vb1 | inout | 80 uA in, gate bias of the current sources out |
+| vb2 | inout | 2.5 uA in, cascode bias out |
+| vss | inout | ground and substrate tap |
+
+Vb2 is two diode-connected units in series at 2.5 uA. It is about 1.46 V at tt_27 and falls
+by about 190 mV from -40 to 125 C, which costs M1 margin when hot and M2 margin when cold. At
+the short form's corners M1 keeps at least 134 mV and M2 at least 99 mV (doc/unit_cell.md), so
+the branch is kept. A flatter Vb2 needs devices near their zero-TC point, about 0.94 V each, which
+does not fit two in 1.45 V.
+
+### Mirror mismatch
+
+The ratio of one unit_cell's current to an eighth of the reference was simulated over 200
+samples (seeds 1001 to 1200) at tt_27 on the tt_mm models, with both cc_mirror and unit_cell
+extracted. The prediction is equation 3.5 for one unit at its overdrive, times sqrt(1 + 1/8),
+because the output unit is compared with the mean of 8 diode units.
+
+| figure | value |
+|---|---|
+| measured sigma of the ratio | 1.019 % |
+| prediction | 1.112 % |
+| measured over predicted | 0.917 |
+| mean ratio | 0.984 |
+
+The figures are from `make mirror-study` at commit a392f8a and are committed in
+doc/mirror_run.json, which that command writes. A test requires agreement within 25 % and
+checks that the run used the unit size now in the sizing file. The mean ratio is 1.6 % low
+because the diode units sit at 0.78 V of drain voltage and the current source at about 0.47 V.
+The trim absorbs that error.
+
+## guard_ring
+
+The guard ring is a closed band of p-tap with licon, li, mcon and met1 all round, 0.45 um wide,
+placed 0.4 um outside the box it guards. Its vss label sits on the met1. The cell holds no
+device, and signoff's LVS fails a schematic without a device, so the LVS rows of guard_ring and
+abut_guard_ring stand on the pending list with a reason starting 'tool:'. The same ring drawing is
+matched in the LVS of cc_mirror and dummy_ring, and the structure check below proves it closed
+and tied to vss.
+
+## dummy_ring
+
+dummy_ring places dummy units at the array's pitch round a given number of array places, so
+that the edge units of an array see the same surroundings as the inner ones. The pitch is one M1
+as drawn plus the 0.6 um device gap, 3.645 um by 5.235 um. Gates and sources are on vss and the
+drains are on their own port (drain), which the block that places the ring ties off. Each unit
+has one met1 plate over its source strip and gate pad, and the drain strips run the unit's
+height, so the side columns join in met1 and the top and bottom rows join on met2. The sign-off
+cell surrounds a 2 x 2 place with 12 dummies, inside a guard ring.
+
+## Structure check
+
+`python3 -m veegrid.checks.structure` reads the GDS with the klayout module and, for each entry
+of design/structure.toml, requires a closed p-tap ring (tap and psdm), a closed li ring and a
+closed met1 ring round the named instance, with licon in the tap and mcon under the met1, and the
+met1 ring on the net of the named label through li, mcon, met1, via, met2, via2 and met3. A gap
+of one grid step in any of the three rings fails. It prints `guard ring missing` with the cell's
+name and exits 1 when a ring is absent, broken or untied, and exits 2 on a missing or garbled
+configuration or GDS, a missing cell or a missing instance. `make check` runs it on the build.
+
+| cell | instance | net |
+|---|---|---|
+| cc_mirror | Xcore | vss |
+| dummy_ring | Xcore | vss |
+
+The planted fault guard_removed (tests/faults/guard_removed.patch) drops the ring's shapes from
+cc_mirror's top cell in a copy of the project, and its entry in signoff/dac10_ci.toml expects the
+check to print `guard ring missing`. The ring round cs_array joins the check with the tiler.
