@@ -41,7 +41,8 @@ let hand_plain_mohm = plain3 * plain2 / @m.xr1.msky130_fd_pr__nfet_01v8[gds] / 1
 let cell_ua = -1e6 * i(vout)
 let source_mv = 1000 * v(xdut.src)
 let tail_mv = 1000 * v(xdut.tail)
-print margin_m1_mv margin_m2_mv margin_m3_mv hand_mohm hand_plain_mohm cell_ua source_mv tail_mv
+let vb2_mv = 1000 * v(vb2)
+print margin_m1_mv margin_m2_mv margin_m3_mv hand_mohm hand_plain_mohm cell_ua source_mv tail_mv vb2_mv
 let low = v(outp) - 0.005
 let high = v(outp) + 0.005
 dc vout $&low $&high 0.01
