@@ -39,11 +39,17 @@ ring and vss tied to it.
 | vb2 | inout | 2.5 uA in, cascode bias out |
 | vss | inout | ground and substrate tap |
 
-Vb2 is two diode-connected units in series at 2.5 uA. It is about 1.46 V at tt_27 and falls
-by about 190 mV from -40 to 125 C, which costs M1 margin when hot and M2 margin when cold. At
-the short form's corners M1 keeps at least 134 mV and M2 at least 99 mV (doc/unit_cell.md), so
-the branch is kept. A flatter Vb2 needs devices near their zero-TC point, about 0.94 V each, which
-does not fit two in 1.45 V.
+Vb2 is two diode-connected units in series at 2.5 uA. It falls with temperature, which costs M1
+margin when hot and M2 margin when cold. The rout bench prints it at every corner
+(`signoff run signoff/dac10.toml` at commit 3c40401).
+
+| corner | tt_m40 | tt_27 | tt_125 | ss_m40 | ss_125 | ff_m40 | ff_125 |
+|---|---|---|---|---|---|---|---|
+| Vb2 (mV) | 1537 | 1458 | 1356 | 1573 | 1394 | 1500 | 1318 |
+
+M1 keeps at least 134 mV of margin and M2 at least 99 mV (doc/unit_cell.md), so the branch is
+kept. A flatter Vb2 would need devices near their zero-TC point, which lies near 0.94 V for this
+unit, so two of them do not fit in 1.45 V.
 
 ### Mirror mismatch
 
