@@ -48,8 +48,9 @@ margin when hot and M2 margin when cold. The rout bench prints it at every corne
 | Vb2 (mV) | 1537 | 1458 | 1356 | 1573 | 1394 | 1500 | 1318 |
 
 M1 keeps at least 134 mV of margin and M2 at least 99 mV (doc/unit_cell.md), so the branch is
-kept. A flatter Vb2 would need devices near their zero-TC point, which lies near 0.94 V for this
-unit, so two of them do not fit in 1.45 V.
+kept. A flatter Vb2 would need units near their zero-TC point. A one-off sweep of two stacked
+units from 2 to 24 uA, run while the branch was chosen and not kept as a script, put that point
+near 0.94 V a unit, so two of them do not fit in 1.45 V.
 
 ### Mirror mismatch
 
