@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work began. Each finding below names the case that
-failed, its severity, the fix taken into the plan, and the test or run that covers it. An
-item is open until the issue that lands its test has run it in CI. Work-order steps that have
+The design review of the plan, held before design work began, found the cases below. Each
+row gives the failing case, its severity, the fix taken into the plan, and the test or run that
+covers it. An item is open until the issue that lands its test has run it in CI. Work-order steps that have
 no issue yet are named by their step in the plan's work order.
 
 First review

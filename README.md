@@ -15,6 +15,12 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make full` | the whole specification table, nine corners with 40 mismatch samples at each |
 | `make update-views` | copies the rebuilt schematics and LEF over the committed ones in xschem/ and lef/ |
 | `make CELLS="unit_cell"` | builds only the named cells and the cells they place |
+| `make sizing` | mismatch fit, unit sizing, unit_cell spread and segmentation sweep (doc/sizing.md); rewrites the unit's size in design/dac10.toml |
+| `make mirror-study` | mismatch of the extracted cc_mirror against one unit_cell (doc/primitives.md) |
+
+`make check` also runs the structure check, `python3 -m veegrid.checks.structure`, which
+requires the guard rings that design/structure.toml names. The crossing corners are in
+signoff/dac10_crossings.toml and are run by hand with `signoff sim`, never in CI.
 
 The sizing file is design/dac10.toml (`make DESIGN=path` picks another). A missing file, a
 missing key, a value that is not a positive number, or an unknown cell name stops the build
