@@ -103,6 +103,17 @@ def pair_deck(sides, corner="tt_mm"):
     return "\n".join(lines) + "\n", names
 
 
+def run_samples(deck, names, samples, folder, workers):
+    """The deck once per fixed seed, each in its own folder; returns the seeds and their values."""
+    seeds = [FIRST_SEED + index for index in range(samples)]
+
+    def one(seed):
+        return run_deck(Path(folder) / f"seed{seed}", deck, seed, names)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return seeds, list(pool.map(one, seeds))
+
+
 @dataclass
 class Fit:
     value: float
@@ -131,13 +142,7 @@ def fit_through_origin(points):
 def pair_fit(sides, samples, folder, workers):
     """A_VT in mV um and A_beta in % um for one device, from pair differences divided by sqrt(2)."""
     deck, names = pair_deck(sides)
-    seeds = [FIRST_SEED + index for index in range(samples)]
-
-    def one(seed):
-        return run_deck(Path(folder) / f"seed{seed}", deck, seed, names)
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(one, seeds))
+    seeds, results = run_samples(deck, names, samples, folder, workers)
 
     vt_points, beta_points, k_primes = [], [], []
     for index, side in enumerate(sides):
@@ -208,13 +213,8 @@ def unit_spread(netlist, gate_v, cascode_v, output_v, samples, folder, workers):
         "Voutn outn 0 1.8",
         "Xdut outp outn inp inn vb1 vb2 0 unit_cell",
         ".control", "set num_threads=1", "op", "let cell = -i(vout)", "print cell", ".endc", ".end", ""])
-    seeds = [FIRST_SEED + index for index in range(samples)]
-
-    def one(seed):
-        return run_deck(Path(folder) / f"seed{seed}", deck, seed, ["cell"])["cell"]
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        currents = list(pool.map(one, seeds))
+    seeds, results = run_samples(deck, ["cell"], samples, folder, workers)
+    currents = [values["cell"] for values in results]
     if min(currents) <= 0:
         raise MismatchError("a unit_cell sample carried no current")
     mean = statistics.mean(currents)
@@ -244,13 +244,7 @@ def mirror_spread(mirror_netlist, unit_netlist, reference_ua, branch_ua, output_
         "Xdut outp outn inp inn vb1 vb2 0 unit_cell",
         ".control", "set num_threads=1", "op", "let cell = -i(vout)", "print cell",
         "let cascode = v(vb2)", "print cascode", ".endc", ".end", ""])
-    seeds = [FIRST_SEED + index for index in range(samples)]
-
-    def one(seed):
-        return run_deck(Path(folder) / f"seed{seed}", deck, seed, ["cell", "cascode"])
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(one, seeds))
+    seeds, results = run_samples(deck, ["cell", "cascode"], samples, folder, workers)
     ratios = [values["cell"] / (reference_ua * 1e-6 / 8) for values in results]
     if min(ratios) <= 0:
         raise MismatchError("a sample carried no current")
