@@ -10,14 +10,17 @@ LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
 METAL = {"met1": ((68, 20), (68, 5)), "met2": ((69, 20), (69, 5))}
 
 
-def frame(gap):
-    ring = db.Region(db.Box(2000, 2000, 10000, 10000)) - db.Region(db.Box(3000, 3000, 9000, 9000))
+def frame(gap, solid=False):
+    ring = db.Region(db.Box(2000, 2000, 10000, 10000))
+    if not solid:
+        ring -= db.Region(db.Box(3000, 3000, 9000, 9000))
     if gap:
         ring -= db.Region(db.Box(7000, 2000, 7005, 3000))
     return ring
 
 
-def write_gds(path, ring=True, gap=None, implant=PSDM, metal="met1", around="core", label="vss", strap=False):
+def write_gds(path, ring=True, gap=None, implant=PSDM, metal="met1", around="core", label="vss", strap=False,
+              solid=False):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")
@@ -38,7 +41,7 @@ def write_gds(path, ring=True, gap=None, implant=PSDM, metal="met1", around="cor
     if ring:
         metal_layer, label_layer = METAL[metal]
         for layer in (TAP, implant, LI, metal_layer):
-            paint(top, layer, frame(gap == "all" or (gap == "metal" and layer == metal_layer)))
+            paint(top, layer, frame(gap == "all" or (gap == "metal" and layer == metal_layer), solid))
         for x in (2500, 9500):
             for y in (2500, 9500):
                 contact = db.Box(x - 85, y - 85, x + 85, y + 85)
@@ -103,6 +106,10 @@ def test_ring_around_other_instance_fails(tmp_path):
 
 def test_ring_not_tied_to_vss_fails(tmp_path):
     fails_with(tmp_path, "not on net vss", label="vdd")
+
+
+def test_solid_plate_over_the_instance_is_no_ring(tmp_path):
+    fails_with(tmp_path, "no closed p-tap ring", solid=True)
 
 
 def test_no_ring_fails(tmp_path):

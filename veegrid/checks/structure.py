@@ -100,7 +100,7 @@ def instance_box(top, instance):
     box = found[0].bbox()
     if box.empty():
         raise StructureError(f"instance {instance} in cell {top.name} is empty")
-    return box
+    return box, found[0].cell_index
 
 
 def flat(layout, top, layer):
@@ -110,6 +110,16 @@ def flat(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index))
 
 
+def flat_outside(layout, top, layer, inside_cell):
+    """The layer flattened without the instance's own cell, for the plate test."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    shapes = top.begin_shapes_rec(index)
+    shapes.unselect_cells([inside_cell])
+    return db.Region(shapes)
+
+
 def flat_texts(layout, top, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -117,12 +127,20 @@ def flat_texts(layout, top, layer):
     return db.Texts(top.begin_shapes_rec(index))
 
 
-def rings_around(region, box):
-    """Polygons of the region that hold the box wholly inside one of their holes."""
+def rings_around(region, box, around=None):
+    """Polygons of the region that hold the box wholly inside one of their holes.
+
+    around is the same layer without the instance's own shapes; where it covers the whole box
+    the shape is a plate, not a ring.
+    """
     # cut the box out first, so the instance's own shapes and straps from the
     # ring into the instance do not fill the hole. kissing corners are kept
     # apart (min coherence) and never close a ring.
     inside = db.Region(box)
+    # a plate over the whole instance would leave a hole once the box is cut out, so it
+    # is refused here as no ring at all
+    if around is not None and (inside - around).is_empty():
+        return []
     cut = (region - inside).merged(True, 0)
     rings = []
     for polygon in cut.each():
@@ -163,23 +181,24 @@ def label_nets(layout, top, conductors, net):
     return metal
 
 
-def ring_fault(layout, top, box, instance, net):
+def ring_fault(layout, top, box, instance, net, inside_cell):
     shapes = {name: flat(layout, top, layer) for name, layer in LAYERS.items()}
+    around = {name: flat_outside(layout, top, LAYERS[name], inside_cell) for name in ("tap", "psdm", "li", "met1")}
 
     # p-tap ring with licon
     ptap = shapes["tap"] & shapes["psdm"]
-    tap_rings = rings_around(ptap, box)
+    tap_rings = rings_around(ptap, box, around["tap"] & around["psdm"])
     if not tap_rings:
         return f"no closed p-tap ring around {instance}"
     if all(shapes["licon"].inside(ring).is_empty() for ring in tap_rings):
         return f"p-tap ring around {instance} has no licon"
 
     # li ring
-    if not rings_around(shapes["li"], box):
+    if not rings_around(shapes["li"], box, around["li"]):
         return f"no closed li ring around {instance}"
 
     # met1 ring with mcon
-    met1_rings = rings_around(shapes["met1"], box)
+    met1_rings = rings_around(shapes["met1"], box, around["met1"])
     if not met1_rings:
         return f"no closed met1 ring around {instance}"
     met1_rings = [ring for ring in met1_rings if not shapes["mcon"].inside(ring).is_empty()]
@@ -201,9 +220,9 @@ def check(config_path, gds_dir):
         top = layout.cell(cell)
         if top is None:
             raise StructureError(f"{path} has no cell named {cell}")
-        box = instance_box(top, instance)
+        box, inside_cell = instance_box(top, instance)
 
-        fault = ring_fault(layout, top, box, instance, net)
+        fault = ring_fault(layout, top, box, instance, net, inside_cell)
         if fault is None:
             results.append((cell, True, f"ok: {cell}: guard ring around {instance} tied to {net}"))
         else:
