@@ -173,7 +173,7 @@ def pair_fit(sides, samples, folder, workers):
     }
 
 
-def nominal_unit(width, length, current_ua, bias_v, folder):
+def nominal_unit(width, length, current_ua, folder):
     """Gate voltage of M1 at the LSB current and its two-point threshold, on the typical models."""
     deck = "\n".join([
         "* nominal M1 operating point",
@@ -184,7 +184,7 @@ def nominal_unit(width, length, current_ua, bias_v, folder):
         f"Xmirror vb1 vb1 0 0 {NFET} w={width:g} l={length:g}",
         f"Vg g 0 {GATE_LOW}",
         f"Vd d 0 {DRAIN}",
-        f"Vs s 0 0",
+        "Vs s 0 0",
         f"Xprobe d g s 0 {NFET} w={width:g} l={length:g}",
         ".control", "set num_threads=1",
         "op", "let gate = v(vb1)", "print gate", "let low = i(vs)", "print low",

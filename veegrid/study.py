@@ -9,7 +9,6 @@ from pathlib import Path
 
 from . import design as design_file
 from . import mismatch, sizing
-from .blocks import unit_cell
 from .figures_plot import plot_sweep
 from .layout.devices import nfet
 from .layout.row import DEVICE_GAP
@@ -68,8 +67,7 @@ def fit(design_path):
 def spread(design_path):
     design = design_file.load(design_path)
     width, length = design["unit_cell.source_w_um"], design["unit_cell.source_l_um"]
-    gate, threshold = mismatch.nominal_unit(width, length, design["dac.lsb_current_ua"],
-                                            design["bench.cascode_bias_v"], WORK / "nominal")
+    gate, threshold = mismatch.nominal_unit(width, length, design["dac.lsb_current_ua"], WORK / "nominal")
     measured = mismatch.unit_spread(ROOT / "build/extracted/unit_cell.spice", gate, design["bench.cascode_bias_v"],
                                     design["dac.lowest_output_v"], design["sizing.fit_samples"],
                                     WORK / "spread", workers())
@@ -86,8 +84,7 @@ def spread(design_path):
 def mirror(design_path):
     design = design_file.load(design_path)
     width, length = design["unit_cell.source_w_um"], design["unit_cell.source_l_um"]
-    gate, threshold = mismatch.nominal_unit(width, length, design["dac.lsb_current_ua"],
-                                            design["bench.cascode_bias_v"], WORK / "nominal")
+    gate, threshold = mismatch.nominal_unit(width, length, design["dac.lsb_current_ua"], WORK / "nominal")
     measured = mismatch.mirror_spread(ROOT / "build/extracted/cc_mirror.spice", ROOT / "build/extracted/unit_cell.spice",
                                       design["dac.reference_current_ua"], design["bench.cascode_branch_ua"],
                                       design["dac.lowest_output_v"], design["sizing.fit_samples"],
