@@ -20,8 +20,11 @@ class BuildError(Exception):
     pass
 
 
+# each builder returns the cell's description, its layout and the layouts it places that
+# must be drawn first
+
 def _unit_cell(design, done):
-    return unit_cell.describe(design), unit_cell.layout(design)
+    return unit_cell.describe(design), unit_cell.layout(design), []
 
 
 def _cc_mirror(design, done):
@@ -30,7 +33,7 @@ def _cc_mirror(design, done):
 
 
 def _guard_ring(design, done):
-    return rings.guard_ring_cell()
+    return (*rings.guard_ring_cell(), [])
 
 
 def _dummy_ring(design, done):
@@ -41,7 +44,7 @@ def _dummy_ring(design, done):
 def _abut(primitive):
     def builder(design, done):
         cell, drawn = done[primitive]
-        return abut.describe(cell), abut.layout(cell, drawn)
+        return abut.describe(cell), abut.layout(cell, drawn), []
     return builder
 
 
@@ -119,7 +122,7 @@ def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layo
     done = {}
     for name in names:
         builder, _ = CELLS[name]
-        cell, drawn, *children = builder(design, done)
+        cell, drawn, children = builder(design, done)
         done[name] = (cell, drawn)
         if "schematic" in views:
             folder = BUILD / "xschem"
@@ -128,7 +131,7 @@ def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layo
             xschem.write_schematic(cell, folder)
             xschem.netlist(name, folder, BUILD / "spice" / f"{name}.spice")
         if "layout" in views:
-            for child in children[0] if children else []:
+            for child in children:
                 run_magic(child.name, child.tcl())
             run_magic(name, drawn.tcl())
         print(f"built {name}")

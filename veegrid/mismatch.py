@@ -195,6 +195,12 @@ def nominal_unit(width, length, current_ua, folder):
     return values["gate"], threshold
 
 
+def unit_bench(output_v):
+    """unit_cell steered to outp, which is held at output_v; its gates come from vb1 and vb2."""
+    return ["Vinp inp 0 1.8", "Vinn inn 0 0", f"Vout outp 0 {output_v}", "Voutn outn 0 1.8",
+            "Xdut outp outn inp inn vb1 vb2 0 unit_cell"]
+
+
 def unit_spread(netlist, gate_v, cascode_v, output_v, samples, folder, workers):
     """sigma(I)/I of the extracted unit_cell with its gate held at gate_v, over fixed seeds."""
     netlist = Path(netlist)
@@ -207,11 +213,7 @@ def unit_spread(netlist, gate_v, cascode_v, output_v, samples, folder, workers):
         f".include {netlist.resolve()}",
         f"Vb1 vb1 0 {gate_v:.6f}",
         f"Vb2 vb2 0 {cascode_v}",
-        "Vinp inp 0 1.8",
-        "Vinn inn 0 0",
-        f"Vout outp 0 {output_v}",
-        "Voutn outn 0 1.8",
-        "Xdut outp outn inp inn vb1 vb2 0 unit_cell",
+        *unit_bench(output_v),
         ".control", "set num_threads=1", "op", "let cell = -i(vout)", "print cell", ".endc", ".end", ""])
     seeds, results = run_samples(deck, ["cell"], samples, folder, workers)
     currents = [values["cell"] for values in results]
@@ -237,11 +239,7 @@ def mirror_spread(mirror_netlist, unit_netlist, reference_ua, branch_ua, output_
         f"Iref vdd vb1 {reference_ua}u",
         f"Ibranch vdd vb2 {branch_ua}u",
         "Xmirror vb1 vb2 0 cc_mirror",
-        "Vinp inp 0 1.8",
-        "Vinn inn 0 0",
-        f"Vout outp 0 {output_v}",
-        "Voutn outn 0 1.8",
-        "Xdut outp outn inp inn vb1 vb2 0 unit_cell",
+        *unit_bench(output_v),
         ".control", "set num_threads=1", "op", "let cell = -i(vout)", "print cell",
         "let cascode = v(vb2)", "print cascode", ".endc", ".end", ""])
     seeds, results = run_samples(deck, ["cell", "cascode"], samples, folder, workers)

@@ -64,16 +64,22 @@ def fit(design_path):
           f"k' {k_prime:.1f} uA/V2; unit {width} x {length} um")
 
 
-def spread(design_path):
-    design = design_file.load(design_path)
+def unit_prediction(design):
+    """Nominal gate voltage and threshold of the drawn unit, and sigma(I)/I from equation 3.5."""
     width, length = design["unit_cell.source_w_um"], design["unit_cell.source_l_um"]
     gate, threshold = mismatch.nominal_unit(width, length, design["dac.lsb_current_ua"], WORK / "nominal")
+    predicted = sizing.predicted_sigma(width * length, design["mismatch.a_vt_mv_um"],
+                                       design["mismatch.a_beta_pct_um"], gate - threshold)
+    return width, length, gate, threshold, predicted
+
+
+def spread(design_path):
+    design = design_file.load(design_path)
+    width, length, gate, threshold, predicted = unit_prediction(design)
     measured = mismatch.unit_spread(ROOT / "build/extracted/unit_cell.spice", gate, design["bench.cascode_bias_v"],
                                     design["dac.lowest_output_v"], design["sizing.fit_samples"],
                                     WORK / "spread", workers())
     overdrive = gate - threshold
-    predicted = sizing.predicted_sigma(width * length, design["mismatch.a_vt_mv_um"],
-                                       design["mismatch.a_beta_pct_um"], overdrive)
     record = dict(measured, width_um=width, length_um=length, gate_v=gate, threshold_v=threshold,
                   overdrive_v=overdrive, predicted_pct=100 * predicted)
     (WORK / "spread.json").write_text(json.dumps(record, indent=1))
@@ -83,14 +89,11 @@ def spread(design_path):
 
 def mirror(design_path):
     design = design_file.load(design_path)
-    width, length = design["unit_cell.source_w_um"], design["unit_cell.source_l_um"]
-    gate, threshold = mismatch.nominal_unit(width, length, design["dac.lsb_current_ua"], WORK / "nominal")
+    width, length, gate, threshold, unit = unit_prediction(design)
     measured = mismatch.mirror_spread(ROOT / "build/extracted/cc_mirror.spice", ROOT / "build/extracted/unit_cell.spice",
                                       design["dac.reference_current_ua"], design["bench.cascode_branch_ua"],
                                       design["dac.lowest_output_v"], design["sizing.fit_samples"],
                                       WORK / "mirror", workers())
-    unit = sizing.predicted_sigma(width * length, design["mismatch.a_vt_mv_um"],
-                                  design["mismatch.a_beta_pct_um"], gate - threshold)
     # the output unit against the mean of the eight diode units
     predicted = unit * (1 + 1 / 8) ** 0.5
     record = dict(measured, width_um=width, length_um=length, overdrive_v=gate - threshold,

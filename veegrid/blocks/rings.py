@@ -83,6 +83,6 @@ def dummy_ring_cell(design, rows=DUMMY_ARRAY[0], columns=DUMMY_ARRAY[1]):
             if row == 0:
                 tracks[net, "up"] = track
     core.boundary = Box(-half, -half, width - half, (rows + 2) * pitch_y - half)
+    core.tracks = tracks
     core.translate(half, half)
-    core.tracks = {key: box.moved(half, half) for key, box in tracks.items()}
     return cell, core, enclose(cell, core)

@@ -140,7 +140,5 @@ def draw_row(cell, order=None, ground="vss", ring=True, name=None):
 
     layout.boundary = outer.grow(CELL_MARGIN) if ring else outer
     layout.tracks = tracks
-    dx, dy = -layout.boundary.x0, -layout.boundary.y0
-    layout.translate(dx, dy)
-    layout.tracks = {key: box.moved(dx, dy) for key, box in tracks.items()}
+    layout.translate(-layout.boundary.x0, -layout.boundary.y0)
     return layout

@@ -93,6 +93,7 @@ class Layout:
             self.boundary = self.boundary.moved(dx, dy)
         if self.ring is not None:
             self.ring = self.ring.moved(dx, dy)
+        self.tracks = {key: box.moved(dx, dy) for key, box in self.tracks.items()}
 
     def bbox(self):
         boxes = [box for _, box in self.shapes]
