@@ -160,3 +160,33 @@ show it, where the part exists.
        code and print the full scale with each result
      - rule held on the pending rows of sfdr, carry_settle and macromodel_sfdr; the benches
        are steps 9 and 10; open
+
+Findings from probes of the built parts
+---------------------------------------
+
+A probe of the structure check with broken rings of its own, drawn into copies of cc_mirror,
+dummy_ring and abut_cc_mirror, found rings that it passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - P1
+     - the structure check passed five broken rings: licon on one side of the tap only, a
+       device drawn outside the ring, a ring tied to vss by a label with no metal to the vss
+       pin, a p-tap ring inside an n-well, and an abutment cell whose copies lost their rings
+       because no abutment cell was listed
+     - major
+     - contact reach of 1.0 um for licon and mcon, every device inside a ring, ties counted
+       only through drawn metal to a top-level pin, no tap in nwell or dnwell, and one list of
+       ringed cells with their ring counts that `make` and the check both read
+     - tests/test_structure.py (test_licon_on_one_side_only_fails and the reach cases,
+       test_device_outside_the_ring_fails, test_ring_labelled_but_not_joined_to_the_pin_fails,
+       test_ring_in_nwell_fails, test_abutment_copy_without_its_ring_fails) and
+       tests/test_ring_list.py; guard_removed in `signoff run signoff/dac10_ci.toml`; closed
+       when `.ci/run` passes on a clean clone

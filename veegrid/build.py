@@ -10,9 +10,11 @@ from pathlib import Path
 
 from . import design as design_file
 from .blocks import abut, cc_mirror, rings, unit_cell
+from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
+RING_LIST = ROOT / "design" / "structure.toml"
 MAGIC_TIMEOUT = 600
 
 
@@ -78,6 +80,61 @@ def order(names):
     return result
 
 
+def ring_counts(layouts):
+    """Guard rings that each layout draws, its own and those of the cells it places."""
+    counts = {}
+
+    def count(name):
+        if name not in counts:
+            layout = layouts.get(name)
+            if layout is None:
+                counts[name] = 0
+            else:
+                counts[name] = (layout.ring is not None) + sum(count(p.cell) for p in layout.placements)
+        return counts[name]
+
+    for name in layouts:
+        count(name)
+    return counts
+
+
+def placed_cells(layouts, name):
+    found = set()
+    for placement in layouts[name].placements:
+        found.add(placement.cell)
+        if placement.cell in layouts:
+            found |= placed_cells(layouts, placement.cell)
+    return found
+
+
+def check_ring_list(names, layouts, path=RING_LIST):
+    """The structure check's list must name every built cell that draws a ring, with its count."""
+    try:
+        entries = {entry["cell"]: entry for entry in structure.load_config(path)}
+    except structure.StructureError as error:
+        raise BuildError(str(error)) from None
+    unknown = [name for name in entries if name not in CELLS]
+    if unknown:
+        raise BuildError(f"{path} lists unknown cell {', '.join(unknown)}")
+
+    counts = ring_counts(layouts)
+
+    def rings(count):
+        return f"{count} guard ring" + ("" if count == 1 else "s")
+
+    for name in names:
+        entry = entries.get(name)
+        if entry is None:
+            if counts[name]:
+                raise BuildError(f"{name} draws {rings(counts[name])}, but {path} does not list it")
+            continue
+        if entry["rings"] != counts[name]:
+            raise BuildError(f"{path} lists {rings(entry['rings'])} for {name}, which draws {counts[name]}")
+        core = entry.get("core")
+        if core is not None and core not in placed_cells(layouts, name):
+            raise BuildError(f"{path} names core {core} for {name}, which does not place it")
+
+
 def write_params(design, path):
     lines = ["* written by veegrid.build from the sizing file; do not edit"]
     for section, values in design.values.items():
@@ -111,19 +168,31 @@ def run_magic(name, tcl_text):
         print(f"{name}: magic {line[8:]}", file=sys.stderr)
 
 
-def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layout")):
-    names = order(names)
+def describe(names, design):
+    """Description, layout and placed layouts of each named cell and the cells below it, in build order."""
+    done = {}
+    children = {}
+    for name in order(names):
+        builder, _ = CELLS[name]
+        cell, drawn, placed = builder(design, done)
+        done[name] = (cell, drawn)
+        children[name] = placed
+    return done, children
+
+
+def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layout"), ring_list=RING_LIST):
     design = design_file.load(design_path)
+    done, children = describe(names, design)
+    layouts = {name: drawn for name, (_, drawn) in done.items()}
+    for placed in children.values():
+        layouts.update({child.name: child for child in placed})
+    check_ring_list(list(done), layouts, ring_list)
     if "schematic" in views:
         from .schematic import xschem
 
     (BUILD / "spice").mkdir(parents=True, exist_ok=True)
     write_params(design, BUILD / "spice" / "design_params.spice")
-    done = {}
-    for name in names:
-        builder, _ = CELLS[name]
-        cell, drawn, children = builder(design, done)
-        done[name] = (cell, drawn)
+    for name, (cell, drawn) in done.items():
         if "schematic" in views:
             folder = BUILD / "xschem"
             folder.mkdir(parents=True, exist_ok=True)
@@ -131,7 +200,7 @@ def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layo
             xschem.write_schematic(cell, folder)
             xschem.netlist(name, folder, BUILD / "spice" / f"{name}.spice")
         if "layout" in views:
-            for child in children:
+            for child in children[name]:
                 run_magic(child.name, child.tcl())
             run_magic(name, drawn.tcl())
         print(f"built {name}")

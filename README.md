@@ -19,7 +19,9 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make mirror-study` | mismatch of the extracted cc_mirror against one unit_cell (doc/primitives.md) |
 
 `make check` also runs the structure check, `python3 -m veegrid.checks.structure`, which
-requires the guard rings that design/structure.toml names. The crossing corners are in
+requires a closed, contacted p-tap guard ring, tied to vss, round every device of each cell
+that design/structure.toml lists. `make` stops on a cell that draws a ring and is missing from
+that list. The crossing corners are in
 signoff/dac10_crossings.toml and are run by hand with `signoff sim`, never in CI.
 
 The sizing file is design/dac10.toml (`make DESIGN=path` picks another). A missing file, a

@@ -93,19 +93,47 @@ cell surrounds a 2 x 2 place with 12 dummies, inside a guard ring.
 
 ## Structure check
 
-`python3 -m veegrid.checks.structure` reads the GDS with the klayout module and, for each entry
-of design/structure.toml, requires a closed p-tap ring (tap and psdm), a closed li ring and a
-closed met1 ring round the named instance, with licon in the tap and mcon under the met1, and the
-met1 ring on the net of the named label through li, mcon, met1, via, met2, via2 and met3. A gap
-of one grid step in any of the three rings fails. It prints `guard ring missing` with the cell's
-name and exits 1 when a ring is absent, broken or untied, and exits 2 on a missing or garbled
-configuration or GDS, a missing cell or a missing instance. `make check` runs it on the build.
+`python3 -m veegrid.checks.structure` reads the GDS with the klayout module and holds every cell
+on design/structure.toml to the rules below. The same list is read by `make`, which stops when a
+cell that draws a guard ring, itself or through the cells it places, is missing from it or is
+listed with another number of rings, so a new ringed cell can't be left out. `make check` runs
+the check on every listed cell, and `python3 -m veegrid.checks.structure CELL ...` on the named
+ones.
 
-| cell | instance | net |
+| cell | core | rings |
 |---|---|---|
-| cc_mirror | Xcore | vss |
-| dummy_ring | Xcore | vss |
+| unit_cell | | 1 |
+| abut_unit_cell | | 4 |
+| cc_mirror | cc_mirror_core | 1 |
+| abut_cc_mirror | cc_mirror_core | 4 |
+| guard_ring | | 1 |
+| abut_guard_ring | | 4 |
+| dummy_ring | dummy_ring_core | 1 |
+| abut_dummy_ring | dummy_ring_core | 4 |
+
+A ring is a closed band of p-tap (tap and psdm) with a hole. Where a core is named, every
+placement of the core cell, at any depth, must sit in the opening of a ring of its own, and a
+plate of tap over the whole core is no ring. Every ring must meet these rules.
+
+| rule | why |
+|---|---|
+| The cell holds exactly the listed number of closed p-tap rings. | An abutment cell whose copies lost their rings fails, since every copy counts. |
+| No point of the ring's tap lies more than 1.0 um from a licon, and no point of the li over it more than 1.0 um from an mcon, measured as \|dx\| + \|dy\|. | Contacts on one side only leave tens of microns of tap reached through diffusion. 1.0 um keeps any point within about two squares of p+ diffusion of a contact (about 0.5 kOhm at the kit's high corner of 228 ohm/sq), small beside the substrate's spreading resistance, and leaves room over the drawn rings, whose largest distances are 0.31 um to a licon and 0.27 um to an mcon. |
+| The li and met1 over the ring each close round its opening. | A gap of one grid step fails. |
+| The ring's tap touches neither nwell nor dnwell. | A p-tap inside an n-well or a deep n-well contacts no substrate. |
+| Every top-level pin labelled with the ring's net (vss) is on one net of drawn li and metal, and each ring's met1 is on that net. | A label alone does not join metal, and Magic would join same-named labels in extraction and hide the open from LVS. |
+| Every diff, poly, capm and cap2m shape of the cell lies in the opening of a ring. | A device drawn beside the ring is not guarded, however well the ring is drawn round the core. |
+
+A missing or short ring prints `guard ring missing` with the cell's name and the place, and any
+other broken rule prints `guard ring faulty`. Both exit 1. A missing or garbled configuration or
+GDS, a missing cell, a cell that places no core and a cell asked for but not listed exit 2. The
+tests in tests/test_structure.py draw each broken ring as a small GDS: contacts on one side and a
+contact gap 20 nm past the reach, a device outside the ring, a ring labelled vss but not joined
+to the pin, rings in nwell and in dnwell, and an abutment cell with a copy that lost its ring.
+tests/test_ring_list.py holds the build to the list.
 
 The planted fault guard_removed (tests/faults/guard_removed.patch) drops the ring's shapes from
-cc_mirror's top cell in a copy of the project, and its entry in signoff/dac10_ci.toml expects the
-check to print `guard ring missing`. The ring round cs_array joins the check with the tiler.
+cc_mirror's top cell in a copy of the project. Its entry in signoff/dac10_ci.toml builds
+cc_mirror and abut_cc_mirror and checks only those two cells, so the message comes from the ring
+that it removes whichever other cells are built, and expects `guard ring missing`. The ring
+round cs_array joins the check with the tiler.
