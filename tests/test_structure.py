@@ -194,11 +194,11 @@ def test_no_ring_without_core_fails(tmp_path):
 # kind 1: contacts
 
 def test_licon_on_one_side_only_fails(tmp_path):
-    fails_with(tmp_path, f"more than {CONTACT_REACH:g} um from a licon", "faulty", sides="left")
+    fails_with(tmp_path, f"more than {CONTACT_REACH:g} um from licon", "faulty", sides="left")
 
 
 def test_mcon_on_one_side_only_fails(tmp_path):
-    fails_with(tmp_path, f"more than {CONTACT_REACH:g} um from an mcon", "faulty", via_sides="left")
+    fails_with(tmp_path, f"more than {CONTACT_REACH:g} um from mcon", "faulty", via_sides="left")
 
 
 def test_licon_gap_at_the_reach_passes(tmp_path):
@@ -207,7 +207,7 @@ def test_licon_gap_at_the_reach_passes(tmp_path):
 
 
 def test_licon_gap_just_past_the_reach_fails(tmp_path):
-    fails_with(tmp_path, "from a licon", "faulty", contact_gap=int(2 * CONTACT_REACH * 1000) + 20)
+    fails_with(tmp_path, "from licon", "faulty", contact_gap=int(2 * CONTACT_REACH * 1000) + 20)
 
 
 def test_ring_without_licon_fails(tmp_path):

@@ -239,30 +239,34 @@ def pin_nets(layout, top, conductors, net):
     return nets, sum(texts.count() for texts in pins.values())
 
 
-def ring_faults(shapes, ring, opening, around, net, tied):
+def reach_fault(band, contacts, reach, what):
+    """Text when some point of band lies farther than reach (|dx| + |dy|, in dbu) from contacts."""
+    if contacts.is_empty():
+        return f"has no {what}"
+    far = band - contacts.sized(reach, reach, 0)
+    if not far.is_empty():
+        return f"has a point more than {CONTACT_REACH:g} um from {what} at {where(far)}"
+    return None
+
+
+def ring_faults(shapes, ring, opening, around, net, tied, reach):
     """Faults of one closed p-tap ring, each as text."""
     faults = []
     well = (shapes["nwell"] + shapes["dnwell"]) & ring
     if not well.is_empty():
         faults.append(f"p-tap ring {around} lies in n-well at {where(well)}, so it ties no substrate")
 
-    contacts = shapes["licon"] & ring
-    far = ring - contacts.sized(int(CONTACT_REACH * 1000), int(CONTACT_REACH * 1000), 0)
-    if contacts.is_empty():
-        faults.append(f"p-tap ring {around} has no licon")
-    elif not far.is_empty():
-        faults.append(f"p-tap ring {around} has tap more than {CONTACT_REACH:g} um from a licon at {where(far)}")
+    fault = reach_fault(ring, shapes["licon"] & ring, reach, "licon")
+    if fault:
+        faults.append(f"p-tap ring {around} {fault}")
 
     if closed_around(shapes["li"], opening) is None:
         faults.append(f"no closed li ring {around}")
     else:
         band = shapes["li"] & ring
-        vias = shapes["mcon"] & band
-        far = band - vias.sized(int(CONTACT_REACH * 1000), int(CONTACT_REACH * 1000), 0)
-        if vias.is_empty():
-            faults.append(f"li ring {around} has no mcon")
-        elif not far.is_empty():
-            faults.append(f"li ring {around} has li more than {CONTACT_REACH:g} um from an mcon at {where(far)}")
+        fault = reach_fault(band, shapes["mcon"] & band, reach, "mcon")
+        if fault:
+            faults.append(f"li ring {around} {fault}")
 
     metal = closed_around(shapes["met1"], opening)
     if metal is None:
@@ -307,7 +311,7 @@ def cell_faults(layout, top, entry):
     for ring, opening in rings:
         openings += opening
         around = f"around {core}" if core else "at " + where(opening)
-        faulty += ring_faults(shapes, ring, opening, around, net, tied)
+        faulty += ring_faults(shapes, ring, opening, around, net, tied, round(CONTACT_REACH / layout.dbu))
 
     # every device of the cell inside a ring
     devices = db.Region()
