@@ -11,7 +11,7 @@ the seconds of each check. The build's time is what remains of `make check`.
 | install and pytest | 8 | install 3 s, pytest 5.5 s | packages were already present |
 | build (`make`) | not in the plan's table | about 10 s | Magic and xschem for 8 cells and 2 cores |
 | drc, lvs, pex and lef | 20 | drc 7 s, lvs 2 s, pex 2 s, lef 0 s | 8 of the planned 25 cells |
-| structure check | in the line of the faults | under 1 s | 2 rings |
+| structure check | in the line of the faults | under 1 s | 8 cells, 20 rings (run at commit 4a70aa0 by hand, outside a CI log) |
 | startup and rout | 5 | spec check 2 s for 5 rout runs | no startup bench yet |
 | static, spectrum, carry, gradient, macromodel, coupling | 43 | not run | benches not built |
 | faults | 22 | 3 s for guard_removed | the other four faults are not built |
