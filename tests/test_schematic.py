@@ -177,3 +177,86 @@ def test_floating_gate_raises(tmp_path):
 def test_device_without_width_is_refused(width):
     with pytest.raises(ValueError):
         Device("M1", NFET, width, 0.15, d="a", g="g", s="vss", b="vss")
+
+
+# drawing
+
+def cascode_pair():
+    ports = [Port("outp", "out"), Port("outn", "out"), Port("inp", "in"), Port("inn", "in"),
+             Port("vb", "in"), Port("vdd", "inout"), Port("vss", "inout")]
+    return Cell("cascode_pair", ports, devices=[
+        Device("M1", NFET, 1.0, 1.0, d="tail", g="vb", s="vss", b="vss"),
+        Device("M2", NFET, 1.0, 0.15, d="outp", g="inp", s="tail", b="vss"),
+        Device("M3", NFET, 1.0, 0.15, d="outn", g="inn", s="tail", b="vss"),
+    ])
+
+
+def components(text, symbol):
+    found = []
+    for line in text.splitlines():
+        if line.startswith(f"C {{{symbol}}}"):
+            words = line.split()
+            found.append((float(words[2]), float(words[3]), line))
+    return found
+
+
+def test_stack_is_wired_with_the_pair_over_its_tail(tmp_path):
+    text = write_schematic(cascode_pair(), tmp_path).read_text()
+    devices = {line.split("name=")[1].split()[0]: (x, y)
+               for x, y, line in components(text, "sky130_fd_pr/nfet3_01v8.sym")}
+    assert devices["M2"][1] == devices["M3"][1] < devices["M1"][1]
+    assert devices["M2"][0] + devices["M3"][0] == 2 * devices["M1"][0]
+
+    # tail is wired, and named on its wire only
+    wires = [line for line in text.splitlines() if line.startswith("N ") and line.endswith("{lab=tail}")]
+    assert len(wires) >= 4
+    assert [line.split("lab=")[1] for _, _, line in components(text, "lab_wire.sym")] == ["tail}"]
+    pin_labels = sorted(line.split("lab=")[1].rstrip("}") for _, _, line in components(text, "lab_pin.sym"))
+    assert pin_labels == ["inn", "inp", "outn", "outp", "vb", "vss"]
+
+
+def test_stack_netlists_as_described(tmp_path):
+    cell = cascode_pair()
+    write([cell], tmp_path)
+    cards = subcircuits(netlist(cell.name, tmp_path, tmp_path / "out.spice").read_text())[cell.name]["cards"]
+    for device in cell.devices:
+        assert cards[f"X{device.name}"][:5] == [device.d, device.g, device.s, device.b, NFET]
+
+
+def test_symbol_puts_inputs_left_outputs_right_and_supplies_top_and_bottom(tmp_path):
+    text = write_symbol(cascode_pair(), tmp_path).read_text()
+    pins = {}
+    for line in text.splitlines():
+        if line.startswith("B 5 "):
+            x0, y0, x1, y1 = (float(word) for word in line.split()[2:6])
+            pins[line.split("name=")[1].split()[0]] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    assert all(pins[name][0] < 0 for name in ("inp", "inn", "vb"))
+    assert all(pins[name][0] > 0 for name in ("outp", "outn"))
+    assert pins["vdd"][1] < min(y for name, (_, y) in pins.items() if name not in ("vdd", "vss"))
+    assert pins["vss"][1] > max(y for name, (_, y) in pins.items() if name not in ("vdd", "vss"))
+
+
+def test_wires_of_two_nets_that_touch_are_refused():
+    from veegrid.schematic.xschem import _Sheet
+    sheet = _Sheet()
+    sheet.wire((0, 0), (0, 100), "a")
+    sheet.wire((0, 100), (50, 100), "a")
+    with pytest.raises(ValueError, match="would touch a wire of a"):
+        sheet.wire((0, 50), (40, 50), "b")
+    sheet.pins.append(("c", (200, 0)))
+    with pytest.raises(ValueError, match="would touch a pin of c"):
+        sheet.wire((100, 0), (300, 0), "b")
+    sheet.wire((100, 10), (300, 10), "b")
+
+
+def test_kit_symbol_with_other_pins_is_refused(monkeypatch):
+    from veegrid.schematic import xschem
+    monkeypatch.setattr(xschem, "read_pins", lambda path: {"D": (20.0, -40.0), "G": (-20.0, 0.0), "S": (20.0, 30.0)})
+    with pytest.raises(ValueError, match="the stacks are drawn for"):
+        xschem._device_symbol(NFET)
+
+
+def test_abutment_instances_are_named_by_orientation():
+    from veegrid.blocks import abut
+    names = [instance.name for instance in abut.describe(nfet_pair()).instances]
+    assert names == ["nfet_pair_r0", "nfet_pair_mirror_x", "nfet_pair_mirror_y", "nfet_pair_r180"]

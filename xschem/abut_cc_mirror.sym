@@ -11,32 +11,32 @@ L 4 -60 -100 60 -100 {}
 L 4 60 -100 60 100 {}
 L 4 60 100 -60 100 {}
 L 4 -60 100 -60 -100 {}
-L 4 80 -80 60 -80 {}
-L 4 80 -60 60 -60 {}
-L 4 80 -40 60 -40 {}
-L 4 80 -20 60 -20 {}
-L 4 80 0 60 0 {}
-L 4 80 20 60 20 {}
-L 4 80 40 60 40 {}
-L 4 80 60 60 60 {}
-L 4 80 80 60 80 {}
-B 5 77.5 -82.5 82.5 -77.5 {name=vb1_0 dir=inout}
-B 5 77.5 -62.5 82.5 -57.5 {name=vb2_0 dir=inout}
-B 5 77.5 -42.5 82.5 -37.5 {name=vb1_1 dir=inout}
-B 5 77.5 -22.5 82.5 -17.5 {name=vb2_1 dir=inout}
-B 5 77.5 -2.5 82.5 2.5 {name=vb1_2 dir=inout}
-B 5 77.5 17.5 82.5 22.5 {name=vb2_2 dir=inout}
-B 5 77.5 37.5 82.5 42.5 {name=vb1_3 dir=inout}
-B 5 77.5 57.5 82.5 62.5 {name=vb2_3 dir=inout}
-B 5 77.5 77.5 82.5 82.5 {name=vss dir=inout}
-T {vb1_0} 55 -86 0 1 0.2 0.2 {}
-T {vb2_0} 55 -66 0 1 0.2 0.2 {}
-T {vb1_1} 55 -46 0 1 0.2 0.2 {}
-T {vb2_1} 55 -26 0 1 0.2 0.2 {}
-T {vb1_2} 55 -6 0 1 0.2 0.2 {}
-T {vb2_2} 55 14 0 1 0.2 0.2 {}
-T {vb1_3} 55 34 0 1 0.2 0.2 {}
-T {vb2_3} 55 54 0 1 0.2 0.2 {}
-T {vss} 55 74 0 1 0.2 0.2 {}
+L 4 80 -70 60 -70 {}
+L 4 80 -50 60 -50 {}
+L 4 80 -30 60 -30 {}
+L 4 80 -10 60 -10 {}
+L 4 80 10 60 10 {}
+L 4 80 30 60 30 {}
+L 4 80 50 60 50 {}
+L 4 80 70 60 70 {}
+L 4 0 120 0 100 {}
+B 5 77.5 -72.5 82.5 -67.5 {name=vb1_0 dir=inout}
+B 5 77.5 -52.5 82.5 -47.5 {name=vb2_0 dir=inout}
+B 5 77.5 -32.5 82.5 -27.5 {name=vb1_1 dir=inout}
+B 5 77.5 -12.5 82.5 -7.5 {name=vb2_1 dir=inout}
+B 5 77.5 7.5 82.5 12.5 {name=vb1_2 dir=inout}
+B 5 77.5 27.5 82.5 32.5 {name=vb2_2 dir=inout}
+B 5 77.5 47.5 82.5 52.5 {name=vb1_3 dir=inout}
+B 5 77.5 67.5 82.5 72.5 {name=vb2_3 dir=inout}
+B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
+T {vb1_0} 55 -76 0 1 0.2 0.2 {}
+T {vb2_0} 55 -56 0 1 0.2 0.2 {}
+T {vb1_1} 55 -36 0 1 0.2 0.2 {}
+T {vb2_1} 55 -16 0 1 0.2 0.2 {}
+T {vb1_2} 55 4 0 1 0.2 0.2 {}
+T {vb2_2} 55 24 0 1 0.2 0.2 {}
+T {vb1_3} 55 44 0 1 0.2 0.2 {}
+T {vb2_3} 55 64 0 1 0.2 0.2 {}
+T {vss} 0 84 0 0 0.2 0.2 {hcenter=true}
 T {@symname} -60 -125 0 0 0.25 0.25 {}
-T {@name} -60 105 0 0 0.25 0.25 {}
+T {@name} -60 125 0 0 0.25 0.25 {}

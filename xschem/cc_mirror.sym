@@ -11,14 +11,14 @@ L 4 -60 -40 60 -40 {}
 L 4 60 -40 60 40 {}
 L 4 60 40 -60 40 {}
 L 4 -60 40 -60 -40 {}
-L 4 80 -20 60 -20 {}
-L 4 80 0 60 0 {}
-L 4 80 20 60 20 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=vb1 dir=inout}
-B 5 77.5 -2.5 82.5 2.5 {name=vb2 dir=inout}
-B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
-T {vb1} 55 -26 0 1 0.2 0.2 {}
-T {vb2} 55 -6 0 1 0.2 0.2 {}
-T {vss} 55 14 0 1 0.2 0.2 {}
+L 4 80 -10 60 -10 {}
+L 4 80 10 60 10 {}
+L 4 0 60 0 40 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=vb1 dir=inout}
+B 5 77.5 7.5 82.5 12.5 {name=vb2 dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {vb1} 55 -16 0 1 0.2 0.2 {}
+T {vb2} 55 4 0 1 0.2 0.2 {}
+T {vss} 0 24 0 0 0.2 0.2 {hcenter=true}
 T {@symname} -60 -65 0 0 0.25 0.25 {}
-T {@name} -60 45 0 0 0.25 0.25 {}
+T {@name} -60 65 0 0 0.25 0.25 {}

@@ -11,11 +11,11 @@ L 4 -60 -30 60 -30 {}
 L 4 60 -30 60 30 {}
 L 4 60 30 -60 30 {}
 L 4 -60 30 -60 -30 {}
-L 4 80 -10 60 -10 {}
-L 4 80 10 60 10 {}
-B 5 77.5 -12.5 82.5 -7.5 {name=drain dir=inout}
-B 5 77.5 7.5 82.5 12.5 {name=vss dir=inout}
-T {drain} 55 -16 0 1 0.2 0.2 {}
-T {vss} 55 4 0 1 0.2 0.2 {}
+L 4 80 0 60 0 {}
+L 4 0 50 0 30 {}
+B 5 77.5 -2.5 82.5 2.5 {name=drain dir=inout}
+B 5 -2.5 47.5 2.5 52.5 {name=vss dir=inout}
+T {drain} 55 -6 0 1 0.2 0.2 {}
+T {vss} 0 14 0 0 0.2 0.2 {hcenter=true}
 T {@symname} -60 -55 0 0 0.25 0.25 {}
-T {@name} -60 35 0 0 0.25 0.25 {}
+T {@name} -60 55 0 0 0.25 0.25 {}

@@ -7,30 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -50 60 -50 {}
-L 4 60 -50 60 50 {}
-L 4 60 50 -60 50 {}
-L 4 -60 50 -60 -50 {}
-L 4 80 -30 60 -30 {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
 L 4 80 -10 60 -10 {}
+L 4 80 10 60 10 {}
 L 4 -80 -30 -60 -30 {}
 L 4 -80 -10 -60 -10 {}
 L 4 -80 10 -60 10 {}
 L 4 -80 30 -60 30 {}
-L 4 80 10 60 10 {}
-B 5 77.5 -32.5 82.5 -27.5 {name=outp dir=out}
-B 5 77.5 -12.5 82.5 -7.5 {name=outn dir=out}
+L 4 0 80 0 60 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=outp dir=out}
+B 5 77.5 7.5 82.5 12.5 {name=outn dir=out}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=inp dir=in}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=inn dir=in}
 B 5 -82.5 7.5 -77.5 12.5 {name=vb1 dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=vb2 dir=in}
-B 5 77.5 7.5 82.5 12.5 {name=vss dir=inout}
-T {outp} 55 -36 0 1 0.2 0.2 {}
-T {outn} 55 -16 0 1 0.2 0.2 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+T {outp} 55 -16 0 1 0.2 0.2 {}
+T {outn} 55 4 0 1 0.2 0.2 {}
 T {inp} -55 -36 0 0 0.2 0.2 {}
 T {inn} -55 -16 0 0 0.2 0.2 {}
 T {vb1} -55 4 0 0 0.2 0.2 {}
 T {vb2} -55 24 0 0 0.2 0.2 {}
-T {vss} 55 4 0 1 0.2 0.2 {}
-T {@symname} -60 -75 0 0 0.25 0.25 {}
-T {@name} -60 55 0 0 0.25 0.25 {}
+T {vss} 0 44 0 0 0.2 0.2 {hcenter=true}
+T {@symname} -60 -85 0 0 0.25 0.25 {}
+T {@name} -60 85 0 0 0.25 0.25 {}

@@ -3,8 +3,13 @@
 from ..layout.tcl import Box, Layout
 from ..netlist import Cell, Instance, Port
 
-# magic orientation, mirror in x, mirror in y
-ORIENTATIONS = [("0", False, False), ("h", True, False), ("v", False, True), ("180", True, True)]
+# magic orientation, mirror in x, mirror in y, instance name suffix
+ORIENTATIONS = [("0", False, False, "r0"), ("h", True, False, "mirror_x"), ("v", False, True, "mirror_y"),
+                ("180", True, True, "r180")]
+
+
+def instance_name(primitive, index):
+    return f"{primitive}_{ORIENTATIONS[index][3]}"
 
 
 def _transform(box, boundary, mirror_x, mirror_y, x, y):
@@ -23,7 +28,7 @@ def describe(primitive, shared=("vss",)):
             pins[port.name] = net
             if port.name not in shared:
                 ports.append(Port(net, port.direction))
-        instances.append(Instance(f"X{index}", primitive.name, pins))
+        instances.append(Instance(instance_name(primitive.name, index), primitive.name, pins))
     ports += [port for port in primitive.ports if port.name in shared]
     return Cell(f"abut_{primitive.name}", ports, instances=instances)
 
@@ -32,10 +37,10 @@ def layout(primitive, primitive_layout, shared=("vss",)):
     """2 x 2 tiles, edge to edge, so that every side meets a mirrored copy of itself."""
     boundary = primitive_layout.boundary
     cell = Layout(f"abut_{primitive.name}")
-    for index, (orientation, mirror_x, mirror_y) in enumerate(ORIENTATIONS):
+    for index, (orientation, mirror_x, mirror_y, _) in enumerate(ORIENTATIONS):
         x = boundary.width * (index % 2)
         y = boundary.height * (index // 2)
-        cell.place(primitive.name, f"X{index}", x, y, orientation)
+        cell.place(primitive.name, "X" + instance_name(primitive.name, index), x, y, orientation)
         for text, layer, box, direction, use in primitive_layout.labels:
             name = text if text in shared else f"{text}_{index}"
             if text in shared and index:

@@ -59,32 +59,60 @@ def _device_symbol(model):
     if not model.startswith(KIT_PREFIX):
         raise ValueError(f"model {model} is not a {KIT_PREFIX} device")
     short = model[len(KIT_PREFIX):]
-    reference = f"sky130_fd_pr/{short}.sym"
+    # the three-terminal symbol shows the body as text, which keeps the stacks free of body wires
+    reference = f"sky130_fd_pr/{short.replace('fet_', 'fet3_', 1)}.sym"
     path = kit_folder() / reference
     if not path.is_file():
         raise ValueError(f"no kit symbol for {model} ({path})")
-    return reference, short, read_pins(path)
+    pins = read_pins(path)
+    if pins != DEVICE_PINS:
+        raise ValueError(f"kit symbol {reference} has pins {pins}, the stacks are drawn for {DEVICE_PINS}")
+    return reference, short, pins
 
 
-def _label(number, x, y, offset, net):
-    flip = 1 if offset > 0 else 0
-    return f"C {{lab_pin.sym}} {_num(x)} {_num(y)} 0 {flip} {{name=l{number} lab={net}}}"
+GROUND = "vss"
+SUPPLY_PREFIX = "vdd"
+DEVICE_PINS = {"D": (20.0, -30.0), "G": (-20.0, 0.0), "S": (20.0, 30.0)}
+
+LEVEL_PITCH = 140
+COLUMN_PITCH = 240
+GROUP_GAP = 160
+TRUNK_STEP = 10
+GATE_JOG = 20
+
+
+def _side(port):
+    """Where a port sits on the symbol: left, right, top or bottom."""
+    if port.name == GROUND:
+        return "bottom"
+    if port.name.startswith(SUPPLY_PREFIX):
+        return "top"
+    return "left" if port.direction == "in" else "right"
 
 
 def write_symbol(cell, folder):
     _check_name("cell", cell.name)
-    left = [port for port in cell.ports if port.direction == "in"]
-    right = [port for port in cell.ports if port.direction != "in"]
-    rows = max(len(left), len(right), 1)
-    top = -(PIN_PITCH // 2) * (rows - 1)
-    half = -top + PIN_PITCH
+    sides = {"left": [], "right": [], "top": [], "bottom": []}
+    for port in cell.ports:
+        _check_name("port", port.name)
+        sides[_side(port)].append(port)
+    rows = max(len(sides["left"]), len(sides["right"]), 1)
+    columns = max(len(sides["top"]), len(sides["bottom"]), 1)
+    half_height = PIN_PITCH * (rows + 1) // 2 + 10
+    half_width = max(60, 20 * (columns + 1))
 
-    # pin positions by side
+    # pin places and the end of each pin stub on the body
     places = {}
-    for side, ports in ((-1, left), (1, right)):
+    for side, ports in sides.items():
         for index, port in enumerate(ports):
-            _check_name("port", port.name)
-            places[port.name] = (side, top + PIN_PITCH * index)
+            if side in ("left", "right"):
+                sign = -1 if side == "left" else 1
+                y = -PIN_PITCH * (len(ports) - 1) / 2 + PIN_PITCH * index
+                places[port.name] = ((sign * (half_width + 20), y), (sign * half_width, y))
+            else:
+                sign = -1 if side == "top" else 1
+                x = -40 * (len(ports) - 1) / 2 + 40 * index
+                places[port.name] = ((x, sign * (half_height + 20)), (x, sign * half_height))
 
     lines = [
         VERSION,
@@ -98,29 +126,33 @@ def write_symbol(cell, folder):
         "E {}",
     ]
 
-    # body
-    lines.append(f"L 4 -60 {-half} 60 {-half} {{}}")
-    lines.append(f"L 4 60 {-half} 60 {half} {{}}")
-    lines.append(f"L 4 60 {half} -60 {half} {{}}")
-    lines.append(f"L 4 -60 {half} -60 {-half} {{}}")
+    # body and pin stubs
+    w, h = half_width, half_height
+    lines += [f"L 4 {-w} {-h} {w} {-h} {{}}", f"L 4 {w} {-h} {w} {h} {{}}",
+              f"L 4 {w} {h} {-w} {h} {{}}", f"L 4 {-w} {h} {-w} {-h} {{}}"]
     for port in cell.ports:
-        side, y = places[port.name]
-        lines.append(f"L 4 {side * 80} {y} {side * 60} {y} {{}}")
+        (x, y), (bx, by) = places[port.name]
+        lines.append(f"L 4 {_num(x)} {_num(y)} {_num(bx)} {_num(by)} {{}}")
 
     # pins, in port order so @pinlist follows cell.ports
     for port in cell.ports:
-        side, y = places[port.name]
-        x = side * 80
+        (x, y), _ = places[port.name]
         lines.append(f"B 5 {_num(x - 2.5)} {_num(y - 2.5)} {_num(x + 2.5)} {_num(y + 2.5)} "
                      f"{{name={port.name} dir={port.direction}}}")
 
-    # text
+    # pin names inside the body
     for port in cell.ports:
-        side, y = places[port.name]
-        flip = 1 if side > 0 else 0
-        lines.append(f"T {{{port.name}}} {side * 55} {y - 6} 0 {flip} 0.2 0.2 {{}}")
-    lines.append(f"T {{@symname}} -60 {-half - 25} 0 0 0.25 0.25 {{}}")
-    lines.append(f"T {{@name}} -60 {half + 5} 0 0 0.25 0.25 {{}}")
+        side = _side(port)
+        _, (bx, by) = places[port.name]
+        if side == "left":
+            lines.append(f"T {{{port.name}}} {_num(bx + 5)} {_num(by - 6)} 0 0 0.2 0.2 {{}}")
+        elif side == "right":
+            lines.append(f"T {{{port.name}}} {_num(bx - 5)} {_num(by - 6)} 0 1 0.2 0.2 {{}}")
+        else:
+            offset = 4 if side == "top" else -16
+            lines.append(f"T {{{port.name}}} {_num(bx)} {_num(by + offset)} 0 0 0.2 0.2 {{hcenter=true}}")
+    lines.append(f"T {{@symname}} {-w} {-h - 25} 0 0 0.25 0.25 {{}}")
+    lines.append(f"T {{@name}} {-w} {h + 25} 0 0 0.25 0.25 {{}}")
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -129,44 +161,236 @@ def write_symbol(cell, folder):
     return path
 
 
+class _Sheet:
+    """Lines of a schematic, with a guard against wires of two nets that touch."""
+
+    def __init__(self):
+        self.lines = []
+        self.wires = []
+        self.pins = []
+        self.labels = 0
+
+    def wire(self, start, end, net):
+        if start == end:
+            return
+        (x1, y1), (x2, y2) = start, end
+        for other, (a, b) in self.wires:
+            if other != net and _touches(start, end, a, b):
+                raise ValueError(f"wire of {net} would touch a wire of {other} at {a} {b}")
+        for other, point in self.pins:
+            if other != net and _on_segment(point, start, end):
+                raise ValueError(f"wire of {net} would touch a pin of {other} at {point}")
+        self.wires.append((net, (start, end)))
+        self.lines.append(f"N {_num(x1)} {_num(y1)} {_num(x2)} {_num(y2)} {{lab={net}}}")
+
+    def label(self, point, net, text_right, symbol="lab_pin.sym", rotation=0):
+        self.labels += 1
+        flip = 1 if text_right else 0
+        self.lines.append(f"C {{{symbol}}} {_num(point[0])} {_num(point[1])} {rotation} {flip} "
+                          f"{{name=l{self.labels} lab={net}}}")
+
+
+def _on_segment(point, a, b):
+    (x, y), (x1, y1), (x2, y2) = point, a, b
+    if x1 == x2:
+        return x == x1 and min(y1, y2) <= y <= max(y1, y2)
+    return y == y1 and min(x1, x2) <= x <= max(x1, x2)
+
+
+def _touches(start, end, a, b):
+    """True when either end of one segment lies on the other, or the two overlap."""
+    return _on_segment(start, a, b) or _on_segment(end, a, b) or _on_segment(a, start, end) or _on_segment(b, start, end)
+
+
+def _stacks(devices):
+    """Devices grouped by the channel nets they share, ground aside; all-ground devices go last."""
+    parent = list(range(len(devices)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    by_net = {}
+    for index, device in enumerate(devices):
+        for net in (device.d, device.s):
+            if net != GROUND:
+                by_net.setdefault(net, []).append(index)
+    for members in by_net.values():
+        for index in members[1:]:
+            parent[root(index)] = root(members[0])
+
+    groups = {}
+    grounded = []
+    for index, device in enumerate(devices):
+        if device.d == GROUND and device.s == GROUND:
+            grounded.append(index)
+        else:
+            groups.setdefault(root(index), []).append(index)
+    stacks = list(groups.values())
+    if grounded:
+        stacks.append(grounded)
+    return stacks
+
+
+def _levels(devices, members):
+    """Level of each device in its stack: 0 on ground, one above the device that feeds its source."""
+    levels = {}
+
+    def level(index, seen=()):
+        if index not in levels:
+            device = devices[index]
+            below = [other for other in members
+                     if other != index and other not in seen and devices[other].d == device.s]
+            if device.s == GROUND or not below:
+                levels[index] = 0
+            else:
+                levels[index] = 1 + max(level(other, seen + (index,)) for other in below)
+        return levels[index]
+
+    for index in members:
+        level(index)
+    return levels
+
+
+def _draw_stack(sheet, devices, members, x0, outside, symbols):
+    """Draws one stack from x0 and returns its right edge."""
+    levels = _levels(devices, members)
+
+    # columns: devices fed by one device sit centred over it, so a pair reads as a pair
+    columns = {}
+    for level in sorted(set(levels.values())):
+        row = [index for index in members if levels[index] == level]
+        fed = {}
+        for index in row:
+            feeders = [other for other in members if levels[other] == level - 1
+                       and devices[other].d == devices[index].s]
+            fed.setdefault(columns[feeders[0]] if feeders else None, []).append(index)
+        used = []
+        for centre, group in sorted(fed.items(), key=lambda item: (item[0] is None, item[0] or 0)):
+            start = centre - (len(group) - 1) / 2 if centre is not None else 0
+            while any(abs(start + offset - other) < 1 for offset in range(len(group)) for other in used):
+                start += 0.5
+            for offset, index in enumerate(group):
+                columns[index] = start + offset
+                used.append(start + offset)
+    shift = -min(columns.values())
+    columns = {index: column + shift for index, column in columns.items()}
+
+    places = {index: (x0 + COLUMN_PITCH * columns[index], -LEVEL_PITCH * levels[index]) for index in members}
+    for index in members:
+        device = devices[index]
+        reference, short, _ = symbols[device.model]
+        x, y = places[index]
+        lines = f"C {{{reference}}} {x} {y} 0 0 {{name={device.name} W={_num(device.w)} L={_num(device.l)} "
+        lines += f"nf={device.nf} mult=1 body={device.b} model={short} spiceprefix=X}}"
+        sheet.lines.append(lines)
+
+    # pins of each net: (kind, point, level)
+    nets = {}
+    for index in members:
+        device = devices[index]
+        x, y = places[index]
+        sheet.pins += [(device.d, (x + 20, y - 30)), (device.g, (x - 20, y)), (device.s, (x + 20, y + 30))]
+    for index in members:
+        device = devices[index]
+        x, y = places[index]
+        if device.d == device.s:
+            sheet.wire((x + 20, y - 30), (x + 20, y + 30), device.d)
+            nets.setdefault(device.s, []).append(("S", (x + 20, y + 30), levels[index]))
+        else:
+            nets.setdefault(device.d, []).append(("D", (x + 20, y - 30), levels[index]))
+            nets.setdefault(device.s, []).append(("S", (x + 20, y + 30), levels[index]))
+        nets.setdefault(device.g, []).append(("G", (x - 20, y), levels[index]))
+
+    trunks = []
+    for net, pins in nets.items():
+        channel = [pin for pin in pins if pin[0] != "G"]
+        gates = [pin for pin in pins if pin[0] == "G"]
+        named = net in outside
+
+        # gates alone: a label on each
+        if not channel:
+            for _, point, _ in gates:
+                sheet.label(point, net, False)
+            continue
+
+        drains = [point for kind, point, _ in channel if kind == "D"]
+        sources = [point for kind, point, _ in channel if kind == "S"]
+        if drains and sources:
+            y = (min(p[1] for p in drains) + max(p[1] for p in sources)) / 2
+            step = -TRUNK_STEP
+        elif drains:
+            y = min(p[1] for p in drains) - 20
+            step = -TRUNK_STEP
+        else:
+            y = max(p[1] for p in sources) + 20
+            step = TRUNK_STEP
+        ends = [point[0] for _, point, _ in channel] + [point[0] - GATE_JOG for _, point, _ in gates]
+        low, high = min(ends), max(ends)
+        while any(other_y == y and other_low <= high and low <= other_high for other_y, other_low, other_high in trunks):
+            y += step
+        trunks.append((y, low, high))
+
+        for _, (x, py), _ in channel:
+            sheet.wire((x, py), (x, y), net)
+        for _, (x, py), _ in gates:
+            sheet.wire((x, py), (x - GATE_JOG, py), net)
+            sheet.wire((x - GATE_JOG, py), (x - GATE_JOG, y), net)
+        sheet.wire((low, y), (high, y), net)
+
+        # ports and nets that leave the stack get a pin label, inner nets a wire label
+        if named:
+            sheet.wire((high, y), (high + 20, y), net)
+            sheet.label((high + 20, y), net, True)
+        else:
+            sheet.label((high, y), net, True, "lab_wire.sym")
+
+    return max(x for x, _ in places.values()) + 120
+
+
+def _port_pins(sheet, cell, left, right):
+    """Port symbols: inputs in a column on the left, the rest on the right."""
+    inputs = [port for port in cell.ports if port.direction == "in"]
+    others = [port for port in cell.ports if port.direction != "in"]
+    for index, port in enumerate(cell.ports):
+        _check_name("port", port.name)
+        if port.direction == "in":
+            x, y = left, -LEVEL_PITCH + PORT_PITCH * inputs.index(port)
+        else:
+            x, y = right, -LEVEL_PITCH + PORT_PITCH * others.index(port)
+        sheet.lines.append(f"C {{{PORT_SYMBOLS[port.direction]}}} {_num(x)} {_num(y)} 0 0 "
+                           f"{{name=p{index + 1} lab={port.name}}}")
+
+
 def write_schematic(cell, folder):
     _check_name("cell", cell.name)
     folder = Path(folder)
-    lines = [
-        VERSION,
-        f"T {{{BANNER}}} {PORT_COLUMN} -160 0 0 0.3 0.3 {{}}",
-        "G {}",
-        "K {}",
-        "V {}",
-        "S {}",
-        "E {}",
-    ]
-    labels = 0
+    sheet = _Sheet()
 
-    # ports
-    for index, port in enumerate(cell.ports):
-        _check_name("port", port.name)
-        lines.append(f"C {{{PORT_SYMBOLS[port.direction]}}} {PORT_COLUMN} {index * PORT_PITCH} 0 0 "
-                     f"{{name=p{index + 1} lab={port.name}}}")
-
-    # devices
+    # devices, in stacks
     symbols = {}
-    for index, device in enumerate(cell.devices):
+    for device in cell.devices:
         _check_name("device", device.name)
+        for net in (device.d, device.g, device.s, device.b):
+            _check_name("net", net)
         if device.model not in symbols:
             symbols[device.model] = _device_symbol(device.model)
-        reference, short, pins = symbols[device.model]
-        x = DEVICE_PITCH * (index % COLUMNS)
-        y = DEVICE_PITCH * (index // COLUMNS)
-        lines.append(f"C {{{reference}}} {x} {y} 0 0 {{name={device.name} W={_num(device.w)} "
-                     f"L={_num(device.l)} nf={device.nf} mult=1 model={short} spiceprefix=X}}")
-        for terminal, net in zip("DGSB", (device.d, device.g, device.s, device.b)):
-            if terminal not in pins:
-                raise ValueError(f"kit symbol {reference} has no pin {terminal}")
-            _check_name("net", net)
-            labels += 1
-            px, py = pins[terminal]
-            lines.append(_label(labels, x + px, y + py, px, net))
+    stacks = _stacks(cell.devices)
+    x = 0
+    for members in stacks:
+        # a net is named with a pin label where it is a port or reaches another stack
+        elsewhere = set(cell.port_names())
+        for other in stacks:
+            if other is not members:
+                for index in other:
+                    device = cell.devices[index]
+                    elsewhere |= {device.d, device.g, device.s}
+        for instance in cell.instances:
+            elsewhere |= set(instance.pins.values())
+        x = _draw_stack(sheet, cell.devices, members, x, elsewhere, symbols) + GROUP_GAP
+    right = x
 
     # subcell instances
     subcells = {}
@@ -176,25 +400,33 @@ def write_schematic(cell, folder):
             if not path.is_file():
                 raise FileNotFoundError(f"{path} is missing, write the symbol of {instance.cell} first")
             subcells[instance.cell] = read_pins(path)
-    reach = max((abs(py) for pins in subcells.values() for _, py in pins.values()), default=0) + 40
-    row_pitch = 2 * reach + 80
-    first_row = DEVICE_PITCH * math.ceil(len(cell.devices) / COLUMNS) + reach
-    for index, instance in enumerate(cell.instances):
-        _check_name("instance", instance.name)
-        pins = subcells[instance.cell]
-        if set(instance.pins) != set(pins):
-            raise ValueError(f"instance {instance.name}: pins {sorted(instance.pins)} "
-                             f"do not match {instance.cell}.sym {sorted(pins)}")
-        x = INSTANCE_PITCH * (index % COLUMNS)
-        y = first_row + row_pitch * (index // COLUMNS)
-        # X prefix as in Cell.spice()
-        lines.append(f"C {{{instance.cell}.sym}} {x} {_num(y)} 0 0 {{name=X{instance.name}}}")
-        for pin, (px, py) in pins.items():
-            net = instance.pins[pin]
-            _check_name("net", net)
-            labels += 1
-            lines.append(_label(labels, x + px, y + py, px, net))
+    bottom = max(120, -LEVEL_PITCH + PORT_PITCH * len(cell.ports))
+    if cell.instances:
+        reach_x = max(abs(px) for pins in subcells.values() for px, _ in pins.values()) + 120
+        reach_y = max(abs(py) for pins in subcells.values() for _, py in pins.values()) + 80
+        for index, instance in enumerate(cell.instances):
+            _check_name("instance", instance.name)
+            pins = subcells[instance.cell]
+            if set(instance.pins) != set(pins):
+                raise ValueError(f"instance {instance.name}: pins {sorted(instance.pins)} "
+                                 f"do not match {instance.cell}.sym {sorted(pins)}")
+            ix = right + reach_x + 2 * reach_x * (index % 2)
+            iy = 2 * reach_y * (index // 2)
+            # X prefix as in Cell.spice()
+            sheet.lines.append(f"C {{{instance.cell}.sym}} {_num(ix)} {_num(iy)} 0 0 {{name=X{instance.name}}}")
+            for pin, (px, py) in pins.items():
+                net = instance.pins[pin]
+                _check_name("net", net)
+                if abs(px) >= abs(py):
+                    sheet.label((ix + px, iy + py), net, px > 0)
+                else:
+                    sheet.label((ix + px, iy + py), net, False, rotation=3 if py > 0 else 1)
+        right += 4 * reach_x
+        bottom = max(bottom, 2 * reach_y * ((len(cell.instances) + 1) // 2))
 
+    _port_pins(sheet, cell, -160, right + 40)
+    lines = [VERSION, f"T {{{BANNER}}} -160 {bottom + 60} 0 0 0.3 0.3 {{}}",
+             "G {}", "K {}", "V {}", "S {}", "E {}"] + sheet.lines
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell.name}.sch"
     path.write_text("\n".join(lines) + "\n")
@@ -216,12 +448,17 @@ def _undefined_subcircuits(text):
     return missing
 
 
-def netlist(cell_name, folder, out_path):
-    """Netlist folder/<cell_name>.sch with xschem into out_path, in LVS form."""
+def netlist(cell_name, folder, out_path, rcfile=None):
+    """Netlist folder/<cell_name>.sch with xschem into out_path, in LVS form.
+
+    Without rcfile the kit's xschemrc is read and folder is put first on the library path;
+    with one, that file alone sets the path.
+    """
     executable = shutil.which("xschem")
     if executable is None:
         raise RuntimeError("xschem is not on PATH")
-    rcfile = kit_folder() / "xschemrc"
+    own_path = rcfile is None
+    rcfile = Path(rcfile).resolve() if rcfile else kit_folder() / "xschemrc"
     if not rcfile.is_file():
         raise RuntimeError(f"{rcfile} is missing")
     folder = Path(folder).resolve()
@@ -239,11 +476,10 @@ def netlist(cell_name, folder, out_path):
     # The cell folder is put first on the library path because a cell named like a
     # stock symbol (res, capa) would otherwise resolve to that symbol. The bespice
     # server is switched off to keep parallel runs from holding TCP ports.
-    setup = "; ".join([
-        "set lvs_netlist 1",
-        "set bespice_listen_port {}",
-        f"set XSCHEM_LIBRARY_PATH [join [list {{{folder}}} $XSCHEM_LIBRARY_PATH] :]",
-    ])
+    setup = ["set lvs_netlist 1", "set bespice_listen_port {}"]
+    if own_path:
+        setup.append(f"set XSCHEM_LIBRARY_PATH [join [list {{{folder}}} $XSCHEM_LIBRARY_PATH] :]")
+    setup = "; ".join(setup)
     # -r keeps stdout and stderr open, otherwise xschem drops its error messages
     command = [
         executable, "-n", "-s", "-q", "-x", "-r",

@@ -28,6 +28,17 @@ The sizing file is design/dac10.toml (`make DESIGN=path` picks another). A missi
 missing key, a value that is not a positive number, or an unknown cell name stops the build
 with a message that names the file and the key or cell.
 
+## Opening a view
+
+The committed schematics and symbols in xschem/ open from any folder with the folder's own
+xschemrc, which reads the kit's settings and puts xschem/ first on the symbol path:
+
+    xschem --rcfile xschem/xschemrc xschem/unit_cell.sch
+
+Each device stack is drawn drain over source and wired. Ports and nets that leave a stack carry
+a pin label, and the inner nets of a stack (src, tail, mid) a wire label, because signoff's
+extraction takes its net names from the schematic and the rout bench probes them.
+
 ## Tools
 
 The build needs Magic, xschem, ngspice, netgen and the sky130A PDK under `$PDK_ROOT`, and
