@@ -202,7 +202,7 @@ def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layo
         if "layout" in views:
             for child in children[name]:
                 run_magic(child.name, child.tcl())
-            run_magic(name, drawn.tcl())
+            run_magic(name, drawn.tcl(cell.port_names()))
         print(f"built {name}")
     return done
 

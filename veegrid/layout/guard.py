@@ -11,9 +11,26 @@ def guard_ring(layout, inner):
     return outer
 
 
+def label_tracks(cell, core, ground="vss"):
+    """Labels each net's met2 track end in core, the cell's ports first in port order, so that
+    the core's LEF has a pin for every net that has a track."""
+    ports = {port.name: port for port in cell.ports}
+    names = cell.port_names()
+    nets = sorted(dict.fromkeys(net for net, _ in core.tracks),
+                  key=lambda net: (net not in names, names.index(net) if net in names else 0))
+    for net in nets:
+        track = core.tracks.get((net, "up")) or core.tracks[net, "down"]
+        direction = ports[net].direction if net in ports else "inout"
+        use = "ground" if net == ground else "signal"
+        core.port(net, "m2", Box(track.x0, track.y0, track.x0 + TRACK_WIDTH, track.y1), direction, use)
+
+
 def enclose(cell, core, instance="Xcore", ground="vss"):
     """Top cell of cell's name: core placed as instance, a guard ring round it, port tracks
-    carried out over the ring and labelled, and the ground track tied to the ring."""
+    carried out over the ring and labelled, and the ground track tied to the ring.
+
+    The core's own track ends are labelled as well."""
+    label_tracks(cell, core, ground)
     top = Layout(cell.name)
     top.place(core.name, instance, RING_CLEARANCE, RING_CLEARANCE)
     placed = core.boundary.moved(RING_CLEARANCE, RING_CLEARANCE)

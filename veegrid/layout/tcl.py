@@ -7,6 +7,9 @@ from .rules import snap
 
 PORT_CLASS = {"in": "input", "out": "output", "inout": "inout"}
 
+# the abutment cells place every primitive mirrored in x, in y and in both
+LEF_SYMMETRY = "X Y"
+
 
 @dataclass
 class Box:
@@ -102,7 +105,17 @@ class Layout:
             max(b.x1 for b in boxes), max(b.y1 for b in boxes),
         )
 
-    def tcl(self, gds_dir="../gds", lef_dir="../lef"):
+    def port_order(self, ports=None):
+        """Labels in the order Magic numbers them: ports gives that order, else the drawing order."""
+        if ports is None:
+            return list(self.labels)
+        texts = [label[0] for label in self.labels]
+        if sorted(texts) != sorted(ports):
+            raise ValueError(f"{self.name}: labels {' '.join(texts)} do not name each port of "
+                             f"{' '.join(ports)} once")
+        return sorted(self.labels, key=lambda label: ports.index(label[0]))
+
+    def tcl(self, ports=None, gds_dir="../gds", lef_dir="../lef"):
         """Magic runs this in the .mag folder, so that cells keep their plain names."""
         lines = [
             "drc off",
@@ -120,7 +133,7 @@ class Layout:
         for layer, box in self.shapes:
             lines += [f"box {box.magic()}", f"paint {layer}"]
 
-        for index, (text, layer, box, direction, use) in enumerate(self.labels, start=1):
+        for index, (text, layer, box, direction, use) in enumerate(self.port_order(ports), start=1):
             lines += [
                 f"box {box.magic()}",
                 f"label {text} c {layer}",
@@ -129,9 +142,12 @@ class Layout:
                 f"port {text} use {use}",
             ]
 
+        # OBS_BBOX stretches the obstruction of each layer that the cell itself draws out to the
+        # boundary. Layers drawn only in placed cells keep the extent of their shapes.
         if self.boundary is not None:
             b = self.boundary
-            lines += [f"box {b.magic()}", "property FIXED_BBOX [box values]"]
+            lines += [f"box {b.magic()}", "property FIXED_BBOX [box values]", "property OBS_BBOX [box values]"]
+        lines.append(f"property LEFsymmetry \"{LEF_SYMMETRY}\"")
 
         lines += [
             f"save {self.name}",
@@ -143,7 +159,8 @@ class Layout:
             f"puts \"veegrid drc {self.name} [llength $errors]\"",
             "foreach {why boxes} $errors { puts \"veegrid drc error: $why ([llength $boxes])\" }",
             f"gds write {gds_dir}/{self.name}.gds",
-            f"lef write {lef_dir}/{self.name}.lef",
+            # -pinonly keeps each pin to its label, so that the rest of the net is obstruction too
+            f"lef write {lef_dir}/{self.name}.lef -hide -pinonly",
             "quit -noprompt",
         ]
         return "\n".join(lines) + "\n"
