@@ -52,7 +52,7 @@ N 20 50 1700 50 {lab=vss}
 N 1700 50 1720 50 {lab=vss}
 C {lab_pin.sym} 1720 50 0 1 {name=l2 lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 1960 0 0 0 {name=MB0 W=3.735 L=2.465 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1960 -140 0 0 {name=MC0 W=3.735 L=2.465 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1960.0 -140 0 0 {name=MC0 W=3.735 L=2.465 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 N 1980 -30 1980 -70 {lab=mid}
 N 1980 -110 1980 -70 {lab=mid}
 N 1940 0 1920 0 {lab=mid}
