@@ -40,12 +40,15 @@ def layout(primitive, primitive_layout, shared=("vss",)):
     for index, (orientation, mirror_x, mirror_y, _) in enumerate(ORIENTATIONS):
         x = boundary.width * (index % 2)
         y = boundary.height * (index // 2)
-        cell.place(primitive.name, "X" + instance_name(primitive.name, index), x, y, orientation)
+        cell.place(primitive.name, instance_name(primitive.name, index), x, y, orientation)
         for text, layer, box, direction, use in primitive_layout.labels:
             name = text if text in shared else f"{text}_{index}"
             if text in shared and index:
                 continue
-            cell.port(name, layer, _transform(box, boundary, mirror_x, mirror_y, x, y), direction, use)
+            # the label gets metal of its own, so that a hierarchical extraction names the net here
+            placed = _transform(box, boundary, mirror_x, mirror_y, x, y)
+            cell.paint(layer, placed)
+            cell.port(name, layer, placed, direction, use)
     width, height = boundary.width, boundary.height
     cell.boundary = Box(0, 0, 2 * width, 2 * height)
 

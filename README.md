@@ -39,6 +39,11 @@ Each device stack is drawn drain over source and wired. Ports and nets that leav
 a pin label, and the inner nets of a stack (src, tail, mid) a wire label, because signoff's
 extraction takes its net names from the schematic and the rout bench probes them.
 
+tests/test_views.py holds the port order of each .mag, symbol and subcircuit to the cell's, and
+every LEF in lef/ to a pin for each port, SYMMETRY X Y and OBS over every routing layer the cell
+draws. The abutment cells carry their port labels on metal of their own, so a hierarchical
+Magic extraction names each tile's nets at the top.
+
 ## Tools
 
 The build needs Magic, xschem, ngspice, netgen and the sky130A PDK under `$PDK_ROOT`, and
