@@ -260,3 +260,28 @@ def test_abutment_instances_are_named_by_orientation():
     from veegrid.blocks import abut
     names = [instance.name for instance in abut.describe(nfet_pair()).instances]
     assert names == ["nfet_pair_r0", "nfet_pair_mirror_x", "nfet_pair_mirror_y", "nfet_pair_r180"]
+
+
+def resistor_and_capacitor():
+    from veegrid.netlist import Passive
+    return Cell("rc", [Port("a", "inout"), Port("b", "inout"), Port("vss", "inout")], passives=[
+        Passive("R1", "sky130_fd_pr__res_xhigh_po_0p69", (("M", "b"), ("P", "a"), ("B", "vss")), (("L", 20),)),
+        Passive("C1", "sky130_fd_pr__cap_mim_m3_1", (("c0", "a"), ("c1", "vss")), (("W", 10), ("L", 10))),
+    ])
+
+
+def test_passives_netlist_as_described(tmp_path):
+    cell = resistor_and_capacitor()
+    write([cell], tmp_path)
+    cards = subcircuits(netlist("rc", tmp_path, tmp_path / "rc.spice").read_text())["rc"]["cards"]
+    assert cards["XR1"][:4] == ["b", "a", "vss", "sky130_fd_pr__res_xhigh_po_0p69"]
+    assert cards["XC1"][:3] == ["a", "vss", "sky130_fd_pr__cap_mim_m3_1"]
+    assert parameters(cards["XC1"])["W"] == "10"
+
+
+def test_passive_pins_out_of_the_symbol_order_are_refused(tmp_path):
+    from veegrid.netlist import Passive
+    cell = Cell("r", [Port("a", "inout"), Port("vss", "inout")], passives=[
+        Passive("R1", "sky130_fd_pr__res_xhigh_po_0p69", (("P", "a"), ("M", "vss"), ("B", "vss")), (("L", 20),))])
+    with pytest.raises(ValueError, match="in its order"):
+        write_schematic(cell, tmp_path)

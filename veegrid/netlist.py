@@ -33,6 +33,23 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Passive:
+    """A kit resistor or capacitor: pins as (symbol pin, net) in the kit symbol's order."""
+
+    name: str
+    model: str
+    pins: tuple
+    params: tuple = ()   # (name, value) in the order the LVS netlist writes them
+
+    def __post_init__(self):
+        if not self.pins:
+            raise ValueError(f"passive {self.name}: no pins")
+        for name, value in self.params:
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+                raise ValueError(f"passive {self.name}: {name} must be a positive number")
+
+
+@dataclass(frozen=True)
 class Instance:
     name: str
     cell: str
@@ -45,6 +62,7 @@ class Cell:
     ports: list
     devices: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    passives: list = field(default_factory=list)
 
     def port_names(self):
         return [port.name for port in self.ports]
@@ -59,6 +77,10 @@ class Cell:
             for net in instance.pins.values():
                 if net not in names:
                     names.append(net)
+        for passive in self.passives:
+            for _, net in passive.pins:
+                if net not in names:
+                    names.append(net)
         return names
 
     def spice(self, library=None):
@@ -69,6 +91,10 @@ class Cell:
                 f"X{device.name} {device.d} {device.g} {device.s} {device.b} {device.model} "
                 f"w={device.w:g} l={device.l:g} nf={device.nf}"
             )
+        for passive in self.passives:
+            nets = " ".join(net for _, net in passive.pins)
+            values = " ".join(f"{name}={value:g}" for name, value in passive.params)
+            lines.append(f"X{passive.name} {nets} {passive.model} {values}".rstrip())
         for instance in self.instances:
             order = library[instance.cell].port_names() if library else list(instance.pins)
             nets = " ".join(instance.pins[port] for port in order)

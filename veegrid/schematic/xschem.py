@@ -70,6 +70,21 @@ def _device_symbol(model):
     return reference, short, pins
 
 
+def _passive_symbol(passive):
+    if not passive.model.startswith(KIT_PREFIX):
+        raise ValueError(f"model {passive.model} is not a {KIT_PREFIX} device")
+    short = passive.model[len(KIT_PREFIX):]
+    reference = f"sky130_fd_pr/{short}.sym"
+    path = kit_folder() / reference
+    if not path.is_file():
+        raise ValueError(f"no kit symbol for {passive.model} ({path})")
+    pins = read_pins(path)
+    if [pin for pin, _ in passive.pins] != list(pins):
+        raise ValueError(f"{passive.name}: pins {[pin for pin, _ in passive.pins]} are not those of "
+                         f"{reference} in its order {list(pins)}")
+    return reference, short, pins
+
+
 GROUND = "vss"
 SUPPLY_PREFIX = "vdd"
 DEVICE_PINS = {"D": (20.0, -30.0), "G": (-20.0, 0.0), "S": (20.0, 30.0)}
@@ -390,6 +405,18 @@ def write_schematic(cell, folder):
         for instance in cell.instances:
             elsewhere |= set(instance.pins.values())
         x = _draw_stack(sheet, cell.devices, members, x, elsewhere, symbols) + GROUP_GAP
+
+    # kit resistors and capacitors, each pin labelled
+    for passive in cell.passives:
+        _check_name("device", passive.name)
+        reference, short, pins = _passive_symbol(passive)
+        values = "".join(f" {name}={_num(value)}" for name, value in passive.params)
+        sheet.lines.append(f"C {{{reference}}} {x + 40} 0 0 0 {{name={passive.name}{values} model={short} spiceprefix=X}}")
+        for pin, net in passive.pins:
+            _check_name("net", net)
+            px, py = pins[pin]
+            sheet.label((x + 40 + px, py), net, px >= 0)
+        x += 200
     right = x
 
     # subcell instances
