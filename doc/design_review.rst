@@ -119,7 +119,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification gave three more cases. Nothing was
+A second reading of the plan and the specification gave four more cases. Nothing was
 simulated for them at the time, so each was checked here with the shortest run that could
 show it, where the part exists.
 
@@ -160,6 +160,70 @@ show it, where the part exists.
        code and print the full scale with each result
      - rule held on the pending rows of sfdr, carry_settle and macromodel_sfdr; the benches
        are steps 9 and 10; open
+   * - S4
+     - the tiler and decoders as first planned work at SEG 6 only: at SEG 7 cell k needs blocks
+       past s = 63, at SEG 5 block 0 is too small for the binary units and the spare, and no
+       row builds any SEG but 6
+     - major
+     - blocks of 2^(B-2) units a quadrant for every SEG, block 0 for the binary units and the
+       spare, decoders split r = ceil(SEG/2) and c = floor(SEG/2)
+     - held on the pending row veegrid:block:seg_variants until SEG 4, 5 and 7 pass DRC, LVS,
+       the code-to-cell check and the gradient check (steps 5 and 6); open
+
+Review of steps 4 to 7
+----------------------
+
+A reading of the plan before steps 4 to 7, with small probes on signoff's own model set-up,
+gave five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - R17
+     - VBE moves by about VT ln r as the trim scales the PNP current, so the VBE/R2 branch does
+       not follow 1/r; a one-point trim at ss_125 lands 1.13 % high before rounding and up to
+       2.6 % off after it
+     - major
+     - the calibration simulates code 8, the computed code and its neighbour toward the
+       residual, and keeps the better
+     - calibration unit test with a stub current a/r + b ln(r)/r, and the full-scale rows at
+       every CI corner, step 7; open
+   * - R18
+     - R1's bypass switches float near VBE, where a 10/0.15 nfet_01v8 measures 992 ohm at
+       ss_m40, so the 7 to 8 step of R1 reaches 3.8 to 4.9 % and R1 is not monotonic
+     - major
+     - R1's switches sized for Ron I_PTAT at most 0.1 mV at ss_m40, and R2's ladder at its
+       vss end
+     - trim_ladder's test of a monotonic ladder at ss_m40 and ff_125 at R1's voltage (issue
+       10); R1 and R2 in ref80u, step 7
+   * - R19
+     - the trimmed reference sits near 81.3 uA, not 80 uA, so a start-up check against 80 uA
+       fails a correct start-up
+     - minor
+     - the start-up bench fails only a run that never comes within 1 % of the static current
+       at that corner and code
+     - startup bench at every corner with both offset signs, step 7; open
+   * - R20
+     - at SEG 8 the MSB nets need 256 crossings of the array's centre line against about 200
+       met3 tracks
+     - minor
+     - SEG runs from 4 to 7 and the tiler refuses any other value
+     - tiler test that counts the centre-line crossings for every SEG, step 5; open
+   * - R21
+     - the kit's other library file gives res_xhigh_po its TC and only about 4 % corners,
+       while signoff's decks give no body TC and about 15 % corners, so a study on the other
+       file sizes the reference against another resistor
+     - minor
+     - every simulation of the project's own takes its model lines from the deck that
+       signoff writes for the same corner
+     - the trim_ladder probe and tests read that header (issue 10); the resistor TC test,
+       step 7
 
 Findings from probes of the built parts
 ---------------------------------------
