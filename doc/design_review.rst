@@ -40,7 +40,7 @@ First review
    * - R4
      - a fault on a row still open fails the run instead of leaving it open
      - blocker
-     - the locked pending list allows dac10:faults:* and dac10_ci:faults:*, narrowed to one
+     - the locked pending list allows ``dac10:faults:*`` and ``dac10_ci:faults:*``, narrowed to one
        row a fault while the row is open and dropped while no fault is open
      - signoff lock passes with both rows dropped (issue 2); the first fault on an open row
        is step 8; open
