@@ -8,7 +8,7 @@ seam.
 
 | cell | contents | area (um2) | abutment cell |
 |---|---|---|---|
-| unit_cell | cascoded unit current cell with its switch pair (doc/unit_cell.md) | 119.27 | abut_unit_cell |
+| unit_cell | cascoded unit current cell with its switch pair, described in the unit_cell document | 119.27 | abut_unit_cell |
 | cc_mirror | bias mirror, 8 diode units for Vb1 and a two-unit stack for Vb2 | 633.48 | abut_cc_mirror |
 | guard_ring | closed p-tap ring round a 10 um square | 127.69 | abut_guard_ring |
 | dummy_ring | dummy units round a 2 x 2 array place, at the array's pitch | 371.63 | abut_dummy_ring |
@@ -17,7 +17,7 @@ The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1.
 
 ## cc_mirror
 
-All devices of cc_mirror are units of M1's size (3.735 um by 2.465 um). The generator takes
+All devices of cc_mirror are units of M1's size, W 3.735 um and L 2.465 um. The generator takes
 groups of units and deals each group's pairs out from the centre of one row in turn, so every
 even group has its centroid on the row's centre, and it puts the odd units of all groups in the
 middle. A dummy unit, with every terminal on vss, closes each end of the row.
@@ -47,10 +47,10 @@ margin when hot and M2 margin when cold. The rout bench prints it at every corne
 |---|---|---|---|---|---|---|---|
 | Vb2 (mV) | 1537 | 1458 | 1356 | 1573 | 1394 | 1500 | 1318 |
 
-M1 keeps at least 134 mV of margin and M2 at least 99 mV (doc/unit_cell.md), so the branch is
-kept. A flatter Vb2 would need units near their zero-TC point. A one-off sweep of two stacked
-units from 2 to 24 uA, run while the branch was chosen and not kept as a script, put that point
-near 0.94 V a unit, so two of them do not fit in 1.45 V.
+M1 keeps at least 134 mV of margin and M2 at least 99 mV (unit_cell, Output resistance), so
+the branch is kept. A flatter Vb2 would need units near their zero-TC point. A one-off sweep of
+two stacked units from 2 to 24 uA, run while the branch was chosen and not kept as a script, put
+that point near 0.94 V a unit, so two of them do not fit in 1.45 V.
 
 ### Mirror mismatch
 
@@ -74,18 +74,20 @@ The trim absorbs that error.
 
 ## guard_ring
 
-The guard ring is a closed band of p-tap with licon, li, mcon and met1 all round, 0.45 um wide,
-placed 0.4 um outside the box it guards. Its vss label sits on the met1. The cell holds no
-device, and signoff's LVS fails a schematic without a device, so the LVS rows of guard_ring and
-abut_guard_ring stand on the pending list with a reason starting 'tool:'. The same ring drawing is
-matched in the LVS of cc_mirror and dummy_ring, and the structure check below proves it closed
-and tied to vss.
+The guard ring is a closed band of p-tap with licon, li, mcon and met1 all round, 0.45 um wide.
+Its opening lies 0.4 um outside the devices and tracks of unit_cell and 0.4 um outside the core
+cell of cc_mirror and dummy_ring, and in the guard_ring cell the opening is the empty 10 um
+square. Its vss label sits on the met1. The cell holds no device, and signoff's LVS fails a
+schematic without a device, so the LVS rows of guard_ring and abut_guard_ring stand on the
+pending list with a reason starting 'tool:'. The same ring drawing is matched in the LVS of
+unit_cell, cc_mirror and dummy_ring, and the structure check below proves it closed and tied to
+vss.
 
 ## dummy_ring
 
 dummy_ring places dummy units at the array's pitch round a given number of array places, so
 that the edge units of an array see the same surroundings as the inner ones. The pitch is one M1
-as drawn plus the 0.6 um device gap, 3.645 um by 5.235 um. Gates and sources are on vss and the
+as drawn plus the 0.6 um device gap, 3.645 um by 5.045 um. Gates and sources are on vss and the
 drains are on their own port (drain), which the block that places the ring ties off. Each unit
 has one met1 plate over its source strip and gate pad, and the drain strips run the unit's
 height, so the side columns join in met1 and the top and bottom rows join on met2. The sign-off
@@ -118,7 +120,7 @@ plate of tap over the whole core is no ring. Every ring must meet these rules.
 | rule | why |
 |---|---|
 | The cell holds exactly the listed number of closed p-tap rings. | An abutment cell whose copies lost their rings fails, since every copy counts. |
-| No point of the ring's tap lies more than 1.0 um from a licon, and no point of the li over it more than 1.0 um from an mcon, measured as \|dx\| + \|dy\|. | Contacts on one side only leave tens of microns of tap reached through diffusion. 1.0 um keeps any point within about two squares of p+ diffusion of a contact (about 0.5 kOhm at the kit's high corner of 228 ohm/sq), small beside the substrate's spreading resistance, and leaves room over the drawn rings, whose largest distances are 0.31 um to a licon and 0.27 um to an mcon. |
+| No point of the ring's tap lies more than 1.0 um from a licon, and no point of the li over it more than 1.0 um from an mcon, measured as \|dx\| + \|dy\|. | Contacts on one side only leave tens of microns of tap reached through diffusion. 1.0 um keeps any point within about two squares of p+ diffusion of a contact (about 0.5 kOhm at the kit's high corner of 228 ohm/sq), small beside the substrate's spreading resistance, and leaves room over the drawn rings, whose largest distances are 0.30 um to a licon and 0.26 um to an mcon. |
 | The li and met1 over the ring each close round its opening. | A gap of one grid step fails. |
 | The ring's tap touches neither nwell nor dnwell. | A p-tap inside an n-well or a deep n-well contacts no substrate. |
 | Every top-level pin labelled with the ring's net (vss) is on one net of drawn li and metal, and each ring's met1 is on that net. | A label alone does not join metal, and Magic would join same-named labels in extraction and hide the open from LVS. |

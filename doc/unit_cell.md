@@ -13,7 +13,7 @@ ring that is tied to vss. The sizes come from design/dac10.toml.
 | M4 | switch | 2.0 | 0.15 | outn inn tail |
 
 M1 is sized by the mismatch sizing of the thesis, equations 3.4 and 3.5, for 0.5 LSB of INL
-at 99.7 % yield with 0.25 V of overdrive (doc/sizing.md).
+at 99.7 % yield with 0.25 V of overdrive (Unit sizing and segmentation).
 
 | port | direction | function |
 |---|---|---|
@@ -33,7 +33,7 @@ that run.
 
 The rout bench (benches/rout.sp) drives inp to 1.8 V and inn to 0 V, holds outp at the lowest
 output voltage of 1.2885 V, and takes Rout from the change in current between 1.2835 V and
-1.2935 V. Vb1 and Vb2 come from the drawn cc_mirror (doc/primitives.md), fed with 80 uA and
+1.2935 V. Vb1 and Vb2 come from the drawn cc_mirror (Primitives, cc_mirror), fed with 80 uA and
 2.5 uA from bench sources in place of the reference. The simulator tolerances are tightened
 in the deck (reltol 1e-6, abstol 1e-15), because a current change of about 10 pA on 10 uA must
 be resolved.
