@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS ?=
 DESIGN ?= design/dac10.toml
 
-.PHONY: all views update-views check test signoff full sizing mirror-study clean
+.PHONY: all views update-views check test signoff full sizing mirror-study pictures clean
 
 all: views
 
@@ -43,6 +43,10 @@ mirror-study:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) unit_cell cc_mirror
 	signoff extract signoff/dac10_ci.toml unit_cell cc_mirror
 	$(PYTHON) -m veegrid.study mirror --design $(DESIGN)
+
+# layout and schematic pictures of the primitives, committed in doc/pictures
+pictures: views
+	$(PYTHON) -m veegrid.pictures
 
 clean:
 	rm -rf build

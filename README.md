@@ -17,6 +17,7 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make CELLS="unit_cell"` | builds only the named cells and the cells they place |
 | `make sizing` | mismatch fit, unit sizing, unit_cell spread and segmentation sweep (doc/sizing.md); rewrites the unit's size in design/dac10.toml |
 | `make mirror-study` | mismatch of the extracted cc_mirror against one unit_cell (doc/primitives.md) |
+| `make pictures` | builds the views, then draws a layout and a schematic PNG of each primitive into doc/pictures |
 
 `make check` also runs the structure check, `python3 -m veegrid.checks.structure`, which
 requires a closed, contacted p-tap guard ring, tied to vss, round every device of each cell
@@ -38,6 +39,12 @@ in signoff/dac10.limits.toml and its short form signoff/dac10_ci.limits.toml. On
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on signoff/pending, the list of unmet rows and unbuilt parts, which CI prints.
 
+`make pictures` draws each primitive's layout from build/gds with the klayout module, in the
+layer colours of the kit's klayout/tech/sky130A.lyp, and its schematic from build/xschem with
+xschem and the kit's xschemrc. xschem prints a PNG only through an X server, so it runs under
+`xvfb-run` from Debian's xvfb package (`apt-get install xvfb`). Without xvfb-run the command
+stops with a message, and the tests that draw schematics are skipped.
+
 ## Layout
 
 | folder | contents |
@@ -48,5 +55,5 @@ on signoff/pending, the list of unmet rows and unbuilt parts, which CI prints.
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | xschem/ | generated schematics and symbols, committed |
 | lef/ | generated LEF, committed and held equal to the rebuilt copy |
-| doc/ | reports, the design review table and the CI budget |
+| doc/ | reports, the design review table, the CI budget and the primitives' pictures |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files from elsewhere |

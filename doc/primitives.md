@@ -39,6 +39,23 @@ ring and vss tied to it.
 | vb2 | inout | 2.5 uA in, cascode bias out |
 | vss | inout | ground and substrate tap |
 
+Sources and drains join on met2 tracks above the row and gates on tracks below it, and a met1
+strap past the row's right end joins the two tracks of each of vb1, vb2, vss and mid. The upper
+tracks of the three ports run out over the ring to their pins at the cell's left edge, and the
+other tracks end at the core's edge. The table lists the tracks from the top, each by its centre
+above the cell's lower edge.
+
+| net | met2 track centre y (um) | pin |
+|---|---|---|
+| mid | 10.545 | no |
+| vss | 9.945 | yes |
+| vb2 | 9.345 | yes |
+| vb1 | 8.745 | yes |
+| vb1 | 3.400 | no |
+| vb2 | 2.800 | no |
+| vss | 2.200 | no |
+| mid | 1.600 | no |
+
 Vb2 is two diode-connected units in series at 2.5 uA. It falls with temperature, which costs M1
 margin when hot and M2 margin when cold. The rout bench prints it at every corner
 (`signoff run signoff/dac10.toml` at commit 3c40401).
@@ -77,11 +94,11 @@ The trim absorbs that error.
 The guard ring is a closed band of p-tap with licon, li, mcon and met1 all round, 0.45 um wide.
 Its opening lies 0.4 um outside the devices and tracks of unit_cell and 0.4 um outside the core
 cell of cc_mirror and dummy_ring, and in the guard_ring cell the opening is the empty 10 um
-square. Its vss label sits on the met1. The cell holds no device, and signoff's LVS fails a
-schematic without a device, so the LVS rows of guard_ring and abut_guard_ring stand on the
-pending list with a reason starting 'tool:'. The same ring drawing is matched in the LVS of
-unit_cell, cc_mirror and dummy_ring, and the structure check below proves it closed and tied to
-vss.
+square. Its vss label sits on the met1 of the ring's left side, halfway up, and the cell draws
+no met2. The cell holds no device, and signoff's LVS fails a schematic without a device, so the
+LVS rows of guard_ring and abut_guard_ring stand on the pending list with a reason starting
+'tool:'. The same ring drawing is matched in the LVS of unit_cell, cc_mirror and dummy_ring, and
+the structure check below proves it closed and tied to vss.
 
 ## dummy_ring
 
@@ -92,6 +109,15 @@ drains are on their own port (drain), which the block that places the ring ties 
 has one met1 plate over its source strip and gate pad, and the drain strips run the unit's
 height, so the side columns join in met1 and the top and bottom rows join on met2. The sign-off
 cell surrounds a 2 x 2 place with 12 dummies, inside a guard ring.
+
+The vss and drain tracks over the bottom row run out over the ring to the pins at the cell's
+left edge. The top row carries a second vss and drain pair in the same order, which ends at the
+core's edge.
+
+| net | met2 track centre y (um) | pin |
+|---|---|---|
+| drain | 4.330 | yes |
+| vss | 2.815 | yes |
 
 ## Structure check
 

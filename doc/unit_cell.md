@@ -29,6 +29,27 @@ The cell is 9.985 um by 11.945 um, or 119.27 um2 (`signoff run signoff/dac10.tom
 joined in met1 across each seam. Both cells pass DRC, LVS, extraction and the LEF check in
 that run.
 
+## Layout
+
+M1 to M4 sit in one row in that order. Sources and drains join on met2 tracks above the row and
+gates on tracks below it, 0.3 um wide at a pitch of 0.6 um, and every track runs over the ring to
+both sides of the cell. The ports take the tracks nearest the row in port order, and the inner
+nets src and tail lie outermost. Each port's pin sits on its track over the ring at the cell's
+left edge, where a via also ties the vss track to the ring. The table lists the tracks from the
+top, each by its centre above the cell's lower edge.
+
+| net | met2 track centre y (um) | pin |
+|---|---|---|
+| tail | 10.745 | no |
+| src | 10.145 | no |
+| vss | 9.545 | yes |
+| outn | 8.945 | yes |
+| outp | 8.345 | yes |
+| inp | 3.000 | yes |
+| inn | 2.400 | yes |
+| vb1 | 1.800 | yes |
+| vb2 | 1.200 | yes |
+
 ## Output resistance
 
 The rout bench (benches/rout.sp) drives inp to 1.8 V and inn to 0 V, holds outp at the lowest
