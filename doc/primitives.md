@@ -15,6 +15,10 @@ seam.
 
 The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1.
 
+Each section below shows the cell's layout, drawn by the klayout module from build/gds in the
+kit's layer colours, and its schematic, drawn by xschem from build/xschem. The pictures are in
+doc/pictures and come from `make pictures` at commit 79a0b24.
+
 ## cc_mirror
 
 All devices of cc_mirror are units of M1's size, W 3.735 um and L 2.465 um. The generator takes
@@ -38,6 +42,10 @@ ring and vss tied to it.
 | vb1 | inout | 80 uA in, gate bias of the current sources out |
 | vb2 | inout | 2.5 uA in, cascode bias out |
 | vss | inout | ground and substrate tap |
+
+![cc_mirror layout](pictures/cc_mirror_layout.png)
+
+![cc_mirror schematic](pictures/cc_mirror_schematic.png)
 
 Sources and drains join on met2 tracks above the row and gates on tracks below it, and a met1
 strap past the row's right end joins the two tracks of each of vb1, vb2, vss and mid. The upper
@@ -100,6 +108,10 @@ LVS rows of guard_ring and abut_guard_ring stand on the pending list with a reas
 'tool:'. The same ring drawing is matched in the LVS of unit_cell, cc_mirror and dummy_ring, and
 the structure check below proves it closed and tied to vss.
 
+![guard_ring layout](pictures/guard_ring_layout.png)
+
+![guard_ring schematic](pictures/guard_ring_schematic.png)
+
 ## dummy_ring
 
 dummy_ring places dummy units at the array's pitch round a given number of array places, so
@@ -109,6 +121,10 @@ drains are on their own port (drain), which the block that places the ring ties 
 has one met1 plate over its source strip and gate pad, and the drain strips run the unit's
 height, so the side columns join in met1 and the top and bottom rows join on met2. The sign-off
 cell surrounds a 2 x 2 place with 12 dummies, inside a guard ring.
+
+![dummy_ring layout](pictures/dummy_ring_layout.png)
+
+![dummy_ring schematic](pictures/dummy_ring_schematic.png)
 
 The vss and drain tracks over the bottom row run out over the ring to the pins at the cell's
 left edge. The top row carries a second vss and drain pair in the same order, which ends at the
