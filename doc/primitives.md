@@ -8,16 +8,20 @@ seam.
 
 | cell | contents | area (um2) | abutment cell |
 |---|---|---|---|
-| unit_cell | cascoded unit current cell with its switch pair (doc/unit_cell.md) | 119.27 | abut_unit_cell |
+| unit_cell | cascoded unit current cell with its switch pair, described in the unit_cell document | 119.27 | abut_unit_cell |
 | cc_mirror | bias mirror, 8 diode units for Vb1 and a two-unit stack for Vb2 | 633.48 | abut_cc_mirror |
 | guard_ring | closed p-tap ring round a 10 um square | 127.69 | abut_guard_ring |
 | dummy_ring | dummy units round a 2 x 2 array place, at the array's pitch | 371.63 | abut_dummy_ring |
 
 The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1.
 
+Each section below shows the cell's layout, drawn by the klayout module from build/gds in the
+kit's layer colours, and its schematic, drawn by xschem from build/xschem. The pictures are in
+doc/pictures and come from `make pictures` at commit 79a0b24.
+
 ## cc_mirror
 
-All devices of cc_mirror are units of M1's size (3.735 um by 2.465 um). The generator takes
+All devices of cc_mirror are units of M1's size, W 3.735 um and L 2.465 um. The generator takes
 groups of units and deals each group's pairs out from the centre of one row in turn, so every
 even group has its centroid on the row's centre, and it puts the odd units of all groups in the
 middle. A dummy unit, with every terminal on vss, closes each end of the row.
@@ -39,6 +43,27 @@ ring and vss tied to it.
 | vb2 | inout | 2.5 uA in, cascode bias out |
 | vss | inout | ground and substrate tap |
 
+![cc_mirror layout](pictures/cc_mirror_layout.png)
+
+![cc_mirror schematic](pictures/cc_mirror_schematic.png)
+
+Sources and drains join on met2 tracks above the row and gates on tracks below it, and a met1
+strap past the row's right end joins the two tracks of each of vb1, vb2, vss and mid. The upper
+tracks of the three ports run out over the ring to their pins at the cell's left edge, and the
+other tracks end at the core's edge. The table lists the tracks from the top, each by its centre
+above the cell's lower edge.
+
+| net | met2 track centre y (um) | pin |
+|---|---|---|
+| mid | 10.545 | no |
+| vss | 9.945 | yes |
+| vb2 | 9.345 | yes |
+| vb1 | 8.745 | yes |
+| vb1 | 3.400 | no |
+| vb2 | 2.800 | no |
+| vss | 2.200 | no |
+| mid | 1.600 | no |
+
 Vb2 is two diode-connected units in series at 2.5 uA. It falls with temperature, which costs M1
 margin when hot and M2 margin when cold. The rout bench prints it at every corner
 (`signoff run signoff/dac10.toml` at commit 3c40401).
@@ -47,10 +72,10 @@ margin when hot and M2 margin when cold. The rout bench prints it at every corne
 |---|---|---|---|---|---|---|---|
 | Vb2 (mV) | 1537 | 1458 | 1356 | 1573 | 1394 | 1500 | 1318 |
 
-M1 keeps at least 134 mV of margin and M2 at least 99 mV (doc/unit_cell.md), so the branch is
-kept. A flatter Vb2 would need units near their zero-TC point. A one-off sweep of two stacked
-units from 2 to 24 uA, run while the branch was chosen and not kept as a script, put that point
-near 0.94 V a unit, so two of them do not fit in 1.45 V.
+M1 keeps at least 134 mV of margin and M2 at least 99 mV (unit_cell, Output resistance), so
+the branch is kept. A flatter Vb2 would need units near their zero-TC point. A one-off sweep of
+two stacked units from 2 to 24 uA, run while the branch was chosen and not kept as a script, put
+that point near 0.94 V a unit, so two of them do not fit in 1.45 V.
 
 ### Mirror mismatch
 
@@ -74,22 +99,41 @@ The trim absorbs that error.
 
 ## guard_ring
 
-The guard ring is a closed band of p-tap with licon, li, mcon and met1 all round, 0.45 um wide,
-placed 0.4 um outside the box it guards. Its vss label sits on the met1. The cell holds no
-device, and signoff's LVS fails a schematic without a device, so the LVS rows of guard_ring and
-abut_guard_ring stand on the pending list with a reason starting 'tool:'. The same ring drawing is
-matched in the LVS of cc_mirror and dummy_ring, and the structure check below proves it closed
-and tied to vss.
+The guard ring is a closed band of p-tap with licon, li, mcon and met1 all round, 0.45 um wide.
+Its opening lies 0.4 um outside the devices and tracks of unit_cell and 0.4 um outside the core
+cell of cc_mirror and dummy_ring, and in the guard_ring cell the opening is the empty 10 um
+square. Its vss label sits on the met1 of the ring's left side, halfway up, and the cell draws
+no met2. The cell holds no device, and signoff's LVS fails a schematic without a device, so the
+LVS rows of guard_ring and abut_guard_ring stand on the pending list with a reason starting
+'tool:'. The same ring drawing is matched in the LVS of unit_cell, cc_mirror and dummy_ring, and
+the structure check below proves it closed and tied to vss.
+
+![guard_ring layout](pictures/guard_ring_layout.png)
+
+![guard_ring schematic](pictures/guard_ring_schematic.png)
 
 ## dummy_ring
 
 dummy_ring places dummy units at the array's pitch round a given number of array places, so
 that the edge units of an array see the same surroundings as the inner ones. The pitch is one M1
-as drawn plus the 0.6 um device gap, 3.645 um by 5.235 um. Gates and sources are on vss and the
+as drawn plus the 0.6 um device gap, 3.645 um by 5.045 um. Gates and sources are on vss and the
 drains are on their own port (drain), which the block that places the ring ties off. Each unit
 has one met1 plate over its source strip and gate pad, and the drain strips run the unit's
 height, so the side columns join in met1 and the top and bottom rows join on met2. The sign-off
 cell surrounds a 2 x 2 place with 12 dummies, inside a guard ring.
+
+![dummy_ring layout](pictures/dummy_ring_layout.png)
+
+![dummy_ring schematic](pictures/dummy_ring_schematic.png)
+
+The vss and drain tracks over the bottom row run out over the ring to the pins at the cell's
+left edge. The top row carries a second vss and drain pair in the same order, which ends at the
+core's edge.
+
+| net | met2 track centre y (um) | pin |
+|---|---|---|
+| drain | 4.330 | yes |
+| vss | 2.815 | yes |
 
 ## Structure check
 
@@ -118,7 +162,7 @@ plate of tap over the whole core is no ring. Every ring must meet these rules.
 | rule | why |
 |---|---|
 | The cell holds exactly the listed number of closed p-tap rings. | An abutment cell whose copies lost their rings fails, since every copy counts. |
-| No point of the ring's tap lies more than 1.0 um from a licon, and no point of the li over it more than 1.0 um from an mcon, measured as \|dx\| + \|dy\|. | Contacts on one side only leave tens of microns of tap reached through diffusion. 1.0 um keeps any point within about two squares of p+ diffusion of a contact (about 0.5 kOhm at the kit's high corner of 228 ohm/sq), small beside the substrate's spreading resistance, and leaves room over the drawn rings, whose largest distances are 0.31 um to a licon and 0.27 um to an mcon. |
+| No point of the ring's tap lies more than 1.0 um from a licon, and no point of the li over it more than 1.0 um from an mcon, measured as \|dx\| + \|dy\|. | Contacts on one side only leave tens of microns of tap reached through diffusion. 1.0 um keeps any point within about two squares of p+ diffusion of a contact (about 0.5 kOhm at the kit's high corner of 228 ohm/sq), small beside the substrate's spreading resistance, and leaves room over the drawn rings, whose largest distances are 0.30 um to a licon and 0.26 um to an mcon. |
 | The li and met1 over the ring each close round its opening. | A gap of one grid step fails. |
 | The ring's tap touches neither nwell nor dnwell. | A p-tap inside an n-well or a deep n-well contacts no substrate. |
 | Every top-level pin labelled with the ring's net (vss) is on one net of drawn li and metal, and each ring's met1 is on that net. | A label alone does not join metal, and Magic would join same-named labels in extraction and hide the open from LVS. |

@@ -13,7 +13,7 @@ ring that is tied to vss. The sizes come from design/dac10.toml.
 | M4 | switch | 2.0 | 0.15 | outn inn tail |
 
 M1 is sized by the mismatch sizing of the thesis, equations 3.4 and 3.5, for 0.5 LSB of INL
-at 99.7 % yield with 0.25 V of overdrive (doc/sizing.md).
+at 99.7 % yield with 0.25 V of overdrive (Unit sizing and segmentation).
 
 | port | direction | function |
 |---|---|---|
@@ -29,11 +29,39 @@ The cell is 9.985 um by 11.945 um, or 119.27 um2 (`signoff run signoff/dac10.tom
 joined in met1 across each seam. Both cells pass DRC, LVS, extraction and the LEF check in
 that run.
 
+## Layout
+
+![unit_cell layout](pictures/unit_cell_layout.png)
+
+![unit_cell schematic](pictures/unit_cell_schematic.png)
+
+The layout is drawn by the klayout module from build/gds in the kit's layer colours, and the
+schematic by xschem from build/xschem, both by `make pictures` at commit 79a0b24.
+
+M1 to M4 sit in one row in that order. Sources and drains join on met2 tracks above the row and
+gates on tracks below it, 0.3 um wide at a pitch of 0.6 um, and every track runs over the ring to
+both sides of the cell. The ports take the tracks nearest the row in port order, and the inner
+nets src and tail lie outermost. Each port's pin sits on its track over the ring at the cell's
+left edge, where a via also ties the vss track to the ring. The table lists the tracks from the
+top, each by its centre above the cell's lower edge.
+
+| net | met2 track centre y (um) | pin |
+|---|---|---|
+| tail | 10.745 | no |
+| src | 10.145 | no |
+| vss | 9.545 | yes |
+| outn | 8.945 | yes |
+| outp | 8.345 | yes |
+| inp | 3.000 | yes |
+| inn | 2.400 | yes |
+| vb1 | 1.800 | yes |
+| vb2 | 1.200 | yes |
+
 ## Output resistance
 
 The rout bench (benches/rout.sp) drives inp to 1.8 V and inn to 0 V, holds outp at the lowest
 output voltage of 1.2885 V, and takes Rout from the change in current between 1.2835 V and
-1.2935 V. Vb1 and Vb2 come from the drawn cc_mirror (doc/primitives.md), fed with 80 uA and
+1.2935 V. Vb1 and Vb2 come from the drawn cc_mirror (Primitives, cc_mirror), fed with 80 uA and
 2.5 uA from bench sources in place of the reference. The simulator tolerances are tightened
 in the deck (reltol 1e-6, abstol 1e-15), because a current change of about 10 pA on 10 uA must
 be resolved.
