@@ -1,5 +1,4 @@
 import re
-import shutil
 
 import klayout.db as db
 import klayout.lay as lay
@@ -7,10 +6,6 @@ import pytest
 
 from veegrid import design, pictures
 
-needs_display = pytest.mark.skipif(
-    shutil.which("xvfb-run") is None or shutil.which("xschem") is None,
-    reason="schematic pictures need xschem and xvfb-run",
-)
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 PORT = "C {iopin.sym} 0 0 0 0 {name=p1 lab=vss}\n"
@@ -76,7 +71,6 @@ def test_unreadable_schematic_fails(tmp_path, content, reason):
     fails(pictures.draw_schematic, "small", tmp_path, reason)
 
 
-@needs_display
 @pytest.mark.parametrize("body, reason", [
     ("", "nothing to draw"),
     (PORT + "C {ipin.sym} 0 40 0 0 {name=p2 lab=", "malformed"),
@@ -87,7 +81,6 @@ def test_garbled_schematic_fails(tmp_path, body, reason):
     fails(pictures.draw_schematic, "small", tmp_path, reason)
 
 
-@needs_display
 def test_schematic_picture_has_the_size_xschem_gave(tmp_path):
     (tmp_path / "small.sch").write_text(HEADER + PORT)
     out = tmp_path / "small.png"
