@@ -17,7 +17,7 @@ The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1.
 
 Each section below shows the cell's layout, drawn by the klayout module from build/gds in the
 kit's layer colours, and its schematic, drawn by xschem from build/xschem. The pictures are in
-doc/pictures and come from `make pictures` at commit 79a0b24.
+doc/pictures and come from `make pictures` at commit 4d47818.
 
 ## cc_mirror
 

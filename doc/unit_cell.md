@@ -36,7 +36,7 @@ that run.
 ![unit_cell schematic](pictures/unit_cell_schematic.png)
 
 The layout is drawn by the klayout module from build/gds in the kit's layer colours, and the
-schematic by xschem from build/xschem, both by `make pictures` at commit 79a0b24.
+schematic by xschem from build/xschem, both by `make pictures` at commit 4d47818.
 
 M1 to M4 sit in one row in that order. Sources and drains join on met2 tracks above the row and
 gates on tracks below it, 0.3 um wide at a pitch of 0.6 um, and every track runs over the ring to
