@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, cc_mirror, rings, unit_cell
+from .blocks import abut, bias_decap, cc_mirror, rings, unit_cell
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +43,10 @@ def _dummy_ring(design, done):
     return cell, top, [core]
 
 
+def _bias_decap(design, done):
+    return bias_decap.describe(design), bias_decap.layout(design), []
+
+
 def _abut(primitive):
     def builder(design, done):
         cell, drawn = done[primitive]
@@ -60,6 +64,8 @@ CELLS = {
     "abut_guard_ring": (_abut("guard_ring"), ["guard_ring"]),
     "dummy_ring": (_dummy_ring, []),
     "abut_dummy_ring": (_abut("dummy_ring"), ["dummy_ring"]),
+    "bias_decap": (_bias_decap, []),
+    "abut_bias_decap": (_abut("bias_decap"), ["bias_decap"]),
 }
 
 

@@ -51,6 +51,12 @@ SCHEMA = {
         "a_beta_error_pct_um": float,
         "k_prime_ua_v2": float,
     },
+    "bias_decap": {
+        "cap_w_um": float,
+        "cap_l_um": float,
+        "tiles": int,
+        "decoder_run_um": float,
+    },
 }
 
 

@@ -32,6 +32,13 @@ RULE = {
     "m2.2": 0.14,         # met2 spacing
     "m2.4": 0.055,        # met2 enclosure of via
     "m2.5": 0.085,        # met2 enclosure of via, one pair of sides
+    "via3.4": 0.06,       # met3 enclosure of via3
+    "m4.2": 0.30,         # met4 spacing
+    "m4.3": 0.065,        # met4 enclosure of via3
+    "capm.1": 1.0,        # capm width
+    "capm.2a": 0.84,      # capm spacing
+    "capm.3": 0.14,       # met3 enclosure of capm
+    "capm.4": 0.14,       # capm enclosure of via3
 }
 
 # source and drain length for a contacted finger: licon.11 + licon.1 + licon.11, rounded up
