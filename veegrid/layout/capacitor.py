@@ -7,7 +7,7 @@ from .tcl import Box
 CONTACT_INSET = RULE["capm.4"] - RULE["via3.4"]
 TOP_OVERHANG = RULE["m4.3"] - RULE["via3.4"]
 
-# the kit's generator refuses a side longer than this
+# the kit's generator takes no side longer than this
 LARGEST_SIDE = 30.0
 
 

@@ -137,3 +137,92 @@ cc_mirror's top cell in a copy of the project. Its entry in signoff/dac10_ci.tom
 cc_mirror and abut_cc_mirror and checks only those two cells, so the message comes from the ring
 that it removes whichever other cells are built, and expects `guard ring missing`. The ring
 round cs_array joins the check with the tiler.
+
+## bias_decap
+
+bias_decap is one tile of the decoupling on Vb1 and Vb2. It holds a single cap_mim_m3_1 of
+30 um by 30 um (bias_decap.cap_w_um and cap_l_um in the sizing file). The top plate, capm
+contacted through via3 to met4, is on vb, and the met3 bottom plate is on vss, so the plate
+that loads the substrate sits on ground. The top plate is the capacitor's c0 pin, which is the
+terminal Magic's extraction writes first. The bottom plate fills the tile, so abutted tiles
+share one vss plate, and the capm sits 0.42 um inside the tile's edge, so two tiles meet
+capm.2a in every orientation. The tile is 30.84 um square. It draws no guard ring, since it
+holds no device in the substrate.
+
+| port | direction | layer | function |
+|---|---|---|---|
+| vb | inout | met4, the whole top plate | bias net |
+| vss | inout | met3, along the bottom edge | ground, the whole bottom plate |
+
+Wiring on met5 over the tile couples straight into vb. The LEF covers met4 with the vb pin and
+obstructions, and decoder lines must not cross the tile on met5.
+
+### Size
+
+The thesis, section 7.4, traces its HD2 to decoder outputs that couple into the bias node. With
+x[n] of the N thermometer outputs high, each coupling C/N, equation 7.5 gives an output of
+I x - k x^2 with k = g_m V_H C / (N C_bias). A full-scale sine, x = N/2 (1 + sin wt), then has
+
+    HD2 = (g_m / I) V_H C / (4 C_bias) = V_H C / (2 V_ov C_bias)
+
+with g_m / I = 2 / V_ov for the source device at its 0.25 V overdrive (overdrive.source_v) and
+V_H the 1.8 V supply. The target is HD2 at or below -80 dBc, 20 dB under the 60 dB of the
+specification's sfdr_stretch row.
+
+The coupling C is an estimate, because neither the bias route nor the switch matrix is drawn
+yet. The bias route keeps Vb inside vss met2, met1 and met3, so decoder outputs can reach it
+only where it leaves the shield for a tap. The estimate takes those places together as 5 um of
+Vb met2 beside decoder outputs at the minimum met2 spacing of 0.14 um
+(bias_decap.decoder_run_um). Magic extracts a met2 sidewall rule with coefficient c and offset
+d as c / (s + d) per um at spacing s. The kit's tech file has three such rules, for nominal,
+low and high wiring capacitance, and the largest at 0.14 um, 143.6 aF/um from 40.2 aF and
+0.14 um, is taken. The estimate is therefore 0.718 fF, and C_bias must be at least 25.84 pF.
+The coupling bench, which reads the coupling from the extracted dac10, replaces the estimate,
+and the tile count scales with the figure it reports.
+
+The tiles are counted at the kit's low capacitor corner (camimc 1.778 fF/um2, cpmimc
+0.03 fF/um), where a tile is 1603.8 fF, against 1822.8 fF at the typical corner (2.00 fF/um2
+and 0.19 fF/um).
+
+| tiles on each bias net | corner | C_bias (pF) | HD2 (dBc) |
+|---|---|---|---|
+| 17 | typical | 30.99 | -81.6 |
+| 17 | low | 27.26 | -80.5 |
+| 16 | low | 25.66 | -79.9 |
+
+The figures are from `python3 -m veegrid.analysis.decap` at commit 56d9b29, and
+tests/test_bias_decap.py holds the sizing file's 17 tiles (bias_decap.tiles) to the target
+and 16 tiles to a miss. Seventeen tiles take 16169 um2 on each net. The gate capacitance of
+the 1024 source devices on Vb1 and the conductance of the mirror's diode both shrink the step
+on the bias node and are left out, so the prediction is an upper bound. Vb2 reaches the
+current only through the cascode, which makes it far less sensitive, and it gets the same
+count.
+
+### Extracted tile
+
+tests/test_bias_decap.py runs `signoff extract signoff/dac10_ci.toml bias_decap`, measures
+the capacitance from vb to vss of build/extracted/bias_decap.spice in an ngspice AC run at
+1 MHz on the tt models, and holds it within 10 % of camimc W L + cpmimc 2 (W + L) at the
+typical corner, read from the kit's model file. A netlist 10 % off in either direction, a
+missing one, one cut off before .ends and one with a width that is no number all fail.
+
+| figure | value |
+|---|---|
+| measured, vb to vss | 1900.8 fF |
+| hand, 30 um by 30 um | 1822.8 fF |
+| measured over hand | 1.043 |
+
+The figures are from `signoff extract signoff/dac10_ci.toml bias_decap` and
+`python3 -m veegrid.analysis.decap` at commit 56d9b29. The device is 1818.0 fF in the tt
+models, which add 0.15 um to W and to L and have no perimeter term. Magic adds 78.6 fF of
+met4 to met3 overlap over the plate and 4.1 fF from vb to the substrate. In silicon the capm
+screens met4 from met3, so that overlap is extraction's and makes the extracted tile read
+about 4 % high.
+
+signoff's LVS tells the plates apart. A one-off run with c0 and c1 swapped in the schematic,
+not kept as a test, failed with the top and bottom plates on the wrong ports.
+
+abut_bias_decap places the tile four times in the orientations 0, mirrored in x, mirrored in y
+and 180, and is clean in DRC, LVS, extraction and LEF (`signoff run signoff/dac10_ci.toml
+--only drc,lvs,pex,lef,rebuilt` at commit 56d9b29). Each copy keeps its own vb port, and the
+four bottom plates join into one vss plate.
