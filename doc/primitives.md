@@ -12,8 +12,9 @@ seam.
 | cc_mirror | bias mirror, 8 diode units for Vb1 and a two-unit stack for Vb2 | 633.48 | abut_cc_mirror |
 | guard_ring | closed p-tap ring round a 10 um square | 127.69 | abut_guard_ring |
 | dummy_ring | dummy units round a 2 x 2 array place, at the array's pitch | 371.63 | abut_dummy_ring |
+| bias_decap | one 30 x 30 um cap_mim_m3_1 from vb to vss | 951.11 | abut_bias_decap |
 
-The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1.
+The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1, and that of bias_decap from `signoff run signoff/dac10_ci.toml` at commit ab6701b.
 
 Each section below shows the cell's layout, drawn by the klayout module from build/gds in the
 kit's layer colours, and its schematic, drawn by xschem from build/xschem. The pictures are in
