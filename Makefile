@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS ?=
 DESIGN ?= design/dac10.toml
 
-.PHONY: all views update-views check test signoff full sizing mirror-study pictures clean
+.PHONY: all views update-views check test signoff full sizing mirror-study pictures gradient-study clean
 
 all: views
 
@@ -47,6 +47,10 @@ mirror-study:
 # layout and schematic pictures of the primitives, committed in doc/pictures
 pictures: views
 	$(PYTHON) -m veegrid.pictures
+
+# gradient INL of the tiler's sequence and of raster order at every SEG (doc/cs_array.md)
+gradient-study:
+	$(PYTHON) -m veegrid.analysis.array_study --design $(DESIGN) --json doc/gradient_run.json
 
 clean:
 	rm -rf build

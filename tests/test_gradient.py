@@ -146,3 +146,21 @@ def test_centre_line_crossings_against_met3_tracks():
     tracks = tiler.tracks(PITCH[0])
     assert all(found[seg] <= tracks for seg in tiler.SEGMENTATIONS)
     assert found[8] > tracks
+
+
+def test_array_study_table_and_raster_reference():
+    from veegrid import design
+    from veegrid.analysis import array_study
+    result = array_study.study(design.load())
+    rows = {row["seg"]: row for row in result["rows"]}
+    assert sorted(rows) == list(tiler.SEGMENTATIONS)
+    assert rows[6]["inl_lsb"] <= 0.3 < 1.0 < rows[6]["raster_inl_lsb"]
+    text = array_study.table(result)
+    assert text.splitlines()[2].startswith("| 4 | ")
+    assert len(text.splitlines()) == 2 + len(rows)
+
+
+def test_array_study_refuses_a_missing_design(tmp_path, capsys):
+    from veegrid.analysis import array_study
+    assert array_study.main(["--design", str(tmp_path / "absent.toml")]) == 2
+    assert "sizing file not found" in capsys.readouterr().err
