@@ -74,3 +74,65 @@ def test_bad_list_fails(tmp_path, text, match):
         ring_list.write_text(text)
     with pytest.raises(build.BuildError, match=match):
         build.check_ring_list(["unit_cell"], {"unit_cell": ringed()}, ring_list)
+
+
+# shields
+
+SHIELD = '[[shield]]\ncell = "{cell}"\nnet = "{net}"\nground = "vss"\n'
+
+
+def shielded(name="bias_route", net="vb"):
+    layout = Layout(name)
+    layout.shields.append(net)
+    return layout
+
+
+def test_every_shielded_cell_is_listed(product):
+    build.check_shield_list(list(build.CELLS), product)
+    counts = build.shield_counts(product)
+    assert counts["bias_route"] == 1 and counts["abut_bias_route"] == 2 and counts["unit_cell"] == 0
+
+
+def test_shielded_cell_missing_from_the_list_fails(tmp_path):
+    shield_list = tmp_path / "structure.toml"
+    shield_list.write_text('[[ring]]\ncell = "unit_cell"\nnet = "vss"\nrings = 1\n')
+    with pytest.raises(build.BuildError, match="bias_route draws a shielded route, but .* lists no shield for it"):
+        build.check_shield_list(["bias_route"], {"bias_route": shielded()}, shield_list)
+
+
+def test_cell_that_places_a_shielded_cell_must_be_listed(tmp_path):
+    abutment = Layout("abut_bias_route")
+    for index in range(2):
+        abutment.place("bias_route", f"X{index}", 20 * index, 0)
+    shield_list = tmp_path / "structure.toml"
+    shield_list.write_text(SHIELD.format(cell="bias_route", net="vb"))
+    with pytest.raises(build.BuildError, match="abut_bias_route draws 2 shielded routes, but"):
+        build.check_shield_list(["bias_route", "abut_bias_route"],
+                                {"bias_route": shielded(), "abut_bias_route": abutment}, shield_list)
+
+
+def test_listed_cell_that_draws_no_shield_fails(tmp_path):
+    shield_list = tmp_path / "structure.toml"
+    shield_list.write_text(SHIELD.format(cell="bias_route", net="vb"))
+    with pytest.raises(build.BuildError, match="lists a shield of vb for bias_route, which draws no shielded route"):
+        build.check_shield_list(["bias_route"], {"bias_route": Layout("bias_route")}, shield_list)
+
+
+def test_shielded_net_missing_from_the_list_fails(tmp_path):
+    shield_list = tmp_path / "structure.toml"
+    shield_list.write_text(SHIELD.format(cell="bias_route", net="vb2"))
+    with pytest.raises(build.BuildError, match="bias_route shields vb, but .* does not list that net for it"):
+        build.check_shield_list(["bias_route"], {"bias_route": shielded()}, shield_list)
+
+
+@pytest.mark.parametrize("text, match", [
+    (SHIELD.format(cell="nocell", net="vb"), "lists unknown cell nocell"),
+    ("[[shield]\n", "is not valid TOML"),
+    (None, "no configuration at"),
+])
+def test_bad_shield_list_fails(tmp_path, text, match):
+    shield_list = tmp_path / "structure.toml"
+    if text is not None:
+        shield_list.write_text(text)
+    with pytest.raises(build.BuildError, match=match):
+        build.check_shield_list(["bias_route"], {"bias_route": shielded()}, shield_list)

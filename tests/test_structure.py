@@ -403,7 +403,7 @@ ENTRY = '[[ring]]\ncell = "top"\nnet = "vss"\n'
 
 @pytest.mark.parametrize("text, match", [
     ("[[ring]\ncell = ", "is not valid TOML"),
-    ("", "has no \\[\\[ring\\]\\] entry"),
+    ("", "has no \\[\\[ring\\]\\] or \\[\\[shield\\]\\] entry"),
     (ENTRY + 'rings = 1\nlayer = "met1"\n', "unknown key 'layer'"),
     ('[[ring]]\ncell = "top"\nrings = 1\n', "missing key 'net'"),
     (ENTRY, "missing key 'rings'"),

@@ -9,12 +9,12 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, cc_mirror, rings, unit_cell
+from .blocks import abut, bias_route, cc_mirror, rings, unit_cell
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
-RING_LIST = ROOT / "design" / "structure.toml"
+STRUCTURE_LIST = ROOT / "design" / "structure.toml"
 MAGIC_TIMEOUT = 600
 
 
@@ -43,10 +43,14 @@ def _dummy_ring(design, done):
     return cell, top, [core]
 
 
-def _abut(primitive):
+def _bias_route(design, done):
+    return (*bias_route.layout(design), [])
+
+
+def _abut(primitive, shared=("vss",), copies=len(abut.ORIENTATIONS)):
     def builder(design, done):
         cell, drawn = done[primitive]
-        return abut.describe(cell), abut.layout(cell, drawn), []
+        return abut.describe(cell, shared, copies), abut.layout(cell, drawn, shared, copies), []
     return builder
 
 
@@ -60,6 +64,8 @@ CELLS = {
     "abut_guard_ring": (_abut("guard_ring"), ["guard_ring"]),
     "dummy_ring": (_dummy_ring, []),
     "abut_dummy_ring": (_abut("dummy_ring"), ["dummy_ring"]),
+    "bias_route": (_bias_route, []),
+    "abut_bias_route": (_abut("bias_route", ("vb", "vss"), copies=2), ["bias_route"]),
 }
 
 
@@ -80,8 +86,8 @@ def order(names):
     return result
 
 
-def ring_counts(layouts):
-    """Guard rings that each layout draws, its own and those of the cells it places."""
+def counts_through(layouts, own):
+    """own(layout) for each layout, added up over the layout and every cell it places."""
     counts = {}
 
     def count(name):
@@ -90,12 +96,17 @@ def ring_counts(layouts):
             if layout is None:
                 counts[name] = 0
             else:
-                counts[name] = (layout.ring is not None) + sum(count(p.cell) for p in layout.placements)
+                counts[name] = own(layout) + sum(count(p.cell) for p in layout.placements)
         return counts[name]
 
     for name in layouts:
         count(name)
     return counts
+
+
+def ring_counts(layouts):
+    """Guard rings that each layout draws, its own and those of the cells it places."""
+    return counts_through(layouts, lambda layout: int(layout.ring is not None))
 
 
 def placed_cells(layouts, name):
@@ -107,15 +118,20 @@ def placed_cells(layouts, name):
     return found
 
 
-def check_ring_list(names, layouts, path=RING_LIST):
-    """The structure check's list must name every built cell that draws a ring, with its count."""
+def read_list(path):
     try:
-        entries = {entry["cell"]: entry for entry in structure.load_config(path)}
+        config = structure.load_config(path)
     except structure.StructureError as error:
         raise BuildError(str(error)) from None
-    unknown = [name for name in entries if name not in CELLS]
+    unknown = sorted({entry["cell"] for entries in config.values() for entry in entries} - set(CELLS))
     if unknown:
         raise BuildError(f"{path} lists unknown cell {', '.join(unknown)}")
+    return config
+
+
+def check_ring_list(names, layouts, path=STRUCTURE_LIST):
+    """The structure check's list must name every built cell that draws a ring, with its count."""
+    entries = {entry["cell"]: entry for entry in read_list(path)["ring"]}
 
     counts = ring_counts(layouts)
 
@@ -133,6 +149,30 @@ def check_ring_list(names, layouts, path=RING_LIST):
         core = entry.get("core")
         if core is not None and core not in placed_cells(layouts, name):
             raise BuildError(f"{path} names core {core} for {name}, which does not place it")
+
+
+def shield_counts(layouts):
+    """Shielded routes that each layout draws, its own and those of the cells it places."""
+    return counts_through(layouts, lambda layout: len(layout.shields))
+
+
+def check_shield_list(names, layouts, path=STRUCTURE_LIST):
+    """The structure check's list must name every built cell that draws a shielded route, and each
+    net that the cell shields itself."""
+    listed = {}
+    for entry in read_list(path)["shield"]:
+        listed.setdefault(entry["cell"], []).append(entry["net"])
+    counts = shield_counts(layouts)
+    for name in names:
+        nets = listed.get(name, [])
+        if counts[name] and not nets:
+            routes = "a shielded route" if counts[name] == 1 else f"{counts[name]} shielded routes"
+            raise BuildError(f"{name} draws {routes}, but {path} lists no shield for it")
+        if nets and not counts[name]:
+            raise BuildError(f"{path} lists a shield of {nets[0]} for {name}, which draws no shielded route")
+        unlisted = [net for net in layouts[name].shields if net not in nets]
+        if unlisted:
+            raise BuildError(f"{name} shields {unlisted[0]}, but {path} does not list that net for it")
 
 
 def write_params(design, path):
@@ -180,13 +220,14 @@ def describe(names, design):
     return done, children
 
 
-def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layout"), ring_list=RING_LIST):
+def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layout"), structure_list=STRUCTURE_LIST):
     design = design_file.load(design_path)
     done, children = describe(names, design)
     layouts = {name: drawn for name, (_, drawn) in done.items()}
     for placed in children.values():
         layouts.update({child.name: child for child in placed})
-    check_ring_list(list(done), layouts, ring_list)
+    check_ring_list(list(done), layouts, structure_list)
+    check_shield_list(list(done), layouts, structure_list)
     if "schematic" in views:
         from .schematic import xschem
 

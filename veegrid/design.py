@@ -33,6 +33,7 @@ SCHEMA = {
         "switch_w_um": float,
         "switch_l_um": float,
     },
+    "bias_route": {"bias_width_um": float, "gap_um": float, "side_width_um": float},
     "bench": {"cascode_bias_v": float, "cascode_branch_ua": float},
     "sizing": {
         "yield": "fraction",

@@ -18,10 +18,10 @@ def _transform(box, boundary, mirror_x, mirror_y, x, y):
     return Box(x0 + x, y0 + y, x1 + x, y1 + y)
 
 
-def describe(primitive, shared=("vss",)):
+def describe(primitive, shared=("vss",), copies=len(ORIENTATIONS)):
     ports = []
     instances = []
-    for index, _ in enumerate(ORIENTATIONS):
+    for index in range(copies):
         pins = {}
         for port in primitive.ports:
             net = port.name if port.name in shared else f"{port.name}_{index}"
@@ -33,11 +33,12 @@ def describe(primitive, shared=("vss",)):
     return Cell(f"abut_{primitive.name}", ports, instances=instances)
 
 
-def layout(primitive, primitive_layout, shared=("vss",)):
-    """2 x 2 tiles, edge to edge, so that every side meets a mirrored copy of itself."""
+def layout(primitive, primitive_layout, shared=("vss",), copies=len(ORIENTATIONS)):
+    """2 x 2 tiles, edge to edge, so that every side meets a mirrored copy of itself; with two
+    copies, the bottom row alone."""
     boundary = primitive_layout.boundary
     cell = Layout(f"abut_{primitive.name}")
-    for index, (orientation, mirror_x, mirror_y, _) in enumerate(ORIENTATIONS):
+    for index, (orientation, mirror_x, mirror_y, _) in enumerate(ORIENTATIONS[:copies]):
         x = boundary.width * (index % 2)
         y = boundary.height * (index // 2)
         cell.place(primitive.name, instance_name(primitive.name, index), x, y, orientation)
@@ -50,7 +51,7 @@ def layout(primitive, primitive_layout, shared=("vss",)):
             cell.paint(layer, placed)
             cell.port(name, layer, placed, direction, use)
     width, height = boundary.width, boundary.height
-    cell.boundary = Box(0, 0, 2 * width, 2 * height)
+    cell.boundary = Box(0, 0, 2 * width, height * ((copies + 1) // 2))
 
     # ground rings meet only through the substrate, so join them across each seam in met1
     ring, band = primitive_layout.ring, primitive_layout.ring_band

@@ -1,4 +1,4 @@
-"""Guard ring check on the GDS written by Magic."""
+"""Guard ring and bias shield check on the GDS written by Magic."""
 
 import argparse
 import sys
@@ -10,12 +10,20 @@ import klayout.db as db
 DEFAULT_CONFIG = Path("design/structure.toml")
 DEFAULT_GDS_DIR = Path("build/gds")
 
-REQUIRED_KEYS = ("cell", "net", "rings")
-OPTIONAL_KEYS = ("core",)
+# required and optional keys of each table
+TABLES = {
+    "ring": (("cell", "net", "rings"), ("core",)),
+    "shield": (("cell", "net", "ground"), ()),
+}
 
 # largest distance, |dx| + |dy| in um, from any point of the ring's tap to a licon, and from
 # any point of the ring's li to an mcon
 CONTACT_REACH = 1.0
+
+# largest met2 space from a shielded wire to its side wires, and how far the met1 below and the
+# met3 above must reach past each edge of the wire, in um
+SIDE_GAP = 0.4
+PLATE_REACH = 0.54
 
 # sky130A stream layers (layer, datatype)
 LAYERS = {
@@ -49,6 +57,7 @@ class StructureError(Exception):
 
 
 def load_config(path):
+    """The [[ring]] and [[shield]] entries of the configuration, as {"ring": [...], "shield": [...]}."""
     path = Path(path)
     if not path.is_file():
         raise StructureError(f"no configuration at {path}")
@@ -61,35 +70,42 @@ def load_config(path):
         raise StructureError(f"configuration {path} is not valid TOML ({error})") from error
 
     for key in config:
-        if key != "ring":
+        if key not in TABLES:
             raise StructureError(f"configuration {path} has unknown key '{key}'")
-    rings = config.get("ring", [])
-    if not isinstance(rings, list) or not all(isinstance(ring, dict) for ring in rings):
-        raise StructureError(f"configuration {path}: 'ring' must be an array of tables ([[ring]])")
-    if not rings:
-        raise StructureError(f"configuration {path} has no [[ring]] entry")
+    found = {}
+    for table in TABLES:
+        entries = config.get(table, [])
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise StructureError(f"configuration {path}: '{table}' must be an array of tables ([[{table}]])")
+        found[table] = entries
+    if not any(found.values()):
+        raise StructureError(f"configuration {path} has no [[ring]] or [[shield]] entry")
 
-    seen = set()
-    for number, ring in enumerate(rings, 1):
-        where = f"configuration {path}, ring {number}"
-        for key in ring:
-            if key not in REQUIRED_KEYS + OPTIONAL_KEYS:
-                raise StructureError(f"{where}: unknown key '{key}'")
-        for key in REQUIRED_KEYS + OPTIONAL_KEYS:
-            if key not in ring:
-                if key in REQUIRED_KEYS:
-                    raise StructureError(f"{where}: missing key '{key}'")
-                continue
-            if key == "rings":
-                count = ring[key]
-                if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-                    raise StructureError(f"{where}: 'rings' must be a whole number of at least 1")
-            elif not isinstance(ring[key], str) or not ring[key]:
-                raise StructureError(f"{where}: '{key}' must be a non-empty string")
-        if ring["cell"] in seen:
-            raise StructureError(f"{where}: cell {ring['cell']} is listed twice")
-        seen.add(ring["cell"])
-    return rings
+    for table, entries in found.items():
+        required, optional = TABLES[table]
+        seen = set()
+        for number, entry in enumerate(entries, 1):
+            where = f"configuration {path}, {table} {number}"
+            for key in entry:
+                if key not in required + optional:
+                    raise StructureError(f"{where}: unknown key '{key}'")
+            for key in required + optional:
+                if key not in entry:
+                    if key in required:
+                        raise StructureError(f"{where}: missing key '{key}'")
+                    continue
+                if key == "rings":
+                    count = entry[key]
+                    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                        raise StructureError(f"{where}: 'rings' must be a whole number of at least 1")
+                elif not isinstance(entry[key], str) or not entry[key]:
+                    raise StructureError(f"{where}: '{key}' must be a non-empty string")
+            name = entry["cell"] if table == "ring" else (entry["cell"], entry["net"])
+            if name in seen:
+                twice = f"cell {entry['cell']}" if table == "ring" else f"net {entry['net']} of cell {entry['cell']}"
+                raise StructureError(f"{where}: {twice} is listed twice")
+            seen.add(name)
+    return found
 
 
 def read_gds(gds_dir, cell):
@@ -141,6 +157,10 @@ def flat(layout, top, layer, skip=None):
 def where(region):
     box = region.bbox()
     return f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f}) um"
+
+
+def span(box, dbu):
+    return f"from ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
 
 
 def holes_of(polygon):
@@ -214,29 +234,43 @@ def pin_texts(layout, top, net):
     return found
 
 
-def pin_nets(layout, top, conductors, net):
-    """Met1 of each separate net that carries a pin of net, one region a net."""
+def labelled_nets(layout, top, conductors, names):
+    """The drawn nets that carry a top-level pin of each name, and how many such pins there are.
+
+    Returns the extractor, for the shapes of each net, and {name: (nets, pins)}.
+    """
     extractor = db.LayoutToNetlist(top.name, layout.dbu)
     for name in STACK:
         extractor.register(conductors[name], name)
         extractor.connect(conductors[name])
     for lower, upper in zip(STACK, STACK[1:]):
         extractor.connect(conductors[lower], conductors[upper])
-    pins = pin_texts(layout, top, net)
-    for name, texts in pins.items():
-        extractor.register(texts, f"{name}_pin")
-        extractor.connect(conductors[name], texts)
+    pins = {}
+    for index, text in enumerate(names):
+        pins[text] = pin_texts(layout, top, text)
+        for name, texts in pins[text].items():
+            extractor.register(texts, f"{name}_pin_{index}")
+            extractor.connect(conductors[name], texts)
     extractor.extract_netlist()
 
-    nets = []
     circuit = extractor.netlist().circuit_by_name(top.name)
-    if circuit is None:
-        return nets, sum(texts.count() for texts in pins.values())
-    for candidate in circuit.each_net():
-        if any(extractor.texts_of_net(candidate, extractor.layer_index(texts), True).count()
-               for texts in pins.values()):
-            nets.append(extractor.shapes_of_net(candidate, conductors["met1"], True))
-    return nets, sum(texts.count() for texts in pins.values())
+    found = {}
+    for text in names:
+        nets = []
+        if circuit is not None:
+            for candidate in circuit.each_net():
+                if any(extractor.texts_of_net(candidate, extractor.layer_index(texts), True).count()
+                       for texts in pins[text].values()):
+                    nets.append(candidate)
+        found[text] = (nets, sum(texts.count() for texts in pins[text].values()))
+    return extractor, found
+
+
+def pin_nets(layout, top, conductors, net):
+    """Met1 of each separate net that carries a pin of net, one region a net."""
+    extractor, found = labelled_nets(layout, top, conductors, [net])
+    nets, pins = found[net]
+    return [extractor.shapes_of_net(candidate, conductors["met1"], True) for candidate in nets], pins
 
 
 def reach_fault(band, contacts, reach, what):
@@ -325,36 +359,123 @@ def cell_faults(layout, top, entry):
             + [f"guard ring faulty: {cell}: {text}" for text in faulty])
 
 
+def wire_ends(wire, outline):
+    """Edges of wire on the cell's outline: ends, from which the wire runs into the cell for at least
+    their own length, and the rest, where the wire runs along the outline."""
+    border = db.Region(outline).edges()
+    ends, along = [], []
+    for edge in (wire.edges() & border).each():
+        square = db.Edges([edge]).extended_in(edge.length())
+        (ends if (square - wire).is_empty() else along).append(edge)
+    return ends, along
+
+
+def shield_faults(layout, top, entry):
+    cell, net, ground = entry["cell"], entry["net"], entry["ground"]
+    conductors = {name: flat(layout, top, LAYERS[name]) for name in STACK}
+    extractor, found = labelled_nets(layout, top, conductors, [net, ground])
+    (wires, wire_pins), (grounds, ground_pins) = found[net], found[ground]
+
+    # nets
+    faulty = []
+    if not wire_pins:
+        faulty.append(f"no pin labelled {net}")
+    elif len(wires) > 1:
+        faulty.append(f"the {wire_pins} pins labelled {net} are on {len(wires)} separate nets")
+    if not ground_pins:
+        faulty.append(f"no pin labelled {ground}")
+    elif len(grounds) > 1:
+        faulty.append(f"the {ground_pins} pins labelled {ground} are on {len(grounds)} separate nets")
+    shorted = {candidate.cluster_id for candidate in wires} & {candidate.cluster_id for candidate in grounds}
+    if shorted:
+        faulty.append(f"{net} and {ground} are one net")
+    faulty = [f"bias shield faulty: {cell}: {text}" for text in faulty]
+    if not wires or shorted:
+        return faulty
+
+    def shapes(nets, name):
+        region = db.Region()
+        for candidate in nets:
+            region += extractor.shapes_of_net(candidate, conductors[name], True)
+        return region.merged()
+
+    wire = shapes(wires, "met2")
+    shield = {name: shapes(grounds, name) for name in ("met1", "met2", "met3")}
+    outline = top.bbox()
+    inside = db.Region(outline)
+    missing = []
+
+    dbu = layout.dbu
+    _, along = wire_ends(wire, outline)
+    for edge in along:
+        missing.append(f"{net} runs along the cell's outline {span(edge.bbox(), dbu)}")
+
+    # side wires: closing the wire and the vss met2 over SIDE_GAP buries every edge that has vss
+    # met2 beside it within that space; ends on the outline continue in the next cell
+    half_gap = round(SIDE_GAP / dbu / 2)
+    closed = (wire + shield["met2"]).sized(half_gap).sized(-half_gap)
+    rim = (wire.sized(1) - wire) & inside
+    for piece in (rim - closed).merged().each():
+        missing.append(f"no {ground} met2 within {SIDE_GAP:g} um beside {net} {span(piece.bbox(), dbu)}")
+
+    # a break in a side wire that the closing above has bridged
+    side = shield["met2"]
+    breaks = (side.sized(half_gap).sized(-half_gap) - side).interacting(wire.sized(2 * half_gap))
+    for piece in breaks.merged().each():
+        missing.append(f"break in the {ground} met2 beside {net} {span(piece.bbox(), dbu)}")
+
+    # plates
+    reach = round(PLATE_REACH / dbu)
+    cover = wire.sized(reach) & inside
+    for name, word in (("met1", "under"), ("met3", "over")):
+        for piece in (cover - shield[name]).merged().each():
+            missing.append(f"no {ground} {name} {word} {net} to {PLATE_REACH:g} um past its edges "
+                           f"{span(piece.bbox(), dbu)}")
+
+    return [f"bias shield missing: {cell}: {text}" for text in missing] + faulty
+
+
 def check(config_path, gds_dir, cells=None):
-    entries = load_config(config_path)
+    config = load_config(config_path)
+    jobs = [("ring", entry) for entry in config["ring"]] + [("shield", entry) for entry in config["shield"]]
     if cells:
-        listed = {entry["cell"]: entry for entry in entries}
+        listed = {entry["cell"] for _, entry in jobs}
         unknown = [name for name in cells if name not in listed]
         if unknown:
             raise StructureError(f"configuration {config_path} lists no cell {', '.join(unknown)}")
-        entries = [listed[name] for name in cells]
+        jobs = [job for name in cells for job in jobs if job[1]["cell"] == name]
 
     results = []
-    for entry in entries:
+    read = {}
+    for kind, entry in jobs:
         cell = entry["cell"]
-        layout, path = read_gds(gds_dir, cell)
+        if cell not in read:
+            layout, path = read_gds(gds_dir, cell)
+            if layout.cell(cell) is None:
+                raise StructureError(f"{path} has no cell named {cell}")
+            read[cell] = layout
+        layout = read[cell]
         top = layout.cell(cell)
-        if top is None:
-            raise StructureError(f"{path} has no cell named {cell}")
-        faults = cell_faults(layout, top, entry)
+        if kind == "ring":
+            faults = cell_faults(layout, top, entry)
+            rings = "guard ring" if entry["rings"] == 1 else f"{entry['rings']} guard rings"
+            around = f" around {entry['core']}" if "core" in entry else ""
+            passed = f"ok: {cell}: {rings}{around} tied to {entry['net']}"
+        else:
+            faults = shield_faults(layout, top, entry)
+            passed = f"ok: {cell}: {entry['net']} shielded by {entry['ground']} on met1, met2 and met3"
         if faults:
             results += [(cell, False, text) for text in faults]
         else:
-            rings = "guard ring" if entry["rings"] == 1 else f"{entry['rings']} guard rings"
-            around = f" around {entry['core']}" if "core" in entry else ""
-            results.append((cell, True, f"ok: {cell}: {rings}{around} tied to {entry['net']}"))
+            results.append((cell, True, passed))
     return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m veegrid.checks.structure",
-        description="Require closed, contacted p-tap guard rings, tied to their net, round every device.",
+        description="Require closed, contacted p-tap guard rings, tied to their net, round every device, "
+                    "and a vss shield round every shielded met2 wire.",
     )
     parser.add_argument("cells", nargs="*", help="cells to check (default: every listed cell)")
     parser.add_argument("--config", type=Path, default=DEFAULT_CONFIG)

@@ -32,6 +32,10 @@ RULE = {
     "m2.2": 0.14,         # met2 spacing
     "m2.4": 0.055,        # met2 enclosure of via
     "m2.5": 0.085,        # met2 enclosure of via, one pair of sides
+    "via2.1a": 0.20,      # via2 size
+    "via2.4": 0.04,       # met2 enclosure of via2
+    "m3.1": 0.30,         # met3 width
+    "m3.4": 0.065,        # met3 enclosure of via2
 }
 
 # source and drain length for a contacted finger: licon.11 + licon.1 + licon.11, rounded up
@@ -39,6 +43,7 @@ SD_LENGTH = 0.29
 
 # magic draws via1 with its met1 and met2 enclosure as one contact square
 VIA1_DRAWN = RULE["via.1a"] + 2 * RULE["via.4a"]
+VIA2_DRAWN = RULE["via2.1a"] + 2 * RULE["via2.4"]
 
 
 def snap(value):

@@ -74,6 +74,7 @@ class Layout:
     ring: Box = None          # outer edge of the ground ring's met1
     ring_band: float = 0.0
     tracks: dict = field(default_factory=dict)   # (net, side) -> met2 track, for an enclosing cell
+    shields: list = field(default_factory=list)  # nets that the cell itself routes shielded
 
     def paint(self, layer, box):
         if box.width <= 0 or box.height <= 0:
