@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS ?=
 DESIGN ?= design/dac10.toml
 
-.PHONY: all views update-views check test signoff full sizing mirror-study clean
+.PHONY: all views update-views check test signoff full sizing mirror-study shield-study clean
 
 all: views
 
@@ -43,6 +43,10 @@ mirror-study:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) unit_cell cc_mirror
 	signoff extract signoff/dac10_ci.toml unit_cell cc_mirror
 	$(PYTHON) -m veegrid.study mirror --design $(DESIGN)
+
+# coupling from an aggressor met2 wire to Vb, with and without the shield
+shield-study:
+	$(PYTHON) -m veegrid.study shield --design $(DESIGN)
 
 clean:
 	rm -rf build

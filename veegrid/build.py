@@ -184,26 +184,31 @@ def write_params(design, path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_magic(name, tcl_text):
-    for folder in ("tcl", "mag", "gds", "lef"):
-        (BUILD / folder).mkdir(parents=True, exist_ok=True)
-    script = BUILD / "tcl" / f"{name}.tcl"
-    script.write_text(tcl_text)
+def run_script(script, folder):
+    """Runs a Magic Tcl script in folder with the kit's magicrc."""
     rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     if shutil.which("magic") is None:
         raise BuildError("magic is not on PATH")
     try:
-        result = subprocess.run(
+        return subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-            cwd=BUILD / "mag", capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
+            cwd=folder, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
         )
     except subprocess.TimeoutExpired:
-        raise BuildError(f"{name}: magic did not finish in {MAGIC_TIMEOUT} s") from None
-    (BUILD / "mag" / f"{name}.out").write_text(result.stdout + result.stderr)
+        raise BuildError(f"{Path(script).stem}: magic did not finish in {MAGIC_TIMEOUT} s") from None
+
+
+def run_magic(name, tcl_text, root=BUILD):
+    for folder in ("tcl", "mag", "gds", "lef"):
+        (root / folder).mkdir(parents=True, exist_ok=True)
+    script = root / "tcl" / f"{name}.tcl"
+    script.write_text(tcl_text)
+    result = run_script(script, root / "mag")
+    (root / "mag" / f"{name}.out").write_text(result.stdout + result.stderr)
     found = re.search(rf"^veegrid drc {name} (\d+)$", result.stdout, re.M)
-    gds = BUILD / "gds" / f"{name}.gds"
+    gds = root / "gds" / f"{name}.gds"
     if result.returncode != 0 or found is None or not gds.is_file():
-        raise BuildError(f"{name}: magic failed (exit {result.returncode}); see build/mag/{name}.out")
+        raise BuildError(f"{name}: magic failed (exit {result.returncode}); see {root / 'mag' / name}.out")
     for line in re.findall(r"^veegrid drc error: .*$", result.stdout, re.M):
         print(f"{name}: magic {line[8:]}", file=sys.stderr)
 

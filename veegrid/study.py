@@ -1,4 +1,5 @@
-"""The sizing study: pair fit, unit sizing, unit_cell spread and the segmentation sweep."""
+"""The sizing study: pair fit, unit sizing, unit_cell spread and the segmentation sweep; the mirror
+and shield studies."""
 
 import argparse
 import json
@@ -7,8 +8,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import build
 from . import design as design_file
 from . import mismatch, sizing
+from .analysis import coupling
+from .blocks import bias_route
 from .figures_plot import plot_sweep
 from .layout.devices import nfet
 from .layout.row import DEVICE_GAP
@@ -105,6 +109,48 @@ def mirror(design_path):
           f"Pelgrom gives {100 * predicted:.3f} %; mean ratio {measured['mean_ratio']:.4f}")
 
 
+def extracted(cell, root):
+    """Magic's extraction of a built cell, every coupling capacitor kept."""
+    folder = root / "mag"
+    spice = folder / f"{cell}.spice"
+    spice.unlink(missing_ok=True)
+    script = root / "tcl" / f"{cell}_extract.tcl"
+    script.write_text("\n".join([f"load {cell}", "extract all", "ext2spice cthresh 0", "ext2spice",
+                                 "quit -noprompt", ""]))
+    result = build.run_script(script, folder)
+    if result.returncode != 0 or not spice.is_file():
+        raise RuntimeError(f"magic did not extract {cell} (exit {result.returncode})")
+    return spice.read_text()
+
+
+def shield(design_path):
+    design = design_file.load(design_path)
+    root = ROOT / "build" / "shield"
+    netlists = {}
+    for shielded in (False, True):
+        cell = bias_route.coupling_cell(design, shielded)
+        build.run_magic(cell.name, cell.tcl(), root)
+        netlists[shielded] = extracted(cell.name, root)
+
+    bare = coupling.coupling_ff(netlists[False], "vb", "aggressor")
+    covered = coupling.coupling_ff(netlists[True], "vb", "aggressor")
+    record = {
+        "written_by": "python3 -m veegrid.study shield (make shield-study); do not edit",
+        "length_um": bias_route.STUDY_LENGTH,
+        "bias_width_um": design["bias_route.bias_width_um"],
+        "gap_um": design["bias_route.gap_um"],
+        "side_width_um": design["bias_route.side_width_um"],
+        "aggressor_space_um": round(bias_route.aggressor_space(design), 3),
+        "bare_ff": bare,
+        "shielded_ff": covered,
+        "ratio": covered / bare,
+        "vb_to_vss_ff": coupling.coupling_ff(netlists[True], "vb", "vss"),
+        "aggressor_to_vss_ff": coupling.coupling_ff(netlists[True], "aggressor", "vss"),
+    }
+    (DOC / "shield_run.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"aggressor to vb: {bare:.4g} fF bare, {covered:.4g} fF shielded, ratio {record['ratio']:.3g}")
+
+
 def inverter_area():
     """Area of a minimum inverter as two devices from Magic's generator, guard rings included."""
     folder = WORK / "inverter"
@@ -188,13 +234,13 @@ def report(design_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m veegrid.study")
-    parser.add_argument("step", choices=["fit", "spread", "report", "mirror"])
+    parser.add_argument("step", choices=["fit", "spread", "report", "mirror", "shield"])
     parser.add_argument("--design", default=str(design_file.DEFAULT_PATH))
     args = parser.parse_args(argv)
     try:
-        {"fit": fit, "spread": spread, "report": report, "mirror": mirror}[args.step](args.design)
+        {"fit": fit, "spread": spread, "report": report, "mirror": mirror, "shield": shield}[args.step](args.design)
     except (design_file.DesignError, sizing.SizingError, mismatch.MismatchError, OSError, KeyError,
-            subprocess.SubprocessError, RuntimeError) as error:
+            subprocess.SubprocessError, RuntimeError, build.BuildError, coupling.CouplingError) as error:
         print(f"veegrid.study {args.step}: {error}", file=sys.stderr)
         return 1
     return 0

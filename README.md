@@ -17,11 +17,13 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make CELLS="unit_cell"` | builds only the named cells and the cells they place |
 | `make sizing` | mismatch fit, unit sizing, unit_cell spread and segmentation sweep (doc/sizing.md); rewrites the unit's size in design/dac10.toml |
 | `make mirror-study` | mismatch of the extracted cc_mirror against one unit_cell (doc/primitives.md) |
+| `make shield-study` | coupling from a met2 wire beside bias_route to Vb, with and without the shield (doc/primitives.md) |
 
 `make check` also runs the structure check, `python3 -m veegrid.checks.structure`, which
 requires a closed, contacted p-tap guard ring, tied to vss, round every device of each cell
-that design/structure.toml lists. `make` stops on a cell that draws a ring and is missing from
-that list. The crossing corners are in
+that design/structure.toml lists, and vss on met2 beside, met1 below and met3 above every
+shielded bias wire that it lists. `make` stops on a cell that draws a ring or a shielded route
+and is missing from that list. The crossing corners are in
 signoff/dac10_crossings.toml and are run by hand with `signoff sim`, never in CI.
 
 The sizing file is design/dac10.toml (`make DESIGN=path` picks another). A missing file, a
