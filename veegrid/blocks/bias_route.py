@@ -38,15 +38,14 @@ def layout(design):
 
 
 def coupling_cell(design, shielded):
-    """A straight route with an aggressor met2 wire beside it, one route pitch out from the shield's
-    edge; without the shield the bias wire is drawn alone and the aggressor stays where it was."""
+    """A straight route with an aggressor met2 wire beside it, one gap out from the shield's edge;
+    without the shield the bias wire is drawn alone and the aggressor stays where it was."""
     sizes = route.sizes(design)
     name = "coupling_shielded" if shielded else "coupling_bare"
     top = Layout(name)
     if shielded:
-        top.boundary = route.shielded_route(top, "vb", STUDY_LENGTH, sizes)
+        route.shielded_route(top, "vb", STUDY_LENGTH, sizes)
     else:
-        top.boundary = route.outline(STUDY_LENGTH, sizes)
         route.bias_wire(top, STUDY_LENGTH, sizes)
     aggressor = top.paint("m2", aggressor_box(sizes))
     top.boundary = Box(0, 0, aggressor.x1, STUDY_LENGTH)

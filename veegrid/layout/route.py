@@ -68,7 +68,7 @@ def shield(layout, length, sizes, turn=None):
     for box in sides:
         layout.paint("m2", box)
 
-    # vias last, so that the metal painted above does not cover them
+    # vias
     for box in sides:
         for index, (cx, cy) in enumerate(along(box)):
             if index % 2:
