@@ -2,9 +2,9 @@
 
 Every primitive is described once in Python and drawn by veegrid's own device code into Magic
 Tcl. Each is a sign-off cell with DRC, LVS where it holds devices, extraction and LEF, and each
-sits in an abutment cell that places four copies edge to edge in the orientations 0, mirrored in
-x, mirrored in y and rotated by 180 degrees, with the ground rings joined in met1 across each
-seam.
+sits in an abutment cell. Those of the ringed cells place four copies edge to edge in the
+orientations 0, mirrored in x, mirrored in y and rotated by 180 degrees, with the ground rings
+joined in met1 across each seam. abut_bias_route places two (see bias_route below).
 
 | cell | contents | area (um2) | abutment cell |
 |---|---|---|---|
@@ -12,8 +12,10 @@ seam.
 | cc_mirror | bias mirror, 8 diode units for Vb1 and a two-unit stack for Vb2 | 633.48 | abut_cc_mirror |
 | guard_ring | closed p-tap ring round a 10 um square | 127.69 | abut_guard_ring |
 | dummy_ring | dummy units round a 2 x 2 array place, at the array's pitch | 371.63 | abut_dummy_ring |
+| bias_route | Vb on met2 between vss met2 side wires, vss met1 below and vss met3 above, one corner | 116.42 | abut_bias_route |
 
-The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1.
+The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1, and that of bias_route from
+`signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt,faults` at commit 40b6a7e.
 
 ## cc_mirror
 
@@ -94,11 +96,13 @@ cell surrounds a 2 x 2 place with 12 dummies, inside a guard ring.
 ## Structure check
 
 `python3 -m veegrid.checks.structure` reads the GDS with the klayout module and holds every cell
-on design/structure.toml to the rules below. The same list is read by `make`, which stops when a
-cell that draws a guard ring, itself or through the cells it places, is missing from it or is
-listed with another number of rings, so a new ringed cell can't be left out. `make check` runs
-the check on every listed cell, and `python3 -m veegrid.checks.structure CELL ...` on the named
-ones.
+on design/structure.toml to the rules below. The file lists ringed cells as [[ring]] entries and
+cells with shielded routes as [[shield]] entries. The same list is read by `make`, which stops
+when a cell that draws a guard ring or a shielded route, itself or through the cells it places,
+is missing from it, is listed with another number of rings, or is listed with a shield that it
+does not draw, so a new ringed or shielded cell can't be left out. `make check` runs the check on
+every listed cell, and `python3 -m veegrid.checks.structure CELL ...` on the named ones, from
+both lists.
 
 | cell | core | rings |
 |---|---|---|
@@ -137,3 +141,88 @@ cc_mirror's top cell in a copy of the project. Its entry in signoff/dac10_ci.tom
 cc_mirror and abut_cc_mirror and checks only those two cells, so the message comes from the ring
 that it removes whichever other cells are built, and expects `guard ring missing`. The ring
 round cs_array joins the check with the tiler.
+
+A [[shield]] entry names a cell, the net that it routes shielded and the net of the shield.
+
+| cell | net | ground |
+|---|---|---|
+| bias_route | vb | vss |
+| abut_bias_route | vb | vss |
+
+Every met2 shape of the net must have the ground's met2 within 0.4 um on both sides, and the
+ground's met1 below and met3 above out to 0.54 um past each of its edges, along its whole length
+except at ends on the cell's outline, where the route goes on in the cell abutted there. 0.4 um is
+just under 0.42 um, a met2 wire of minimum width (m2.1) with the minimum space (m2.2) on both
+sides, so no other met2 wire fits between the bias wire and its side wire, and 0.54 um is that
+gap plus a side wire of minimum width, so the plates close over the gap and the side wire.
+
+The ground counts only through drawn metal to a top-level pin of the ground, so a shield that
+carries no vss pin, or whose side wires have no vias to the plates, is missing. A break in a side
+wire fails even where it is narrower than the gap. A shield that is missing anywhere prints `bias
+shield missing` with the cell and the span of the place, and a net without a pin, pins of one
+name on separate nets, or a bias wire joined to its ground print `bias shield faulty`. Both exit
+1. tests/test_shield.py draws each broken shield as a small GDS: a gap of one grid step in the
+side wire, the met1 and the met3, a side wire 5 nm past 0.4 um, plates 5 nm short of 0.54 um,
+side wires on met1, the upper plate on met4, side wires without vias, a shield labelled vdd, a
+bias wire joined to its shield, one that runs past its shield and one that runs along the
+outline. It also checks the route as veegrid.layout.route draws it, straight and with its corner.
+tests/test_ring_list.py holds the build to the shield list as well.
+
+The planted fault shield_removed (tests/faults/shield_removed.patch) leaves the shield out of
+every shielded route in a copy of the project. Its entry in signoff/dac10_ci.toml builds
+bias_route and abut_bias_route, checks only those two cells and expects `bias shield missing`.
+
+## bias_route
+
+bias_route carries a bias voltage on met2 between two vss met2 side wires, over a vss met1 plate
+and under a vss met3 plate. veegrid.layout.route draws it from a length and, where it turns one
+corner, the length after a left turn. Its sizes are design choices in the [bias_route] table of
+design/dac10.toml.
+
+| part | width (um) | reason |
+|---|---|---|
+| bias wire | 0.30 | the width of the cells' met2 tracks |
+| gap to each side wire | 0.30 | inside the structure check's 0.4 um |
+| side wire | 0.34 | holds a via2 with 0.025 um of met3 round it inside the plates' edge (met3.4) |
+| met1 and met3 plates | 1.58 | flush with the side wires' outer edges, 0.64 um past the bias wire |
+
+Vias alternate via1 and via2 every 0.5 um along each side wire, from 0.5 um inside its ends, so
+the plates and the side wires are one net.
+
+| port | direction | function |
+|---|---|---|
+| vb | inout | the bias voltage, labelled on met2 at the route's first end |
+| vss | inout | the shield, labelled on met3 at the route's first end |
+
+The sign-off cell turns its corner with legs of 10 um, and its ends lie on its top and right
+sides. abut_bias_route joins it end to end with its mirror image in x, so the join and both
+corners are drawn, and both open ends stay on the top side, where the pins are. The legs are
+equal, so a join on the other leg is the same drawing transposed. Four copies placed as in the
+other abutment cells would close the route into a loop, with no end on the outline for the vb
+pin. The cell holds no device, and signoff's LVS fails both cells with 'the schematic holds no
+device', as it fails guard_ring. Their DRC, extraction and LEF pass, and the structure check
+proves the shield.
+
+### Coupling through the shield
+
+Two test cells put an aggressor met2 wire, 0.3 um wide and 20 um long, beside a straight route of
+the same length, 0.3 um outside the shield's edge. coupling_shielded holds the whole route, and
+coupling_bare the bias wire alone, with the aggressor where it was, 0.94 um from the bias wire.
+Magic extracted both with every coupling capacitor kept (`ext2spice cthresh 0`).
+
+| figure | value |
+|---|---|
+| aggressor to Vb, bare | 0.806 fF |
+| aggressor to Vb, shielded | 0 (no capacitor in the netlist) |
+| shielded over bare | 0 |
+| Vb to vss, shielded | 6.35 fF |
+
+The figures are from `make shield-study` at commit 40b6a7e and are committed in
+doc/shield_run.json, which that command writes. The bare figure is the hand estimate from the
+kit's met2 sidewall coefficient in its Magic tech file, 50 aF for each um of length over the
+space plus 0.3 um, which gives 50 x 20 / (0.94 + 0.3) aF = 0.806 fF. A test holds the committed
+figure within 20 % of that estimate, holds the shielded figure below 1 % of the bare one, and
+checks that the run used the route now in the sizing file. In Magic's extraction the side wire
+takes all of the aggressor's sidewall coupling, and no capacitor joins the aggressor to Vb. Field
+that reaches past the side wire is not in that model, and no field solver was run. The shield
+adds 6.35 fF from Vb to vss over the 20 um, which adds to the bias decoupling.
