@@ -210,6 +210,16 @@ def test_bias_wire_past_the_end_of_its_shield_fails(tmp_path):
     fails_with(tmp_path, "no vss met3 over vb", past=1000)
 
 
+def test_bias_wire_on_met3_alone_fails(tmp_path):
+    drawing = Route()
+    wire = db.Box(-WIRE, 0, WIRE, LENGTH)
+    drawing.paint("met3", wire)
+    drawing.label("vb", "met3", wire)
+    drawing.write(tmp_path / "top.gds")
+    results = check(write_config(tmp_path / "structure.toml"), tmp_path)
+    assert ("top", False, "bias shield faulty: top: vb has no met2") in results
+
+
 def test_bias_wire_along_the_outline_fails(tmp_path):
     fails_with(tmp_path, "vb runs along the cell's outline", gaps=(None, GAP))
 

@@ -400,6 +400,8 @@ def shield_faults(layout, top, entry):
         return region.merged()
 
     wire = shapes(wires, "met2")
+    if wire.is_empty():
+        return faulty + [f"bias shield faulty: {cell}: {net} has no met2"]
     shield = {name: shapes(grounds, name) for name in ("met1", "met2", "met3")}
     outline = top.bbox()
     inside = db.Region(outline)

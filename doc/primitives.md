@@ -157,15 +157,16 @@ sides, so no other met2 wire fits between the bias wire and its side wire, and 0
 gap plus a side wire of minimum width, so the plates close over the gap and the side wire.
 
 The ground counts only through drawn metal to a top-level pin of the ground, so a shield that
-carries no vss pin, or whose side wires have no vias to the plates, is missing. A break in a side
-wire fails even where it is narrower than the gap. A shield that is missing anywhere prints `bias
-shield missing` with the cell and the span of the place, and a net without a pin, pins of one
-name on separate nets, or a bias wire joined to its ground print `bias shield faulty`. Both exit
-1. tests/test_shield.py draws each broken shield as a small GDS: a gap of one grid step in the
-side wire, the met1 and the met3, a side wire 5 nm past 0.4 um, plates 5 nm short of 0.54 um,
-side wires on met1, the upper plate on met4, side wires without vias, a shield labelled vdd, a
-bias wire joined to its shield, one that runs past its shield and one that runs along the
-outline. It also checks the route as veegrid.layout.route draws it, straight and with its corner.
+carries no vss pin, or whose side wires have no vias to the plates, is missing. A break in a
+side wire fails even where it is narrower than the gap. A shield that is missing anywhere prints
+`bias shield missing` with the cell and the span of the place, and a net without a pin or
+without met2, pins of one name on separate nets, or a bias wire joined to its ground print `bias
+shield faulty`. Both exit 1. tests/test_shield.py draws each broken shield as a small GDS: a gap
+of one grid step in the side wire, the met1 and the met3, a side wire 5 nm past 0.4 um, plates 5
+nm short of 0.54 um, side wires on met1, the upper plate on met4, side wires without vias, a
+shield labelled vdd, a bias wire joined to its shield, one on met3 alone, one that runs past its
+shield and one that runs along the outline. It also checks the route as veegrid.layout.route
+draws it, straight and with its corner.
 tests/test_ring_list.py holds the build to the shield list as well.
 
 The planted fault shield_removed (tests/faults/shield_removed.patch) leaves the shield out of
