@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS ?=
 DESIGN ?= design/dac10.toml
 
-.PHONY: all views update-views check test signoff full sizing mirror-study pictures gradient-study clean
+.PHONY: all views update-views check test signoff full sizing mirror-study pictures gradient-study shield-study clean
 
 all: views
 
@@ -51,6 +51,10 @@ pictures: views
 # gradient INL of the tiler's sequence and of raster order at every SEG (doc/cs_array.md)
 gradient-study:
 	$(PYTHON) -m veegrid.analysis.array_study --design $(DESIGN) --json doc/gradient_run.json
+
+# coupling from an aggressor met2 wire to Vb, with and without the shield
+shield-study:
+	$(PYTHON) -m veegrid.study shield --design $(DESIGN)
 
 clean:
 	rm -rf build
