@@ -32,17 +32,17 @@ full: views
 
 # mismatch fit, unit sizing, unit_cell spread and segmentation sweep; rewrites design/dac10.toml
 sizing:
-	$(PYTHON) -m veegrid.study fit --design $(DESIGN)
+	$(PYTHON) -m veegrid.analysis.study fit --design $(DESIGN)
 	$(PYTHON) -m veegrid.build --design $(DESIGN) unit_cell
 	signoff extract signoff/dac10_ci.toml unit_cell
-	$(PYTHON) -m veegrid.study spread --design $(DESIGN)
-	$(PYTHON) -m veegrid.study report --design $(DESIGN)
+	$(PYTHON) -m veegrid.analysis.study spread --design $(DESIGN)
+	$(PYTHON) -m veegrid.analysis.study report --design $(DESIGN)
 
 # mismatch of the extracted cc_mirror against one extracted unit_cell
 mirror-study:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) unit_cell cc_mirror
 	signoff extract signoff/dac10_ci.toml unit_cell cc_mirror
-	$(PYTHON) -m veegrid.study mirror --design $(DESIGN)
+	$(PYTHON) -m veegrid.analysis.study mirror --design $(DESIGN)
 
 # layout and schematic pictures of the primitives, committed in doc/pictures
 pictures: views
@@ -54,7 +54,7 @@ gradient-study:
 
 # coupling from an aggressor met2 wire to Vb, with and without the shield
 shield-study:
-	$(PYTHON) -m veegrid.study shield --design $(DESIGN)
+	$(PYTHON) -m veegrid.analysis.study shield --design $(DESIGN)
 
 clean:
 	rm -rf build

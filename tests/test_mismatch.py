@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from veegrid import mismatch
-from veegrid.mismatch import MismatchError
+from veegrid.analysis import mismatch
+from veegrid.analysis.mismatch import MismatchError
 
 
 def test_two_point_hand_value():

@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy
 import pytest
 
-from veegrid import design, sizing
+from veegrid import design
+from veegrid.analysis import sizing
 from veegrid.analysis.figures import FigureError, agreement
-from veegrid.sizing import SizingError, SweepRow
+from veegrid.analysis.sizing import SizingError, SweepRow
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from .. import design as design_file
-from .. import mismatch
+from . import mismatch
 from ..layout.rules import RULE
 from .figures import FigureError, agreement
 

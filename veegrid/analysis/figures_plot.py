@@ -20,5 +20,5 @@ def plot_sweep(rows, path, title):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, metadata={"Software": "veegrid.study report (make sizing)"})
+    figure.savefig(path, metadata={"Software": "veegrid.analysis.study report (make sizing)"})
     plt.close(figure)

@@ -8,16 +8,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import build
-from . import design as design_file
+from .. import build
+from .. import design as design_file
 from . import mismatch, sizing
-from .analysis import coupling
-from .blocks import bias_route
+from . import coupling
+from ..blocks import bias_route
 from .figures_plot import plot_sweep
-from .layout.devices import nfet
-from .layout.row import DEVICE_GAP
-from .layout.tcl import Layout
-from .netlist import NFET, Device
+from ..layout.devices import nfet
+from ..layout.row import DEVICE_GAP
+from ..layout.tcl import Layout
+from ..netlist import NFET, Device
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "sizing"
@@ -102,7 +102,7 @@ def mirror(design_path):
     predicted = unit * (1 + 1 / 8) ** 0.5
     record = dict(measured, width_um=width, length_um=length, overdrive_v=gate - threshold,
                   predicted_pct=100 * predicted,
-                  written_by="python3 -m veegrid.study mirror (make mirror-study); do not edit")
+                  written_by="python3 -m veegrid.analysis.study mirror (make mirror-study); do not edit")
     record["ratio"] = record["sigma_pct"] / record["predicted_pct"]
     (DOC / "mirror_run.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"mirror ratio sigma {measured['sigma_pct']:.3f} % over {measured['samples']} samples, "
@@ -135,7 +135,7 @@ def shield(design_path):
     bare = coupling.coupling_ff(netlists[False], "vb", "aggressor")
     covered = coupling.coupling_ff(netlists[True], "vb", "aggressor")
     record = {
-        "written_by": "python3 -m veegrid.study shield (make shield-study); do not edit",
+        "written_by": "python3 -m veegrid.analysis.study shield (make shield-study); do not edit",
         "length_um": bias_route.STUDY_LENGTH,
         "bias_width_um": design["bias_route.bias_width_um"],
         "gap_um": design["bias_route.gap_um"],
@@ -212,7 +212,7 @@ def report(design_path):
     plot_sweep(own_rows, DOC / "segmentation_veegrid.png", "veegrid drawn unit, estimated decoder")
 
     results = {
-        "written_by": "python3 -m veegrid.study report (make sizing); do not edit",
+        "written_by": "python3 -m veegrid.analysis.study report (make sizing); do not edit",
         "yield": yield_fraction, "C": constant, "thesis_C": THESIS_C,
         "thesis_C_yield": sizing.yield_of_constant(THESIS_C),
         "eq_3_2_printed": (2 ** bits - 1) / 2, "eq_3_2_derived": sizing.inl_factor(bits),
@@ -233,7 +233,7 @@ def report(design_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m veegrid.study")
+    parser = argparse.ArgumentParser(prog="python3 -m veegrid.analysis.study")
     parser.add_argument("step", choices=["fit", "spread", "report", "mirror", "shield"])
     parser.add_argument("--design", default=str(design_file.DEFAULT_PATH))
     args = parser.parse_args(argv)
@@ -241,7 +241,7 @@ def main(argv=None):
         {"fit": fit, "spread": spread, "report": report, "mirror": mirror, "shield": shield}[args.step](args.design)
     except (design_file.DesignError, sizing.SizingError, mismatch.MismatchError, OSError, KeyError,
             subprocess.SubprocessError, RuntimeError, build.BuildError, coupling.CouplingError) as error:
-        print(f"veegrid.study {args.step}: {error}", file=sys.stderr)
+        print(f"veegrid.analysis.study {args.step}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -5,7 +5,7 @@ the thesis's equations 3.1 to 3.5, and the segmentation is checked with the area
 section 3.4. `make sizing` runs the whole study and rewrites the unit's W and L and the
 mismatch constants in design/dac10.toml. Every figure below is from `make sizing` at commit
 58c2e26, whose results are committed in doc/sizing_run.json and the two plots, all three written
-by `python3 -m veegrid.study report`.
+by `python3 -m veegrid.analysis.study report`.
 
 ## Yield constant
 
