@@ -90,7 +90,9 @@ First review
        and would add about 720 core-minutes to the full table
      - blocker
      - every [[fault]] entry lives in signoff/dac10_ci.toml only
-     - signoff validate of both configurations once the first fault lands, issue 4; open
+     - `signoff validate` of signoff/dac10.toml and signoff/dac10_ci.toml passes with
+       guard_removed and shield_removed in the short form only (issue 10); the faults of the
+       static rows come with step 8
    * - R13
      - a series ladder of 1, 2, 4 and 8 units spanning a ratio of 1.44 has a largest step of
        2.94 %, so 2.6 % steps end the range at -13.1 %
