@@ -51,7 +51,23 @@ SCHEMA = {
         "a_beta_error_pct_um": float,
         "k_prime_ua_v2": float,
     },
+    "trim": {
+        "unit_w_um": float,
+        "unit_l_um": float,
+        "base_units": int,
+        "segments": int,
+        "switch_w_um": float,
+        "switch_l_um": float,
+        "switch_fingers": int,
+    },
 }
+
+# res_xhigh_po comes in these drawn widths only, each with a model and a device generator of its own
+RESISTOR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+RESISTOR_MIN_L_UM = 0.5
+SWITCH_MIN_FINGER_UM = 0.42
+SWITCH_MIN_L_UM = 0.15
+MAX_SEGMENTS = 8
 
 
 class DesignError(Exception):
@@ -122,6 +138,21 @@ def load(path=DEFAULT_PATH, pdk_root=None):
             f"{path}: dac.lowest_output_v is {dac['lowest_output_v']} V but supply, full scale "
             f"and load give {lowest:.4f} V"
         )
+
+    trim = values["trim"]
+    if trim["unit_w_um"] not in RESISTOR_WIDTHS_UM:
+        raise DesignError(f"{path}: trim.unit_w_um is {trim['unit_w_um']} um, but res_xhigh_po is drawn only "
+                          f"{', '.join(f'{width:g}' for width in RESISTOR_WIDTHS_UM)} um wide")
+    if trim["unit_l_um"] < RESISTOR_MIN_L_UM:
+        raise DesignError(f"{path}: trim.unit_l_um is {trim['unit_l_um']} um, below the {RESISTOR_MIN_L_UM} um "
+                          "that res_xhigh_po can be drawn")
+    if trim["segments"] > MAX_SEGMENTS:
+        raise DesignError(f"{path}: trim.segments is {trim['segments']}, more than {MAX_SEGMENTS}")
+    if trim["switch_w_um"] / trim["switch_fingers"] < SWITCH_MIN_FINGER_UM:
+        raise DesignError(f"{path}: trim.switch_w_um over trim.switch_fingers gives fingers below "
+                          f"{SWITCH_MIN_FINGER_UM} um")
+    if trim["switch_l_um"] < SWITCH_MIN_L_UM:
+        raise DesignError(f"{path}: trim.switch_l_um is below the {SWITCH_MIN_L_UM} um of nfet_01v8")
 
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "")
     pdk = values["process"]["pdk"]
