@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, cc_mirror, rings, unit_cell
+from .blocks import abut, cc_mirror, rings, trim_ladder, unit_cell
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +43,11 @@ def _dummy_ring(design, done):
     return cell, top, [core]
 
 
+def _trim_ladder(design, done):
+    cell, core, top = trim_ladder.layout(design)
+    return cell, top, [core]
+
+
 def _abut(primitive):
     def builder(design, done):
         cell, drawn = done[primitive]
@@ -60,6 +65,8 @@ CELLS = {
     "abut_guard_ring": (_abut("guard_ring"), ["guard_ring"]),
     "dummy_ring": (_dummy_ring, []),
     "abut_dummy_ring": (_abut("dummy_ring"), ["dummy_ring"]),
+    "trim_ladder": (_trim_ladder, []),
+    "abut_trim_ladder": (_abut("trim_ladder"), ["trim_ladder"]),
 }
 
 

@@ -58,6 +58,9 @@ def nfet(layout, x, y, device):
     if device.nf > 1:
         bar = Box(centres[0], pad_bottom, centres[-1], pad_top)
         layout.paint("poly", bar)
+        # gate pads closer than li.3 would stand apart in li, so one li bar joins them
+        layout.paint("li", Box(centres[0], pad_bottom + PAD_ENCLOSURE - RULE["li.5"],
+                               centres[-1], pad_top - PAD_ENCLOSURE + RULE["li.5"]))
         layout.paint("m1", Box(centres[0], pad_bottom + PAD_ENCLOSURE - M1_END,
                                centres[-1], pad_top - PAD_ENCLOSURE + M1_END))
 

@@ -65,6 +65,16 @@ class Placement:
 
 
 @dataclass
+class Generated:
+    """A device that one of Magic's sky130 generators draws, its lower left corner at (x, y)."""
+    generator: str
+    name: str
+    parameters: tuple   # (name, value)
+    x: float
+    y: float
+
+
+@dataclass
 class Layout:
     name: str
     shapes: list = field(default_factory=list)       # (layer, Box)
@@ -74,6 +84,7 @@ class Layout:
     ring: Box = None          # outer edge of the ground ring's met1
     ring_band: float = 0.0
     tracks: dict = field(default_factory=dict)   # (net, side) -> met2 track, for an enclosing cell
+    generated: list = field(default_factory=list)
 
     def paint(self, layer, box):
         if box.width <= 0 or box.height <= 0:
@@ -87,11 +98,16 @@ class Layout:
     def place(self, cell, name, x, y, orientation="0"):
         self.placements.append(Placement(cell, name, snap(x), snap(y), orientation))
 
+    def generate(self, generator, name, parameters, x, y):
+        self.generated.append(Generated(generator, name, tuple(parameters), snap(x), snap(y)))
+
     def translate(self, dx, dy):
         self.shapes = [(layer, box.moved(dx, dy)) for layer, box in self.shapes]
         self.labels = [(text, layer, box.moved(dx, dy), *rest) for text, layer, box, *rest in self.labels]
         for placement in self.placements:
             placement.x, placement.y = snap(placement.x + dx), snap(placement.y + dy)
+        for device in self.generated:
+            device.x, device.y = snap(device.x + dx), snap(device.y + dy)
         if self.boundary is not None:
             self.boundary = self.boundary.moved(dx, dy)
         if self.ring is not None:
@@ -130,6 +146,19 @@ class Layout:
                 f"identify {placement.name}",
             ]
 
+        # one generator call for each distinct device, then copies of the cell it drew
+        drawn = {}
+        for device in self.generated:
+            lines.append(f"box {device.x:.3f}um {device.y:.3f}um {device.x:.3f}um {device.y:.3f}um")
+            key = (device.generator, device.parameters)
+            if key in drawn:
+                lines += [f"getcell ${drawn[key]}", f"identify {device.name}"]
+                continue
+            drawn[key] = f"generated{len(drawn)}"
+            values = " ".join(f"{name} {value}" for name, value in device.parameters)
+            lines += [f"magic::gencell sky130::{device.generator} {device.name} {values}",
+                      f"set {drawn[key]} [instance list celldef {device.name}]"]
+
         for layer, box in self.shapes:
             lines += [f"box {box.magic()}", f"paint {layer}"]
 
@@ -151,6 +180,8 @@ class Layout:
 
         lines += [
             f"save {self.name}",
+            # the generated devices' cells go to disk too, for the cells that place this one
+            *(["writeall force"] if self.generated else []),
             "drc on",
             "select top cell",
             "drc check",
