@@ -47,6 +47,7 @@ def test_committed_schematic_netlists_from_a_scratch_folder(tmp_path, monkeypatc
     assert lines[0][2:] == expected.port_names()
     got = cards(lines)
     assert sorted(got) == sorted([f"X{device.name}" for device in expected.devices]
+                                 + [f"X{passive.name}" for passive in expected.passives]
                                  + [f"X{instance.name}" for instance in expected.instances])
 
 

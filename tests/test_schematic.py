@@ -285,3 +285,42 @@ def test_passive_pins_out_of_the_symbol_order_are_refused(tmp_path):
         Passive("R1", "sky130_fd_pr__res_xhigh_po_0p69", (("P", "a"), ("M", "vss"), ("B", "vss")), (("L", 20),))])
     with pytest.raises(ValueError, match="in its order"):
         write_schematic(cell, tmp_path)
+
+
+def bypassed_chain():
+    from veegrid.netlist import Passive
+    size = (("W", 2.85), ("L", 0.83))
+    ports = [Port("top", "inout"), Port("bottom", "inout"), Port("g", "in"), Port("vss", "inout")]
+    return Cell("chain", ports, devices=[Device("M0", NFET, 10, 0.15, d="mid", g="g", s="bottom", b="vss")], passives=[
+        Passive("R0", "sky130_fd_pr__res_xhigh_po", (("M", "mid"), ("P", "top"), ("B", "vss")), size),
+        Passive("R1", "sky130_fd_pr__res_xhigh_po", (("M", "low"), ("P", "mid"), ("B", "vss")), size),
+        Passive("R2", "sky130_fd_pr__res_xhigh_po", (("M", "bottom"), ("P", "low"), ("B", "vss")), size),
+        Passive("RD", "sky130_fd_pr__res_xhigh_po", (("M", "vss"), ("P", "vss"), ("B", "vss")), size),
+    ])
+
+
+def test_resistors_in_series_are_drawn_as_a_wired_chain_with_the_bypass_beside(tmp_path):
+    text = write_schematic(bypassed_chain(), tmp_path).read_text()
+    places = {line.split("name=")[1].split()[0]: (x, y)
+              for x, y, line in components(text, "sky130_fd_pr/res_xhigh_po.sym")}
+    assert places["R0"][0] == places["R1"][0] == places["R2"][0]
+    assert places["R0"][1] < places["R1"][1] < places["R2"][1]
+    (switch,) = components(text, "sky130_fd_pr/nfet3_01v8.sym")
+    assert switch[0] > places["R0"][0] and places["R1"][1] <= switch[1] <= places["R2"][1]
+
+    # inner nets are named on their wires; mid and bottom reach the switch by wire
+    assert [line.split("lab=")[1] for _, _, line in components(text, "lab_wire.sym")] == ["mid}", "low}"]
+    wires = [line for line in text.splitlines() if line.startswith("N ")]
+    for net in ("mid", "low", "bottom", "vss"):
+        assert any(line.endswith(f"{{lab={net}}}") for line in wires), net
+
+
+def test_bypassed_chain_netlists_as_described(tmp_path):
+    cell = bypassed_chain()
+    write([cell], tmp_path)
+    cards = subcircuits(netlist(cell.name, tmp_path, tmp_path / "chain.spice").read_text())["chain"]["cards"]
+    assert cards["XM0"][:5] == ["mid", "g", "bottom", "vss", NFET]
+    assert cards["XR0"][:3] == ["mid", "top", "vss"]
+    assert cards["XR1"][:3] == ["low", "mid", "vss"]
+    assert cards["XR2"][:3] == ["bottom", "low", "vss"]
+    assert cards["XRD"][:3] == ["vss", "vss", "vss"]

@@ -89,6 +89,11 @@ GROUND = "vss"
 SUPPLY_PREFIX = "vdd"
 DEVICE_PINS = {"D": (20.0, -30.0), "G": (-20.0, 0.0), "S": (20.0, 30.0)}
 
+# kit resistor symbols that chain top to bottom, and the chain's pitch and switch column
+CHAIN_PINS = {"M": (0.0, 30.0), "P": (0.0, -30.0), "B": (-20.0, 0.0)}
+CHAIN_PITCH = 80
+BYPASS_OFFSET = 160
+
 LEVEL_PITCH = 140
 COLUMN_PITCH = 240
 GROUP_GAP = 160
@@ -269,6 +274,12 @@ def _levels(devices, members):
     return levels
 
 
+def _device_line(device, symbols, x, y):
+    reference, short, _ = symbols[device.model]
+    line = f"C {{{reference}}} {x} {y} 0 0 {{name={device.name} W={_num(device.w)} L={_num(device.l)} "
+    return line + f"nf={device.nf} mult=1 body={device.b} model={short} spiceprefix=X}}"
+
+
 def _draw_stack(sheet, devices, members, x0, outside, symbols):
     """Draws one stack from x0 and returns its right edge."""
     levels = _levels(devices, members)
@@ -295,12 +306,7 @@ def _draw_stack(sheet, devices, members, x0, outside, symbols):
 
     places = {index: (x0 + COLUMN_PITCH * columns[index], -LEVEL_PITCH * levels[index]) for index in members}
     for index in members:
-        device = devices[index]
-        reference, short, _ = symbols[device.model]
-        x, y = places[index]
-        lines = f"C {{{reference}}} {x} {y} 0 0 {{name={device.name} W={_num(device.w)} L={_num(device.l)} "
-        lines += f"nf={device.nf} mult=1 body={device.b} model={short} spiceprefix=X}}"
-        sheet.lines.append(lines)
+        sheet.lines.append(_device_line(devices[index], symbols, *places[index]))
 
     # pins of each net: (kind, point, level)
     nets = {}
@@ -365,6 +371,115 @@ def _draw_stack(sheet, devices, members, x0, outside, symbols):
     return max(x for x, _ in places.values()) + 120
 
 
+def _chains(passives, symbols, devices):
+    """Kit resistors joined end to end, each chain from its top (P) to its bottom (M), and the
+    devices whose drain and source both lie on one chain, as bypasses {name: (chain, device)}.
+
+    A resistor is chained when its symbol has the pins of CHAIN_PINS and its ends differ. Two
+    resistors are joined where one's M net is the other's P net and no third resistor end
+    shares that net.
+    """
+    ends = {}
+    for passive in passives:
+        pins = dict(passive.pins)
+        if symbols[passive.name][2] == CHAIN_PINS and pins["P"] != pins["M"]:
+            ends[passive.name] = (pins["P"], pins["M"])
+    uppers, lowers = {}, {}
+    for name, (upper, lower) in ends.items():
+        uppers.setdefault(upper, []).append(name)
+        lowers.setdefault(lower, []).append(name)
+
+    def following(name):
+        lower = ends[name][1]
+        if len(uppers.get(lower, [])) == 1 and len(lowers[lower]) == 1:
+            return uppers[lower][0]
+        return None
+
+    by_name = {passive.name: passive for passive in passives}
+    joined = {following(name) for name in ends} - {None}
+    chains = []
+    for name in ends:
+        if name in joined:
+            continue
+        chain = [by_name[name]]
+        while (name := following(name)) is not None and len(chain) <= len(ends):
+            chain.append(by_name[name])
+        chains.append(chain)
+
+    bypasses = {}
+    for chain in chains:
+        nets = [ends[chain[0].name][0]] + [ends[passive.name][1] for passive in chain]
+        for device in devices:
+            if device.d in nets and device.s in nets and device.d != device.s and device.name not in bypasses:
+                bypasses[device.name] = (chain, device)
+    return chains, bypasses
+
+
+def _draw_chain(sheet, chain, symbols, switches, device_symbols, x0, outside):
+    """Draws a chain of resistors top to bottom at x0 + 40, bodies on a bus to their left, and its
+    bypass switches in a column to its right, each wired from the joint above its segment to
+    the one below. Returns the right edge and the lowest point."""
+    x = x0 + 40
+    places = [index * CHAIN_PITCH for index in range(len(chain))]
+    for passive, y in zip(chain, places):
+        reference, short, _ = symbols[passive.name]
+        values = "".join(f" {name}={_num(value)}" for name, value in passive.params)
+        sheet.lines.append(f"C {{{reference}}} {x} {y} 0 0 {{name={passive.name}{values} model={short} spiceprefix=X}}")
+        for pin, net in passive.pins:
+            px, py = CHAIN_PINS[pin]
+            sheet.pins.append((net, (x + px, y + py)))
+
+    # joints: one point on the wire between two resistors, and one beyond each end
+    joints = {}
+    first = dict(chain[0].pins)["P"]
+    joints[first] = places[0] - CHAIN_PITCH / 2
+    sheet.wire((x, places[0] - 30), (x, joints[first]), first)
+    for index, (passive, y) in enumerate(zip(chain, places)):
+        net = dict(passive.pins)["M"]
+        joints[net] = y + CHAIN_PITCH / 2
+        sheet.wire((x, y + 30), (x, joints[net]), net)
+        if index + 1 < len(chain):
+            sheet.wire((x, joints[net]), (x, places[index + 1] - 30), net)
+    # ends and nets that leave the chain get a pin label, inner nets a wire label
+    last = dict(chain[-1].pins)["M"]
+    for net, joint in joints.items():
+        if net in (first, last) or net in outside:
+            sheet.label((x, joint), net, True)
+        else:
+            sheet.label((x, joint), net, True, "lab_wire.sym")
+
+    # bodies on one bus where they share a net, else a label each
+    bodies = [dict(passive.pins)["B"] for passive in chain]
+    bus = x + CHAIN_PINS["B"][0] - 20
+    for body, y in zip(bodies, places):
+        if len(set(bodies)) == 1:
+            sheet.wire((x + CHAIN_PINS["B"][0], y), (bus, y), body)
+        else:
+            sheet.label((x + CHAIN_PINS["B"][0], y), body, False)
+    if len(set(bodies)) == 1:
+        sheet.wire((bus, places[0] - CHAIN_PITCH / 2), (bus, places[-1]), bodies[0])
+        sheet.label((bus, places[0] - CHAIN_PITCH / 2), bodies[0], False)
+
+    # bypass switches beside their segments
+    column = x + BYPASS_OFFSET
+    drain_x = column + DEVICE_PINS["D"][0]
+    wired = set()
+    for device in switches:
+        top, low = joints[device.d], joints[device.s]
+        y = (top + low) / 2
+        sheet.lines.append(_device_line(device, device_symbols, _num(column), _num(y)))
+        sheet.pins += [(device.d, (drain_x, y - 30)), (device.g, (column - 20, y)), (device.s, (drain_x, y + 30))]
+        for net, joint in ((device.d, top), (device.s, low)):
+            if net not in wired:
+                sheet.wire((x, joint), (drain_x, joint), net)
+                wired.add(net)
+        sheet.wire((drain_x, top), (drain_x, y - 30), device.d)
+        sheet.wire((drain_x, y + 30), (drain_x, low), device.s)
+        sheet.label((column - 20, y), device.g, False)
+    right = drain_x + 120 if switches else x + 120
+    return int(right) + GROUP_GAP, places[-1] + CHAIN_PITCH
+
+
 def _port_pins(sheet, cell, left, right):
     """Port symbols: inputs in a column on the left, the rest on the right."""
     inputs = [port for port in cell.ports if port.direction == "in"]
@@ -392,28 +507,57 @@ def write_schematic(cell, folder):
             _check_name("net", net)
         if device.model not in symbols:
             symbols[device.model] = _device_symbol(device.model)
-    stacks = _stacks(cell.devices)
+    passive_symbols = {}
+    for passive in cell.passives:
+        _check_name("device", passive.name)
+        for _, net in passive.pins:
+            _check_name("net", net)
+        passive_symbols[passive.name] = _passive_symbol(passive)
+    chains, bypasses = _chains(cell.passives, passive_symbols, cell.devices)
+    stacked = [device for device in cell.devices if device.name not in bypasses]
+
+    stacks = _stacks(stacked)
     x = 0
     for members in stacks:
-        # a net is named with a pin label where it is a port or reaches another stack
+        # a net is named with a pin label where it is a port or reaches another stack or a passive
         elsewhere = set(cell.port_names())
         for other in stacks:
             if other is not members:
                 for index in other:
-                    device = cell.devices[index]
+                    device = stacked[index]
                     elsewhere |= {device.d, device.g, device.s}
         for instance in cell.instances:
             elsewhere |= set(instance.pins.values())
-        x = _draw_stack(sheet, cell.devices, members, x, elsewhere, symbols) + GROUP_GAP
+        for passive in cell.passives:
+            elsewhere |= {net for _, net in passive.pins}
+        for device in cell.devices:
+            if device.name in bypasses:
+                elsewhere |= {device.d, device.g, device.s}
+        x = _draw_stack(sheet, stacked, members, x, elsewhere, symbols) + GROUP_GAP
 
-    # kit resistors and capacitors, each pin labelled
+    # kit resistors in series as wired chains, each with the switches that bypass its segments
+    lowest = 0
+    chained = set()
+    for chain in chains:
+        switches = [device for owner, device in bypasses.values() if owner is chain]
+        outside = set(cell.port_names()) | {net for device in stacked for net in (device.d, device.g, device.s)}
+        for instance in cell.instances:
+            outside |= set(instance.pins.values())
+        for passive in cell.passives:
+            if passive not in chain:
+                outside |= {net for _, net in passive.pins}
+        x, bottom_y = _draw_chain(sheet, chain, passive_symbols, switches, symbols, x, outside)
+        lowest = max(lowest, bottom_y)
+        chained |= {passive.name for passive in chain}
+
+    # other kit resistors and capacitors, each pin labelled
     for passive in cell.passives:
-        _check_name("device", passive.name)
-        reference, short, pins = _passive_symbol(passive)
+        if passive.name in chained:
+            continue
+        reference, short, pins = passive_symbols[passive.name]
         values = "".join(f" {name}={_num(value)}" for name, value in passive.params)
         sheet.lines.append(f"C {{{reference}}} {x + 40} 0 0 0 {{name={passive.name}{values} model={short} spiceprefix=X}}")
         for pin, net in passive.pins:
-            _check_name("net", net)
             px, py = pins[pin]
             sheet.label((x + 40 + px, py), net, px >= 0)
         x += 200
@@ -427,7 +571,7 @@ def write_schematic(cell, folder):
             if not path.is_file():
                 raise FileNotFoundError(f"{path} is missing, write the symbol of {instance.cell} first")
             subcells[instance.cell] = read_pins(path)
-    bottom = max(120, -LEVEL_PITCH + PORT_PITCH * len(cell.ports))
+    bottom = max(120, -LEVEL_PITCH + PORT_PITCH * len(cell.ports), lowest)
     if cell.instances:
         reach_x = max(abs(px) for pins in subcells.values() for px, _ in pins.values()) + 120
         reach_y = max(abs(py) for pins in subcells.values() for _, py in pins.values()) + 80
