@@ -1,8 +1,9 @@
 PYTHON ?= python3
+WORKERS ?= 4
 CELLS ?=
 DESIGN ?= design/dac10.toml
 
-.PHONY: all views update-views check test signoff full sizing mirror-study clean
+.PHONY: all views update-views check test signoff full sizing mirror-study reference-probe clean
 
 all: views
 
@@ -43,6 +44,11 @@ mirror-study:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) unit_cell cc_mirror
 	signoff extract signoff/dac10_ci.toml unit_cell cc_mirror
 	$(PYTHON) -m veegrid.study mirror --design $(DESIGN)
+
+# ref80u's core at the nine corners for the trim hand design; rewrites doc/reference_probe.json
+reference-probe:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
+	$(PYTHON) -m veegrid.analysis.reference_probe --design $(DESIGN) --workers $(WORKERS)
 
 clean:
 	rm -rf build

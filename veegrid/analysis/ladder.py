@@ -1,0 +1,88 @@
+"""Resistance of a trim ladder netlist at every code, and the checks held against it."""
+
+import re
+from pathlib import Path
+
+from ..blocks import trim_ladder
+from . import reference_probe
+from .reference_probe import ProbeError
+
+CELL = "trim_ladder"
+
+
+def subckt_ports(text, cell=CELL):
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if found is None:
+        raise ProbeError(f"the netlist holds no .subckt {cell}")
+    return found.group(1).split()
+
+
+def resistances(netlist, header, codes, segments, bottom_v, current_a, folder):
+    """Ohms from top to bottom at each code: one copy of the ladder for each code, its bottom held
+    at bottom_v, current_a forced into its top and its gates driven for the code."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise ProbeError(f"no ladder netlist at {path}")
+    text = path.read_text()
+    expected = [port.name for port in trim_ladder.ports(segments)]
+    ports = subckt_ports(text)
+    if ports != expected:
+        raise ProbeError(f"{path}: .subckt {CELL} has ports {' '.join(ports)}, not {' '.join(expected)}")
+
+    # one copy of the ladder, its gates set for each code in turn
+    supply = re.search(r"^\.param vdd=(\S+)\s*$", header, re.M)
+    if supply is None:
+        raise ProbeError("the model set-up sets no vdd")
+    gates = [f"g{bit}" for bit in range(segments)]
+    elements = [text.strip(), f"Vbottom low 0 {bottom_v:.6g}", f"Iforce 0 top {current_a:.6g}",
+                f"Xladder top low {' '.join(gates)} 0 {CELL}"]
+    elements += [f"V{gate} {gate} 0 0" for gate in gates]
+    control = [".control", "set num_threads=1"]
+    names = []
+    for code in codes:
+        for gate, level in zip(gates, trim_ladder.gate_levels(code, segments, supply.group(1))):
+            control.append(f"alter v{gate} = {level}")
+        control += ["op", f"let r_{code} = (v(top) - v(low)) / {current_a:.6g}", f"print r_{code}"]
+        names.append(f"r_{code}")
+    deck = "\n".join([header.rstrip("\n"), ".option reltol=1e-7 abstol=1e-15 vntol=1e-9"] + elements
+                      + control + [".endc", ".end"]) + "\n"
+    values = reference_probe.run(folder, deck, names)
+    return {code: values[f"r_{code}"] for code in codes}
+
+
+def unit_resistance(header, width, length, bottom_v, current_a, folder):
+    """One unit of the ladder's geometry at the ladder's current and voltage."""
+    elements = [f"Vbottom low 0 {bottom_v:.6g}", f"Iforce 0 high {current_a:.6g}",
+                f"Xunit low high 0 {trim_ladder.RESISTOR} w={width:g} l={length:g}"]
+    values = reference_probe.run(folder, *reference_probe.op_deck(
+        header, elements, {"r_unit": f"(v(high) - v(low)) / {current_a:.6g}"}))
+    return values["r_unit"]
+
+
+def count_faults(found, unit, base, tolerance):
+    """Codes whose resistance is not base + code units within tolerance."""
+    faults = []
+    for code, ohms in sorted(found.items()):
+        counted = ohms / unit
+        if abs(counted / (base + code) - 1) > tolerance:
+            faults.append(f"code {code}: {counted:.2f} units, not {base + code} within {tolerance:.0%}")
+    return faults
+
+
+def monotonic_faults(found):
+    codes = sorted(found)
+    return [f"code {high} ({found[high]:.1f} ohm) is not above code {low} ({found[low]:.1f} ohm)"
+            for low, high in zip(codes, codes[1:]) if not found[high] > found[low]]
+
+
+def step_faults(found, limit_pct):
+    """Steps between neighbouring codes that are larger than limit_pct of the lower resistance."""
+    codes = sorted(found)
+    faults = []
+    for low, high in zip(codes, codes[1:]):
+        if high != low + 1:
+            raise ProbeError(f"steps need neighbouring codes, got {low} and {high}")
+        step = 100 * (found[high] / found[low] - 1)
+        if step > limit_pct:
+            faults.append(f"step {low} to {high} is {step:.3f} %, above {limit_pct} %")
+    return faults
