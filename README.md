@@ -17,6 +17,7 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make CELLS="unit_cell"` | builds only the named cells and the cells they place |
 | `make sizing` | mismatch fit, unit sizing, unit_cell spread and segmentation sweep (doc/sizing.md); rewrites the unit's size in design/dac10.toml |
 | `make mirror-study` | mismatch of the extracted cc_mirror against one unit_cell (doc/primitives.md) |
+| `make reference-probe` | ref80u's core at the nine corners for the trim hand design (doc/reference.md); rewrites doc/reference_probe.json |
 
 `make check` also runs the structure check, `python3 -m veegrid.checks.structure`, which
 requires a closed, contacted p-tap guard ring, tied to vss, round every device of each cell

@@ -1,7 +1,7 @@
 # Primitives
 
 Every primitive is described once in Python and drawn by veegrid's own device code into Magic
-Tcl. Each is a sign-off cell with DRC, LVS where it holds devices, extraction and LEF, and each
+Tcl, except the res_xhigh_po units of trim_ladder, which Magic's device generator draws. Each is a sign-off cell with DRC, LVS where it holds devices, extraction and LEF, and each
 sits in an abutment cell that places four copies edge to edge in the orientations 0, mirrored in
 x, mirrored in y and rotated by 180 degrees, with the ground rings joined in met1 across each
 seam.
@@ -12,8 +12,10 @@ seam.
 | cc_mirror | bias mirror, 8 diode units for Vb1 and a two-unit stack for Vb2 | 633.48 | abut_cc_mirror |
 | guard_ring | closed p-tap ring round a 10 um square | 127.69 | abut_guard_ring |
 | dummy_ring | dummy units round a 2 x 2 array place, at the array's pitch | 371.63 | abut_dummy_ring |
+| trim_ladder | res_xhigh_po trim ladder of R1 with its bypass switches (doc/reference.md) | 3757.1 | abut_trim_ladder |
 
-The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1.
+The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1, and trim_ladder's from
+`signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt` at commit 95cc3aa.
 
 ## cc_mirror
 
@@ -110,6 +112,8 @@ ones.
 | abut_guard_ring | | 4 |
 | dummy_ring | dummy_ring_core | 1 |
 | abut_dummy_ring | dummy_ring_core | 4 |
+| trim_ladder | trim_ladder_core | 1 |
+| abut_trim_ladder | trim_ladder_core | 4 |
 
 A ring is a closed band of p-tap (tap and psdm) with a hole. Where a core is named, every
 placement of the core cell, at any depth, must sit in the opening of a ring of its own, and a
