@@ -20,6 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import design as design_file
+from ..blocks import trim_ladder
 from . import corners
 from .figures import FigureError, read_printed
 
@@ -28,15 +29,13 @@ RUNS = ROOT / "build" / "reference_probe"
 RECORD = ROOT / "doc" / "reference_probe.json"
 MIRROR_RUN = ROOT / "doc" / "mirror_run.json"
 
-RESISTOR = "sky130_fd_pr__res_xhigh_po"
+RESISTOR = trim_ladder.RESISTOR
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 NFET = "sky130_fd_pr__nfet_01v8"
 PNP_RATIO = 8
 NINE = ["tt_m40", "tt_27", "tt_125", "ss_m40", "ss_27", "ss_125", "ff_m40", "ff_27", "ff_125"]
 TEMPERATURE = ["tt_m40", "tt_27", "tt_125"]
 REFERENCE_CODE = 8
-# amplifier transconductance into each branch; 5 uA then needs 0.5 uV at its input
-AMPLIFIER_S = 10.0
 SAMPLES = 100
 # starting current of the search
 ROUGH_DVBE_V = 0.054
@@ -46,11 +45,11 @@ ROUGH_VBE_SLOPE_V_K = -0.0018
 SCAN_START = 3.0
 SCAN_FACTOR = 0.85
 SCAN_STEPS = 20
-SECANT_STEPS = 40
+SEARCH_STEPS = 40
 # The search stops on a step below this fraction of the guess, or where v(a) - v(b) is inside
 # the 2 uV that it settles to; 2 uV is 2e-5 of the current at the core's 0.1 V per unit of x.
-SECANT_TOLERANCE = 1e-6
-SECANT_FLOOR_V = 2e-6
+SEARCH_TOLERANCE = 1e-6
+SEARCH_FLOOR_V = 2e-6
 RUN_TIMEOUT = 300
 # A Newton step far from the point can overflow the square in res_xhigh_po's voltage term;
 # ngspice reports it and steps back. The point that it reaches is still held to plausible().
@@ -104,34 +103,26 @@ def temperature(header):
 
 
 def ladder_parts(ladder, switches=True, code=None):
-    """Units as (name, upper node, lower node, carries) and switches as (name, drain, gate, source),
-    from the top of the ladder to its bottom: the base units, then segments of 1, 2, 4 ... units,
-    each bypassed by an nfet whose gate is port g<b>. carries is False for a unit that the code
-    bypasses. Without switches the ladder is the drawn count of units for code, in series."""
+    """trim_ladder's units and switches, named as instances; without switches the ladder is the
+    drawn count of units for code, in series."""
     if not switches:
         count = ladder.units(code)
         nodes = ["top"] + [f"n{index}" for index in range(1, count)] + ["bottom"]
         return [(f"Xu{index}", nodes[index], nodes[index + 1], True) for index in range(count)], []
-    joints = [f"j{bit}" for bit in range(ladder.segments)] + ["bottom"]
-    nodes = ["top"] + [f"b{index}" for index in range(1, ladder.base)] + [joints[0]]
-    units = [(f"Xb{index}", nodes[index], nodes[index + 1], True) for index in range(ladder.base)]
-    bypasses = []
-    for bit in range(ladder.segments):
-        count = 1 << bit
-        carries = code is None or bool(code >> bit & 1)
-        nodes = [joints[bit]] + [f"s{bit}_{index}" for index in range(1, count)] + [joints[bit + 1]]
-        units += [(f"Xs{bit}_{index}", nodes[index], nodes[index + 1], carries) for index in range(count)]
-        bypasses.append((f"Xm{bit}", joints[bit], f"g{bit}", joints[bit + 1]))
-    return units, bypasses
+    units, bypasses = trim_ladder.units(ladder.base, ladder.segments, code)
+    return ([(f"X{name}", *rest) for name, *rest in units],
+            [(f"X{name}", *rest) for name, *rest in bypasses])
 
 
 def ladder_subckt(name, ladder, unit_l, switches=True, code=None):
+    """The ladder with trim_ladder's port order; each unit's M end, the kit model's r0, is its
+    lower net, as in the cell."""
     units, bypasses = ladder_parts(ladder, switches, code)
-    gates = " ".join(f"g{bit}" for bit in range(ladder.segments))
-    lines = [f".subckt {name} top bottom {gates} sub"]
-    lines += [f"{unit} {upper} {lower} sub {RESISTOR} w={ladder.unit_w:g} l={unit_l:.6g}"
+    ports = " ".join(port.name for port in trim_ladder.ports(ladder.segments))
+    lines = [f".subckt {name} {ports}"]
+    lines += [f"{unit} {lower} {upper} vss {RESISTOR} w={ladder.unit_w:g} l={unit_l:.6g}"
               for unit, upper, lower, _ in units]
-    lines += [f"{switch} {drain} {gate} {source} sub {NFET} w={ladder.switch_w:g} l={ladder.switch_l:g} "
+    lines += [f"{switch} {drain} {gate} {source} vss {NFET} w={ladder.switch_w:g} l={ladder.switch_l:g} "
               f"nf={ladder.fingers}" for switch, drain, gate, source in bypasses]
     return "\n".join(lines + [".ends"])
 
@@ -148,15 +139,10 @@ def ladder_nodeset(path, ladder, code, top, bottom, switches=True):
         for node, value in ((upper, voltage), (lower, below)):
             if node not in ("top", "bottom"):
                 found[f"{path}.{node}"] = value
-        found[f"{path}.{unit.lower()}.t1"] = voltage
-        found[f"{path}.{unit.lower()}.t2"] = below
+        found[f"{path}.{unit.lower()}.t1"] = below
+        found[f"{path}.{unit.lower()}.t2"] = voltage
         voltage = below
     return found
-
-
-def gate_levels(code, segments, vdd="vdd"):
-    """Gate of each bypass switch: a set bit puts its segment in, so its switch is off."""
-    return ["0" if code >> bit & 1 else vdd for bit in range(segments)]
 
 
 def core_subckt(name, r1, r2, segments):
@@ -186,7 +172,7 @@ def core_deck(header, ladder, r2_unit_l, code, guess_a, switches=True):
         subckts = [ladder_subckt("r1", ladder, ladder.unit_l, False, code),
                    ladder_subckt("r2", ladder, r2_unit_l, False, code)]
     subckts.append(core_subckt("core", "r1", "r2", ladder.segments))
-    levels = " ".join(gate_levels(code, ladder.segments))
+    levels = " ".join(trim_ladder.gate_levels(code, ladder.segments, "vdd"))
 
     # Every operating point starts from an even spread of VBE over the ladders. Started from zero,
     # gmin stepping can settle where units' bodies sit at volts and the kit's voltage term makes
@@ -220,11 +206,11 @@ def core_deck(header, ladder, r2_unit_l, code, guess_a, switches=True):
         "end",
         # Illinois regula falsi inside the bracket
         "let const.k = 0",
-        f"while const.dh < 0 & const.dl > 0 & const.k < {SECANT_STEPS}",
+        f"while const.dh < 0 & const.dl > 0 & const.k < {SEARCH_STEPS}",
         "  let const.xp = const.xm",
         "  let const.xm = const.xl - const.dl * (const.xh - const.xl) / (const.dh - const.dl)",
         "  alter vforce = $&const.xm", "  op", "  let const.dm = v(a) - v(b)", "  let const.k = const.k + 1",
-        f"  if abs(const.dm) < {SECANT_FLOOR_V:g} | abs(const.xm - const.xp) < {SECANT_TOLERANCE:g} * const.xm",
+        f"  if abs(const.dm) < {SEARCH_FLOOR_V:g} | abs(const.xm - const.xp) < {SEARCH_TOLERANCE:g} * const.xm",
         "    let const.converged = 1",
         "    break",
         "  end",
@@ -307,7 +293,7 @@ def plausible(folder, values):
     """A core's operating point must be converged and physical."""
     problems = []
     if values["converged"] != 1:
-        problems.append(f"the search for v(a) = v(b) did not converge in {SECANT_STEPS} steps")
+        problems.append(f"the search for v(a) = v(b) did not converge in {SEARCH_STEPS} steps")
     if not 0 < values["ptat"] < values["branch"]:
         problems.append(f"PTAT current {values['ptat']:.4g} A is not between 0 and the branch's")
     if not VBE_RANGE_V[0] < values["vbe"] < VBE_RANGE_V[1]:
