@@ -15,7 +15,7 @@ seam.
 | trim_ladder | res_xhigh_po trim ladder of R1 with its bypass switches (doc/reference.md) | 3757.1 | abut_trim_ladder |
 
 The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1, and trim_ladder's from
-`signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt` at commit 95cc3aa.
+`signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt` at commit 45f74f7.
 
 ## cc_mirror
 

@@ -40,8 +40,8 @@ segments as R1's, with a unit of R2's own length, and sits at its vss end.
 
 Code c puts 36 + c units in series, so the resistance step is 1/(36 + c). With a base of 35 in
 the sizing file, the same probe gave current steps of up to 2.95 % with the switches left out
-and 2.93 % with switches 240 um wide, against the 2.94 % of design review R13, so the base is 36. That run was
-made by hand while the base was chosen and is not kept.
+and 2.93 % with switches 240 um wide, against the 2.94 % of design review R13, so the base is
+36. That run was made by hand while the base was chosen and is not kept.
 
 | corner | code 0 (uA) | code 8 (uA) | code 15 (uA) | trim code | after trim | VBE (V) | R1 bottom (V) |
 |---|---|---|---|---|---|---|---|
@@ -85,9 +85,9 @@ against the 1.47 % that R13 allows.
 
 R1 sits near VBE, where an nfet_01v8 with its gate at 1.8 V has several times its
 on-resistance with the source grounded (design review R18). R1's switches are sized for
-Ron I_PTAT of at most 0.1 mV at ss_m40. R2's ladder sits at its vss end, where its highest switch
-stands 14 units above vss. Each switch is 120 um wide, in 24 fingers 5 um wide and 0.15 um
-long.
+Ron I_PTAT of at most 0.1 mV at ss_m40. R2's ladder sits at its vss end, where its highest
+switch stands 14 units above vss. Each switch is 120 um wide, in 24 fingers 5 um wide and
+0.15 um long.
 
 | switch place | corner | source (V) | Ron (Ohm) | Ron I_PTAT (mV) |
 |---|---|---|---|---|
@@ -104,17 +104,19 @@ current ratio to code 8 with the switches in and the ratio that the drawn counts
 is the error of the calibration's first step. It is largest at ss_m40. The remaining 0.43 % is
 for ladder mismatch and the mirror.
 
-The figures are from `make reference-probe` at commit 95cc3aa and are committed in
+The figures are from `make reference-probe` at commit 45f74f7 and are committed in
 doc/reference_probe.json, which that command writes. The extracted steps come from
 veegrid.analysis.ladder on build/extracted/trim_ladder.spice at the same commit, run as
-tests/test_trim_ladder.py runs it, at each corner's R1 voltage and PTAT current. The probe stops on a step above 2.94 %,
-a spread that codes 0 and 15 cannot reach, a switch share above 0.53 %, Ron I_PTAT above
-0.1 mV at ss_m40, a PTAT share outside 35 to 43 %, or a current that does not fall with the
-code at every corner. A test holds the committed record to the sizing file's [trim] table.
+tests/test_trim_ladder.py runs it, at each corner's R1 voltage and PTAT current.
+
+The probe prints a fault of the hand design and exits with an error on a step above 2.94 %, a
+spread that codes 0 and 15 cannot reach, a switch share above 0.53 %, Ron I_PTAT above 0.1 mV
+at ss_m40, a PTAT share outside 35 to 43 %, or a current that does not fall with the code at
+every corner. A test holds the committed record to the sizing file's [trim] table.
 
 Started from zero, an operating point of the core can settle where units' bodies sit at
 several volts. There the kit's voltage term makes res_xhigh_po a negative resistor, and
-current circles through an open bypass switch. The probe therefore starts every operating
+current circles through a bypass switch that is on. The probe therefore starts every operating
 point from VBE spread evenly over the ladders, searches for the amplifier's current one
 operating point at a time rather than along a DC sweep, and rejects a point whose VBE, PTAT
 current or drop across R1 is not physical.
@@ -139,6 +141,6 @@ gates are the complement of the trim bits, because an nfet can only short its se
 its gate is high.
 
 The cell is 3757 um2 and abut_trim_ladder 15028 um2 (`signoff run signoff/dac10_ci.toml --only
-drc,lvs,pex,lef,rebuilt` at commit 95cc3aa, figures trim_ladder.area_um2 and
+drc,lvs,pex,lef,rebuilt` at commit 45f74f7, figures trim_ladder.area_um2 and
 abut_trim_ladder.area_um2). Both pass DRC, LVS, extraction and the LEF check in that run, and
 the rebuilt views equal the committed ones.
