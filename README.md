@@ -36,7 +36,9 @@ xschemrc, which reads the kit's settings and puts xschem/ first on the symbol pa
 
     xschem --rcfile xschem/xschemrc xschem/unit_cell.sch
 
-Each device stack is drawn drain over source and wired. Ports and nets that leave a stack carry
+Each device stack is drawn drain over source and wired. Kit resistors in series are drawn as a
+wired chain from top to bottom, with the switches that bypass its segments in a column beside
+it. Ports and nets that leave a stack carry
 a pin label, and the inner nets of a stack (src, tail, mid) a wire label, because signoff's
 extraction takes its net names from the schematic and the rout bench probes them.
 

@@ -19,11 +19,11 @@ deck that `signoff sim` writes for the rout bench at that corner.
 | quantity | value |
 |---|---|
 | core current, each branch, tt_27 | 4.80 uA |
-| PTAT share at tt_27 | 41.9 % |
+| PTAT share at tt_27, code 8 | 41.9 % |
 | R1, nominal | 27.08 kOhm |
 | R2, nominal, each side | 249.7 kOhm |
 | R2 over R1 | 9.22 |
-| current over -40 to 125 C at tt | within 0.41 % |
+| current over -40 to 125 C at tt, code 8 | within 0.41 % |
 | R1 unit, res_xhigh_po 2.85 um by 0.83 um | 641.0 Ohm |
 | R2 unit, 2.85 um by 8.20 um | 5912 Ohm |
 | base | 36 units |
