@@ -38,9 +38,9 @@ xschemrc, which reads the kit's settings and puts xschem/ first on the symbol pa
 
 Each device stack is drawn drain over source and wired. Kit resistors in series are drawn as a
 wired chain from top to bottom, with the switches that bypass its segments in a column beside
-it. Ports and nets that leave a stack carry
-a pin label, and the inner nets of a stack (src, tail, mid) a wire label, because signoff's
-extraction takes its net names from the schematic and the rout bench probes them.
+it. Ports and nets that leave a stack or chain carry a pin label, and inner nets (src, tail,
+mid) a wire label, because signoff's extraction takes its net names from the schematic and the
+rout bench probes them.
 
 tests/test_views.py holds the port order of each .mag, symbol and subcircuit to the cell's, and
 every LEF in lef/ to a pin for each port, SYMMETRY X Y and OBS over every routing layer the cell
