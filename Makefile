@@ -1,8 +1,9 @@
 PYTHON ?= python3
+WORKERS ?= 4
 CELLS ?=
 DESIGN ?= design/dac10.toml
 
-.PHONY: all views update-views check test signoff full sizing mirror-study pictures gradient-study shield-study clean
+.PHONY: all views update-views check test signoff full sizing mirror-study pictures gradient-study shield-study reference-probe clean
 
 all: views
 
@@ -55,6 +56,11 @@ gradient-study:
 # coupling from an aggressor met2 wire to Vb, with and without the shield
 shield-study:
 	$(PYTHON) -m veegrid.analysis.study shield --design $(DESIGN)
+
+# ref80u's core at the nine corners for the trim hand design; rewrites doc/reference_probe.json
+reference-probe:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
+	$(PYTHON) -m veegrid.analysis.reference_probe --design $(DESIGN) --workers $(WORKERS)
 
 clean:
 	rm -rf build

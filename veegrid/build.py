@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, bias_decap, bias_route, cc_mirror, rings, unit_cell
+from .blocks import abut, bias_decap, bias_route, cc_mirror, rings, trim_ladder, unit_cell
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,6 +51,11 @@ def _bias_route(design, done):
     return (*bias_route.layout(design), [])
 
 
+def _trim_ladder(design, done):
+    cell, core, top = trim_ladder.layout(design)
+    return cell, top, [core]
+
+
 def _abut(primitive, shared=("vss",), copies=len(abut.ORIENTATIONS)):
     def builder(design, done):
         cell, drawn = done[primitive]
@@ -72,6 +77,8 @@ CELLS = {
     "abut_bias_decap": (_abut("bias_decap"), ["bias_decap"]),
     "bias_route": (_bias_route, []),
     "abut_bias_route": (_abut("bias_route", ("vb", "vss"), copies=2), ["bias_route"]),
+    "trim_ladder": (_trim_ladder, []),
+    "abut_trim_ladder": (_abut("trim_ladder"), ["trim_ladder"]),
 }
 
 

@@ -1,7 +1,7 @@
 # Primitives
 
 Every primitive is described once in Python and drawn by veegrid's own device code into Magic
-Tcl. Each is a sign-off cell with DRC, LVS where it holds devices, extraction and LEF, and each
+Tcl, except the res_xhigh_po units of trim_ladder, which Magic's device generator draws. Each is a sign-off cell with DRC, LVS where it holds devices, extraction and LEF, and each
 sits in an abutment cell. Those of the ringed cells place four copies edge to edge in the
 orientations 0, mirrored in x, mirrored in y and rotated by 180 degrees, with the ground rings
 joined in met1 across each seam. abut_bias_route places two (see bias_route below).
@@ -13,11 +13,14 @@ joined in met1 across each seam. abut_bias_route places two (see bias_route belo
 | guard_ring | closed p-tap ring round a 10 um square | 127.69 | abut_guard_ring |
 | dummy_ring | dummy units round a 2 x 2 array place, at the array's pitch | 371.63 | abut_dummy_ring |
 | bias_decap | one 30 x 30 um cap_mim_m3_1 from vb to vss | 951.11 | abut_bias_decap |
+| trim_ladder | res_xhigh_po trim ladder of R1 with its bypass switches (doc/reference.md) | 3757.1 | abut_trim_ladder |
 | bias_route | Vb on met2 between vss met2 side wires, vss met1 below and vss met3 above, one corner | 116.42 | abut_bias_route |
 
 The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1, that of bias_decap from
-`signoff run signoff/dac10_ci.toml` at commit ab6701b, and that of bias_route from
-`signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt,faults` at commit 40b6a7e.
+`signoff run signoff/dac10_ci.toml` at commit ab6701b, that of bias_route from
+`signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt,faults` at commit 40b6a7e,
+and that of trim_ladder from `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt`
+at commit 45f74f7.
 
 Each section below shows the cell's layout, drawn by the klayout module from build/gds in the
 kit's layer colours, and its schematic, drawn by xschem from build/xschem. The pictures are in
@@ -160,6 +163,8 @@ both lists.
 | abut_guard_ring | | 4 |
 | dummy_ring | dummy_ring_core | 1 |
 | abut_dummy_ring | dummy_ring_core | 4 |
+| trim_ladder | trim_ladder_core | 1 |
+| abut_trim_ladder | trim_ladder_core | 4 |
 
 A ring is a closed band of p-tap (tap and psdm) with a hole. Where a core is named, every
 placement of the core cell, at any depth, must sit in the opening of a ring of its own, and a
