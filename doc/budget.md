@@ -9,7 +9,7 @@ the seconds of each check. The build's time is what remains of `make check`.
 | part | plan's line (core-minutes) | measured in this run | notes |
 |---|---|---|---|
 | install and pytest | 8 | install 1 s, pytest 34 s | packages were already present; the extracted-netlist tests of bias_decap and trim_ladder take about 25 s of it |
-| build (`make`) | not in the plan's table | about 15 s | Magic and xschem for 14 cells and 4 cores |
+| build (`make`) | not in the plan's table | about 15 s | Magic and xschem for 14 cells and the 3 core cells they place |
 | drc, lvs, pex and lef | 20 | drc 12 s, lvs 4 s, pex 4 s, lef 2 s | 14 of the planned 25 cells; cs_array not yet among them |
 | structure check | in the line of the faults | under 2 s | 10 ringed cells and 2 shielded ones |
 | startup and rout | 5 | spec check 2 s for 5 rout runs | no startup bench yet |
