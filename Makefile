@@ -1,13 +1,14 @@
 PYTHON ?= python3
 CELLS ?=
 DESIGN ?= design/dac10.toml
+SEG ?=
 
 .PHONY: all views update-views check test signoff full sizing mirror-study pictures clean
 
 all: views
 
 views:
-	$(PYTHON) -m veegrid.build --design $(DESIGN) $(CELLS)
+	$(PYTHON) -m veegrid.build --design $(DESIGN) $(if $(SEG),--seg $(SEG)) $(CELLS)
 
 # copy the rebuilt schematics and LEF over the committed ones
 update-views: views

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, bias_decap, cc_mirror, rings, unit_cell
+from .blocks import abut, bias_decap, cc_mirror, cs_array, rings, tiler, unit_cell
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,30 +25,39 @@ class BuildError(Exception):
 # each builder returns the cell's description, its layout and the layouts it places that
 # must be drawn first
 
-def _unit_cell(design, done):
+def _unit_cell(design, done, seg):
     return unit_cell.describe(design), unit_cell.layout(design), []
 
 
-def _cc_mirror(design, done):
+def _cc_mirror(design, done, seg):
     cell, core, top = cc_mirror.layout(design)
     return cell, top, [core]
 
 
-def _guard_ring(design, done):
+def _guard_ring(design, done, seg):
     return (*rings.guard_ring_cell(), [])
 
 
-def _dummy_ring(design, done):
+def _dummy_ring(design, done, seg):
     cell, core, top = rings.dummy_ring_cell(design)
     return cell, top, [core]
 
 
-def _bias_decap(design, done):
+def _bias_decap(design, done, seg):
     return bias_decap.describe(design), bias_decap.layout(design), []
 
 
+def _cs_array(design, done, seg):
+    return cs_array.layout(design, seg)
+
+
+def _abut_cs_array(design, done, seg):
+    cell, drawn = done["cs_array"]
+    return cs_array.abut_describe(cell), cs_array.abut_layout(cell, drawn), []
+
+
 def _abut(primitive):
-    def builder(design, done):
+    def builder(design, done, seg):
         cell, drawn = done[primitive]
         return abut.describe(cell), abut.layout(cell, drawn), []
     return builder
@@ -66,6 +75,8 @@ CELLS = {
     "abut_dummy_ring": (_abut("dummy_ring"), ["dummy_ring"]),
     "bias_decap": (_bias_decap, []),
     "abut_bias_decap": (_abut("bias_decap"), ["bias_decap"]),
+    "cs_array": (_cs_array, []),
+    "abut_cs_array": (_abut_cs_array, ["cs_array"]),
 }
 
 
@@ -174,21 +185,29 @@ def run_magic(name, tcl_text):
         print(f"{name}: magic {line[8:]}", file=sys.stderr)
 
 
-def describe(names, design):
+def segmentation(design, seg=None):
+    """SEG, the thermometer bits that the array is tiled for: the sizing file's unless given."""
+    seg = design["dac.thermometer_bits"] if seg is None else seg
+    tiler.check_segmentation(seg)
+    return seg
+
+
+def describe(names, design, seg=None):
     """Description, layout and placed layouts of each named cell and the cells below it, in build order."""
+    seg = segmentation(design, seg)
     done = {}
     children = {}
     for name in order(names):
         builder, _ = CELLS[name]
-        cell, drawn, placed = builder(design, done)
+        cell, drawn, placed = builder(design, done, seg)
         done[name] = (cell, drawn)
         children[name] = placed
     return done, children
 
 
-def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layout"), ring_list=RING_LIST):
+def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layout"), ring_list=RING_LIST, seg=None):
     design = design_file.load(design_path)
-    done, children = describe(names, design)
+    done, children = describe(names, design, seg)
     layouts = {name: drawn for name, (_, drawn) in done.items()}
     for placed in children.values():
         layouts.update({child.name: child for child in placed})
@@ -218,9 +237,10 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--design", default=str(design_file.DEFAULT_PATH))
     parser.add_argument("--views", default="schematic,layout")
+    parser.add_argument("--seg", type=int, help="thermometer bits of the array (default: the sizing file's)")
     args = parser.parse_args(argv)
     try:
-        build(args.cells or list(CELLS), args.design, args.views.split(","))
+        build(args.cells or list(CELLS), args.design, args.views.split(","), seg=args.seg)
     except (BuildError, design_file.DesignError, RuntimeError, ValueError) as error:
         print(f"veegrid.build: {error}", file=sys.stderr)
         return 1

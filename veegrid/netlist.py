@@ -63,6 +63,7 @@ class Cell:
     devices: list = field(default_factory=list)
     instances: list = field(default_factory=list)
     passives: list = field(default_factory=list)
+    grid: int = 0    # devices per row of a plain labelled grid in the schematic; 0 draws stacks
 
     def port_names(self):
         return [port.name for port in self.ports]

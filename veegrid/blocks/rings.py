@@ -45,12 +45,18 @@ def dummy_ring_cell(design, rows=DUMMY_ARRAY[0], columns=DUMMY_ARRAY[1]):
 
     The drains go to their own port, which the block that places the ring ties off.
     """
+    cell, core = dummy_ring_core(design, rows, columns)
+    return cell, core, enclose(cell, core)
+
+
+def dummy_ring_core(design, rows, columns, name="dummy_ring"):
+    """The dummy ring's description and its core, with place (0, 0) at the core's origin."""
     places = ring_positions(rows, columns)
     devices = [Device(f"MD{row}_{column}", d="drain", g="vss", s="vss", b="vss", **dummy_unit(design))
                for row, column in places]
-    cell = Cell("dummy_ring", [Port("drain", "inout"), Port("vss", "inout")], devices)
+    cell = Cell(name, [Port("drain", "inout"), Port("vss", "inout")], devices)
 
-    core = Layout("dummy_ring_core")
+    core = Layout(f"{name}_core")
     pitch_x, pitch_y, extent = unit_pitch(design)
     half = DEVICE_GAP / 2
     drain_x = {}
@@ -85,4 +91,4 @@ def dummy_ring_cell(design, rows=DUMMY_ARRAY[0], columns=DUMMY_ARRAY[1]):
     core.boundary = Box(-half, -half, width - half, (rows + 2) * pitch_y - half)
     core.tracks = tracks
     core.translate(half, half)
-    return cell, core, enclose(cell, core)
+    return cell, core

@@ -16,8 +16,10 @@ RULE = {
     "licon.2": 0.17,      # licon spacing
     "licon.5c": 0.06,     # diff enclosure of licon, one pair of sides
     "licon.8a": 0.08,     # poly enclosure of licon, one pair of sides
+    "licon.9": 0.11,      # poly licon to psdm
     "licon.11": 0.055,    # licon on diff to gate
     "licon.14": 0.19,     # poly licon to diff
+    "psdm.5a": 0.125,     # psdm enclosure of tap
     "li.1": 0.17,         # li width
     "li.3": 0.17,         # li spacing
     "li.5": 0.08,         # li enclosure of licon, one pair of sides

@@ -365,6 +365,19 @@ def _draw_stack(sheet, devices, members, x0, outside, symbols):
     return max(x for x, _ in places.values()) + 120
 
 
+def _draw_grid(sheet, devices, columns, symbols):
+    """Devices in rows of columns, each pin labelled with its net; returns the right edge."""
+    for index, device in enumerate(devices):
+        reference, short, pins = symbols[device.model]
+        x, y = COLUMN_PITCH * (index % columns), LEVEL_PITCH * (index // columns)
+        sheet.lines.append(f"C {{{reference}}} {x} {y} 0 0 {{name={device.name} W={_num(device.w)} "
+                           f"L={_num(device.l)} nf={device.nf} mult=1 body={device.b} model={short} spiceprefix=X}}")
+        for pin, net in (("D", device.d), ("G", device.g), ("S", device.s)):
+            px, py = pins[pin]
+            sheet.label((x + px, y + py), net, px > 0)
+    return COLUMN_PITCH * min(columns, len(devices)) + GROUP_GAP
+
+
 def _port_pins(sheet, cell, left, right):
     """Port symbols: inputs in a column on the left, the rest on the right."""
     inputs = [port for port in cell.ports if port.direction == "in"]
@@ -392,8 +405,8 @@ def write_schematic(cell, folder):
             _check_name("net", net)
         if device.model not in symbols:
             symbols[device.model] = _device_symbol(device.model)
-    stacks = _stacks(cell.devices)
-    x = 0
+    stacks = [] if cell.grid else _stacks(cell.devices)
+    x = _draw_grid(sheet, cell.devices, cell.grid, symbols) if cell.grid and cell.devices else 0
     for members in stacks:
         # a net is named with a pin label where it is a port or reaches another stack
         elsewhere = set(cell.port_names())
@@ -428,6 +441,8 @@ def write_schematic(cell, folder):
                 raise FileNotFoundError(f"{path} is missing, write the symbol of {instance.cell} first")
             subcells[instance.cell] = read_pins(path)
     bottom = max(120, -LEVEL_PITCH + PORT_PITCH * len(cell.ports))
+    if cell.grid:
+        bottom = max(bottom, LEVEL_PITCH * math.ceil(len(cell.devices) / cell.grid))
     if cell.instances:
         reach_x = max(abs(px) for pins in subcells.values() for px, _ in pins.values()) + 120
         reach_y = max(abs(py) for pins in subcells.values() for _, py in pins.values()) + 80
