@@ -3,7 +3,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study pictures clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures clean
 
 all: views
 
@@ -44,6 +44,12 @@ mirror-study:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) unit_cell cc_mirror
 	signoff extract signoff/dac10_ci.toml unit_cell cc_mirror
 	$(PYTHON) -m veegrid.study mirror --design $(DESIGN)
+
+# drop on the array's vss mesh at full scale, from the extracted cs_array at tt_27
+vss-drop: views
+	signoff extract signoff/dac10_ci.toml cs_array
+	signoff run signoff/dac10_ci.toml --only spec
+	$(PYTHON) -m veegrid.analysis.vss_drop --design $(DESIGN) $(if $(SEG),--seg $(SEG)) --record
 
 # layout and schematic pictures of the primitives, committed in doc/pictures
 pictures: views

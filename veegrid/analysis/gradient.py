@@ -102,13 +102,21 @@ def worst_inl(units, bits=10, seg=6, g1=GRADIENT_LINEAR, g2=GRADIENT_QUADRATIC, 
     for angle in angles:
         t = math.radians(angle)
         error = g1 * (x * math.cos(t) + y * math.sin(t)) / half + g2 * radial
-        output = table @ ((1 + error) @ membership)
-        step = (output[-1] - output[0]) / (len(output) - 1)
-        inl = (output - output[0]) / step - np.arange(len(output))
-        at = int(np.argmax(np.abs(inl)))
-        if abs(inl[at]) > worst[0]:
-            worst = (float(abs(inl[at])), angle, at)
+        inl, at = end_point_inl(table @ ((1 + error) @ membership))
+        if inl > worst[0]:
+            worst = (inl, angle, at)
     return worst
+
+
+def end_point_inl(output):
+    """Largest end-point INL in LSB of an output given at every code, and the code where it falls."""
+    output = np.asarray(output, dtype=float)
+    step = (output[-1] - output[0]) / (len(output) - 1)
+    if not (math.isfinite(step) and step > 0):
+        raise GradientError("the output does not rise from the first code to the last")
+    inl = (output - output[0]) / step - np.arange(len(output))
+    at = int(np.argmax(np.abs(inl)))
+    return float(abs(inl[at])), at
 
 
 def read_units(path):

@@ -179,10 +179,13 @@ def unit_layout(design):
 
 
 def tie_layout(design):
-    """The vss stack of a dummy's place, landing on the dummy's met1 plate."""
+    """The vss stack of a dummy's place, landing on the dummy's met1 plate, and a via that ties
+    the dummy's drain strip to the vss rail."""
     grid = pitch(design)
     tie = Layout(TIE)
-    tie.paint("m1", Box.centred(grid.source_x, grid.vss_y, *DRAIN_PAD))
+    for x in (grid.source_x, grid.drain_x):
+        tie.paint("m1", Box.centred(x, grid.vss_y, *DRAIN_PAD))
+    _via(tie, grid.drain_x, grid.vss_y)
     _stack(tie, grid)
     tie.boundary = Box(0, 0, grid.x, grid.y)
     return tie
@@ -318,11 +321,6 @@ def core_layout(design, seg, dummies):
     for row in range(1, SIDE + 1):
         y = row * grid.y + grid.vb1_y
         core.paint("m2", Box(spine.x0, y - RUN_WIDTH / 2, grid.x + 0.1, y + RUN_WIDTH / 2))
-
-    # the dummies' drains are tied to vss here, at the left end of the bottom and top rows
-    for row in (0, SIDE + 1):
-        low, high = dummies.tracks["vss", "up"], dummies.tracks["drain", "up"]
-        core.paint("m2", Box(0, row * grid.y + low.y0, 0.3, row * grid.y + high.y1))
 
     core.boundary = Box(spine.x0, 0, (SIDE + 2) * grid.x, top)
     core.routing = routing

@@ -90,7 +90,10 @@ def label_counts(layout, top):
 
 def faults(gds_dir, design, seg, cell=cs_array.NAME):
     """What the array in gds_dir gets wrong against the tiler at seg: places, owners and drain ports."""
-    layout, path = read_gds(gds_dir, cell)
+    try:
+        layout, path = read_gds(gds_dir, cell)
+    except StructureError as error:
+        raise ArrayError(str(error)) from None
     top = layout.cell(cell)
     if top is None:
         raise ArrayError(f"{path} has no cell named {cell}")
