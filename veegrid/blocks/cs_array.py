@@ -364,7 +364,7 @@ def layout(design, seg):
     return cell, top, [unit_layout(design), tie_layout(design), dummies, core]
 
 
-# abutment: two arrays side by side, the right one's vb1 and vss leads against the left one's dummies
+# abutment: two arrays with their right-hand dummy edges against each other, the second mirrored
 
 SIDES = ("left", "right")
 
@@ -383,18 +383,18 @@ def abut_layout(array, drawn):
     width, height = drawn.boundary.width, drawn.boundary.height
     cell = Layout(f"abut_{NAME}")
     for index, side in enumerate(SIDES):
-        x = index * width
-        cell.place(NAME, f"{NAME}_{side}", x, 0)
+        cell.place(NAME, f"{NAME}_{side}", index * width, 0, "h" if index else "0")
         for text, layer, box, direction, use in drawn.labels:
             if text == "vss" and index:
                 continue
+            placed = Box(2 * width - box.x1, box.y0, 2 * width - box.x0, box.y1) if index else box
             # the label gets metal of its own, so that a hierarchical extraction names the net here
-            placed = cell.paint(layer, box.moved(x, 0))
+            cell.paint(layer, placed)
             cell.port(text if text == "vss" else f"{text}_{index}", layer, placed, direction, use)
 
     # the two rings meet only through the substrate, so join them across the seam in met1
     ring, band = drawn.ring, drawn.ring_band
-    for y in (ring.y0 + band / 2 + 0.5, ring.y1 - band / 2 - 0.5, ring.cy + height / 4):
-        cell.paint("m1", Box(ring.x1 - band, y - 0.5, width + ring.x0 + band, y + 0.5))
+    for y in (ring.y0 + band / 2 + 0.5, ring.y1 - band / 2 - 0.5, ring.cy):
+        cell.paint("m1", Box(ring.x1 - band, y - 0.5, 2 * width - ring.x1 + band, y + 0.5))
     cell.boundary = Box(0, 0, 2 * width, height)
     return cell
