@@ -273,6 +273,35 @@ def test_pin_joined_through_met2_passes(tmp_path):
     assert ok
 
 
+def met5_pin(path, via4=True):
+    """A vss pin on met5, joined to the ring by vias up from met1 over the ring."""
+    drawing = Drawing()
+    drawing.top.insert(db.CellInstArray(drawing.core().cell_index(), db.Trans(5000, 5000)))
+    drawing.ring(drawing.top)
+    cut = db.Box(4900, 2400, 5100, 2600)
+    for layer in ((69, 20), (70, 20), (71, 20)):
+        drawing.paint(drawing.top, layer, cut.enlarged(100, 100))
+    for layer in ((68, 44), (69, 44), (70, 44)) + (((71, 44),) if via4 else ()):
+        drawing.paint(drawing.top, layer, cut)
+    bar = db.Box(4000, 1500, 16000, 3500)
+    drawing.paint(drawing.top, (72, 20), bar)
+    drawing.paint(drawing.top, (72, 5), db.Text("vss", db.Trans(bar.center().x, bar.center().y)))
+    drawing.paint(drawing.top, (72, 16), bar)
+    drawing.write(path)
+
+
+def test_pin_joined_through_met5_passes(tmp_path):
+    met5_pin(tmp_path / "top.gds")
+    [(_, ok, _)] = check(write_config(tmp_path / "structure.toml"), tmp_path)
+    assert ok
+
+
+def test_met5_pin_without_via4_fails(tmp_path):
+    met5_pin(tmp_path / "top.gds", via4=False)
+    [(_, ok, message)] = check(write_config(tmp_path / "structure.toml"), tmp_path)
+    assert not ok and "met1 ring around core has no metal path to the vss pin" in message
+
+
 # kind 4: a p-tap ring in an n-well
 
 @pytest.mark.parametrize("well", [NWELL, DNWELL])

@@ -72,13 +72,15 @@ def test_hand_inl_scales_the_quadratic_term():
     assert vss_drop.hand_inl(125e-6, OVERDRIVE, QUADRATIC_LSB) == pytest.approx(0.0176)
 
 
+@pytest.mark.parametrize("feed", vss_drop.FEEDS)
 @pytest.mark.parametrize("factor, fails", [(0.999, False), (1.001, True)])
-def test_drop_just_past_the_limit_is_a_fault_of_the_mesh(factor, fails):
-    inl = vss_drop.hand_inl(limit_spread() * factor, OVERDRIVE, QUADRATIC_LSB)
-    fault = vss_drop.judge({"edge": {"hand_inl_lsb": inl}})
+def test_drop_just_past_the_limit_is_a_fault_of_the_mesh(feed, factor, fails):
+    figures = {name: {"hand_inl_lsb": 0.0} for name in vss_drop.FEEDS}
+    figures[feed]["hand_inl_lsb"] = vss_drop.hand_inl(limit_spread() * factor, OVERDRIVE, QUADRATIC_LSB)
+    fault = vss_drop.judge(figures)
     assert (fault is not None) == fails
     if fails:
-        assert fault.endswith("mend the mesh")
+        assert fault.startswith(f"fed at the {feed}") and fault.endswith("mend the mesh")
 
 
 def test_equal_owner_currents_add_no_inl():

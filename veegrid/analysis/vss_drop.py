@@ -160,18 +160,22 @@ def measure(netlist, header_path, design, seg, folder):
     overdrive, quadratic = design["overdrive.source_v"], quadratic_lsb(design, seg)
     figures = {"seg": seg, "units": len(units), "dummies": len(dummies), "current_ma": current / 1000,
                "overdrive_v": overdrive, "quadratic_lsb": quadratic}
-    for feed, edge in (("edge", [node for nodes in dummies for node in nodes]), ("pin", [])):
+    for feed, edge in zip(FEEDS, ([node for nodes in dummies for node in nodes], [])):
         found = run(Path(folder) / feed, header, text, units, edge, current, seg)
         found["hand_inl_lsb"] = hand_inl(found["spread_uv"] * 1e-6, overdrive, quadratic)
         figures[feed] = found
     return figures
 
 
+FEEDS = ("edge", "pin")
+
+
 def judge(figures):
-    """The fault of a mesh whose drop, fed at its edge, adds more than INL_LIMIT_LSB by hand."""
-    inl = figures["edge"]["hand_inl_lsb"]
+    """The fault of a mesh whose drop, from either feed, adds more than INL_LIMIT_LSB by hand."""
+    feed = max(FEEDS, key=lambda name: figures[name]["hand_inl_lsb"])
+    inl = figures[feed]["hand_inl_lsb"]
     if inl > INL_LIMIT_LSB:
-        return f"the drop adds {inl:.3f} LSB by hand, more than {INL_LIMIT_LSB} LSB: mend the mesh"
+        return f"fed at the {feed}, the drop adds {inl:.3f} LSB by hand, more than {INL_LIMIT_LSB} LSB: mend the mesh"
     return None
 
 
@@ -193,7 +197,7 @@ def main(argv=None):
         return 1
     print(f"{figures['units']} units at {figures['current_ma']:.2f} mA; a 1 % quadratic gradient gives "
           f"{figures['quadratic_lsb']:.4f} LSB")
-    for feed in ("edge", "pin"):
+    for feed in FEEDS:
         found = figures[feed]
         print(f"fed at the {feed}: {found['drawn_ma']:.3f} mA drawn, unit sources {found['lowest_uv']:.1f} to "
               f"{found['highest_uv']:.1f} uV, drop {found['spread_uv']:.1f} uV, hand INL {found['hand_inl_lsb']:.4f} LSB, "

@@ -43,6 +43,7 @@ RUN_END = 0.2
 RUN_GAP = 0.3
 SPINE_WIDTH = 0.5
 SPINE_GAP = 0.4
+VSS_BAR = 2.5
 
 
 class RouteError(ValueError):
@@ -348,15 +349,20 @@ def layout(design, seg):
         top.port(net, "m3", Box(lead.x0, lead.y1 - TRACK_WIDTH, lead.x1, lead.y1),
                  "inout" if net == SPARE_NET else "out", "signal")
 
-    # vb1 and vss leave at the left on met2, and vss is tied to the ring there
+    # vb1 leaves at the left on met2
     y = (SIDE // 2) * grid.y + grid.vb1_y
     lead = Box(outer.x0, y - RUN_WIDTH / 2, core.boundary.x0 + SPINE_WIDTH, y + RUN_WIDTH / 2)
     top.paint("m2", lead)
     top.port("vb1", "m2", Box(lead.x0, lead.y0, lead.x0 + RUN_WIDTH, lead.y1), "in", "signal")
+
+    # the vss pin is a met5 bar across the bottom dummy row, over the ends of the met5 stripes, so
+    # that the level above can bring the full current in along the whole edge
+    bar = top.paint("m5", Box(0, 0, (SIDE + 2) * grid.x, VSS_BAR))
+    top.port("vss", "m5", bar, "inout", "ground")
+
+    # the dummies' bottom vss track ties the ring at the left
     track = dummies.tracks["vss", "up"]
-    lead = Box(outer.x0, track.y0, 0.3, track.y1)
-    top.paint("m2", lead)
-    top.port("vss", "m2", Box(lead.x0, lead.y0, lead.x0 + lead.height, lead.y1), "inout", "ground")
+    top.paint("m2", Box(outer.x0, track.y0, 0.3, track.y1))
     _via(top, snap(outer.x0 + RING_WIDTH / 2), track.cy)
 
     top.boundary = outer.grow(CELL_MARGIN)

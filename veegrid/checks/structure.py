@@ -33,12 +33,16 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "cap2m": (97, 44),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
-STACK = ("li", "mcon", "met1", "via", "met2", "via2", "met3")
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
+STACK = ("li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 DEVICE_LAYERS = ("diff", "poly", "capm", "cap2m")
 
 GDS_HEADER = b"\x00\x06\x00\x02"
