@@ -203,7 +203,7 @@ def main(argv=None):
               f"{found['highest_uv']:.1f} uV, drop {found['spread_uv']:.1f} uV, hand INL {found['hand_inl_lsb']:.4f} LSB, "
               f"simulated INL {found['simulated_inl_lsb']:.4f} LSB at code {found['simulated_inl_code']}")
     if args.record:
-        record = {**figures, "written_by": "python3 -m veegrid.analysis.vss_drop --record; do not edit"}
+        record = {**figures, "written_by": "python3 -m veegrid.analysis.vss_drop --record (make vss-drop); do not edit"}
         RECORD.write_text(json.dumps(record, indent=1) + "\n")
     fault = judge(figures)
     if fault:

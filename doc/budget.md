@@ -17,6 +17,12 @@ the seconds of each check. The build's time is what remains of `make check`.
 | faults | 22 | 3 s for guard_removed | the other four faults are not built |
 | whole `make check` | | 25 s | |
 
+cs_array and abut_cs_array, 1024 units and two arrays of them, were measured apart at commit
+5ba2b49 on this machine with signoff held to 2 cores. `make CELLS=cs_array` took 6.6 s, and
+`signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt,faults -j 2` took 69 s for
+all 12 cells, with drc 37 s, lvs 51 s, pex 55 s and faults 13 s for both planted faults
+(doc/cs_array.md).
+
 Every part that exists is far inside its line. The lines for the benches that do not exist
 yet stay estimates until their issues measure them. The sizing and mirror studies (`make
 sizing`, about 7 minutes on 8 cores, and `make mirror-study`, about 3 minutes) are not part of

@@ -155,6 +155,8 @@ ones.
 | abut_guard_ring | | 4 |
 | dummy_ring | dummy_ring_core | 1 |
 | abut_dummy_ring | dummy_ring_core | 4 |
+| cs_array | cs_array_core | 1 |
+| abut_cs_array | cs_array_core | 2 |
 
 A ring is a closed band of p-tap (tap and psdm) with a hole. Where a core is named, every
 placement of the core cell, at any depth, must sit in the opening of a ring of its own, and a
@@ -166,7 +168,7 @@ plate of tap over the whole core is no ring. Every ring must meet these rules.
 | No point of the ring's tap lies more than 1.0 um from a licon, and no point of the li over it more than 1.0 um from an mcon, measured as \|dx\| + \|dy\|. | Contacts on one side only leave tens of microns of tap reached through diffusion. 1.0 um keeps any point within about two squares of p+ diffusion of a contact (about 0.5 kOhm at the kit's high corner of 228 ohm/sq), small beside the substrate's spreading resistance, and leaves room over the drawn rings, whose largest distances are 0.30 um to a licon and 0.26 um to an mcon. |
 | The li and met1 over the ring each close round its opening. | A gap of one grid step fails. |
 | The ring's tap touches neither nwell nor dnwell. | A p-tap inside an n-well or a deep n-well contacts no substrate. |
-| Every top-level pin labelled with the ring's net (vss) is on one net of drawn li and metal, and each ring's met1 is on that net. | A label alone does not join metal, and Magic would join same-named labels in extraction and hide the open from LVS. |
+| Every top-level pin labelled with the ring's net (vss), from li up to met5, is on one net of drawn li, metal and vias, and each ring's met1 is on that net. | A label alone does not join metal, and Magic would join same-named labels in extraction and hide the open from LVS. |
 | Every diff, poly, capm and cap2m shape of the cell lies in the opening of a ring. | A device drawn beside the ring is not guarded, however well the ring is drawn round the core. |
 
 A missing or short ring prints `guard ring missing` with the cell's name and the place, and any
@@ -174,14 +176,15 @@ other broken rule prints `guard ring faulty`. Both exit 1. A missing or garbled 
 GDS, a missing cell, a cell that places no core and a cell asked for but not listed exit 2. The
 tests in tests/test_structure.py draw each broken ring as a small GDS: contacts on one side and a
 contact gap 20 nm past the reach, a device outside the ring, a ring labelled vss but not joined
-to the pin, rings in nwell and in dnwell, and an abutment cell with a copy that lost its ring.
-tests/test_ring_list.py holds the build to the list.
+to the pin, a met5 pin whose via4 is missing, rings in nwell and in dnwell, and an abutment cell
+with a copy that lost its ring. tests/test_ring_list.py holds the build to the list.
 
 The planted fault guard_removed (tests/faults/guard_removed.patch) drops the ring's shapes from
 cc_mirror's top cell in a copy of the project. Its entry in signoff/dac10_ci.toml builds
 cc_mirror and abut_cc_mirror and checks only those two cells, so the message comes from the ring
-that it removes whichever other cells are built, and expects `guard ring missing`. The ring
-round cs_array joins the check with the tiler.
+that it removes whichever other cells are built, and expects `guard ring missing`. The planted
+fault guard_removed_array (tests/faults/guard_removed_array.patch) does the same to cs_array's
+top cell, and its entry builds and checks only cs_array and abut_cs_array.
 
 ## bias_decap
 

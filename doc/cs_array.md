@@ -1,0 +1,154 @@
+# cs_array
+
+cs_array is the current-source array of dac10. It holds 1024 units of M1, each an nfet_01v8 of
+W 3.735 um and L 2.465 um (unit_cell.source_w_um and source_l_um in the sizing file) that sinks
+10 uA from its owner's drain net. The units sit on a 32 by 32 grid that veegrid.blocks.tiler
+places at SEG 6 (dac.thermometer_bits), inside a ring of 132 dummy units at the same pitch and
+a p-tap guard ring round the dummies. One description writes the layout and the schematic, so
+LVS, the array check below and the gradient analysis all read the same placement.
+
+## Ports
+
+| port | direction | layer and place | function |
+|---|---|---|---|
+| k1 to k63 | out | met3, top edge | drain of MSB cell k, 16 units |
+| b0 to b3 | out | met3, top edge | drain of binary bit b, 2^b units |
+| vdda | inout | met3, top edge | drain of the spare unit |
+| vb1 | in | met2, left edge | gate of every unit |
+| vss | inout | met5 bar over the bottom dummy row, 123.93 um by 2.5 um | sources, dummies, guard ring and the vss mesh |
+
+The symbol, the subcircuit and the .mag order their ports as the table does.
+
+## Placement
+
+The tiler mirrors four 16 by 16 quadrants about both axes. At SEG 6 each quadrant is an 8 by 8
+grid of 2 by 2-unit blocks, MSB cell k owns the block at position k of the balanced sequence in
+every quadrant, and block 0 holds the binary units and the spare. Bit 3 has two units in each
+quadrant, bit 2 one, bit 1 one in quadrants 0 and 2, bit 0 one in quadrant 1, and the spare
+sits in quadrant 3. Each unit's instance name in the layout, and its device name in the
+schematic, carries its owner, quadrant and index as the tiler gives them (u_k17_q2_3,
+u_b3_q1_0). The dummies are named MD followed by their row and column.
+
+Every unit is the same cell, cs_array_unit, placed without mirroring at the tiler's place, so
+every M1 carries its current in the same direction and only the places are mirrored. The
+schematic draws the 1156 devices in a plain grid of 32 columns with a label on each pin, since
+the stack drawing would set 68 stacks of 16 devices side by side.
+
+`python3 -m veegrid.checks.array` reads build/gds/cs_array.gds back with the klayout module.
+It requires the name and place of every unit to equal the tiler's to within 1 nm, every drain
+net to carry exactly one port label, and the drain strip of every unit to lie on the metal of
+its owner's label. LVS merges the parallel units of an owner, so it holds each owner's count of
+units as a total width but not which unit sits where, and the array check holds that.
+tests/test_cs_array.py moves one unit by 2 nm, swaps the names of two units, gives k2's label
+the text k1, deletes a unit and offers a missing and a garbled GDS, and each of these fails.
+
+## Pitches and layers
+
+| figure | value |
+|---|---|
+| unit place, one M1 as drawn plus the 0.6 um device gap | 3.645 um by 5.045 um |
+| units | 32 by 32, 116.64 um by 161.44 um |
+| with the dummy ring | 34 by 34 places, 123.93 um by 171.53 um |
+| cell, with the vb1 spine and the guard ring | 126.93 um by 173.63 um |
+
+Every place is wired the same way. The table gives where each layer's wires lie in a place,
+measured from its lower left corner.
+
+| layer | direction | wires |
+|---|---|---|
+| met1 | vertical | the M1's source, drain and gate strips, with the drain strip run to 0.14 um of both place edges |
+| met2 | horizontal | vb1 rail at y 0.465 um, vss rail at 0.885 um, nine slots for drain runs from 1.305 um to 4.745 um at 0.43 um |
+| met3 | vertical | vss strip over the source at x 0.445 um, four drain tracks at 1.075, 1.87, 2.665 and 3.46 um |
+| met4 | horizontal | vss stripe 4.445 um wide across each row |
+| met5 | vertical | vss stripe 2 um wide up each column |
+
+Units of one owner stacked in a column have their drains joined by a met1 jumper. Each such
+stack joins one met2 run of its owner, and the rows of the runs are picked so that every stack
+is reached with the fewest runs, spread evenly over the rows. An owner's run in a row spans its
+units and its met3 track, and runs that overlap take different slots. Each owner has one met3
+track, from its lowest run up to the top edge, where it is the port. At SEG 6 the 68 drain nets
+take 126 runs, 536 jumpers and 68 tracks, and no row uses more than 6 of its 9 slots.
+
+Each unit's source climbs by via1 to the vss rail, by via2 to the met3 strip, by via3 to the
+met4 stripe and by via4 to the met5 stripe, so the rails, strips and stripes of met2 to met5
+form the vss mesh. The dummy places carry the same stack in a cell of their own, cs_array_tie,
+which lands on the dummy's met1 plate and ties the dummy's drain strip to the vss rail with a
+via of its own, so LVS sees every dummy drain on vss. The met5 bar of the vss pin joins the
+bottom ends of all 34 met5 stripes, so the level above can bring the current in along that
+whole edge. The dummies' bottom met2 track crosses the guard ring at the left and ties it to
+vss.
+
+LU.2 requires every n-diff within 15 um of a p-tap, which the guard ring alone can't give 60 um
+inside the array. Each unit therefore carries a p-tap strip under its gate pad, tied to its
+source in li, and the strips of a row abut.
+
+The vb1 rail of each row runs left over the dummy column to a met2 spine outside the dummies,
+and one rail carries on over the guard ring to the vb1 pin. The shielded bias route is not on
+main yet, so vb1 is a bare met2 pin at the left edge for now.
+
+## vss drop at full scale
+
+`make vss-drop` extracts cs_array with wire resistance (parasitics = "rc" in
+signoff/dac10.design.toml) and runs one DC operating point in ngspice, with the model header
+that signoff writes for its tt_27 runs. Every drain port and vb1 sit on one node fed with
+10.24 mA, so each unit runs as a diode at about 10 uA and a unit whose source sits higher takes
+less. The drop is the highest unit source potential less the lowest. The highest are the
+central units and the lowest those at the corners. Two feeds are run. The edge feed holds every
+terminal of the 132 dummies and the vss pin at 0 V, as a vss ring round the array would. The
+pin feed holds only the point of the vss bar where the extraction puts the pin, which is harder
+on the mesh than any strap along the bar.
+
+| feed | unit sources (uV) | drop (uV) | INL by hand (LSB) | INL from the owner currents (LSB) |
+|---|---|---|---|---|
+| edge | 593.3 to 826.9 | 233.5 | 0.033 | 0.012 |
+| pin | 766.9 to 1123.2 | 356.2 | 0.050 | 0.022 |
+
+By hand, a unit whose source sits 356.2 uV higher loses 2 x 356.2 uV / 0.25 V = 0.285 % of its
+current (overdrive.source_v is 0.25 V). The drop rises from the edge to the centre like the
+quadratic term of the gradient model, and the gradient analysis gives 0.176 LSB for a 1 %
+quadratic term with the tiler's SEG 6 sequence. The whole drop, centre to corner, is taken as
+that term's change from the centre to L/2, which overstates it, so the pin feed adds at most
+0.176 x 0.285 = 0.050 LSB. The last column sums the 67 owners' simulated currents into all 1024
+codes and gives their end-point INL.
+
+A drop that adds more than 0.1 LSB by hand is a fault of the mesh, and
+`python3 -m veegrid.analysis.vss_drop` exits 1 on it. Both feeds stay under it. The figures are
+from `make vss-drop` at commit 5ba2b49 and are kept in doc/cs_array_run.json, which
+`python3 -m veegrid.analysis.vss_drop --record` writes. With a single met2 pin in place of the
+bar, the pin feed gave 1.9 mV and 0.27 LSB by hand (`python3 -m veegrid.analysis.vss_drop` at
+commit dc96f8c), which is why the pin is a bar.
+
+## Area
+
+cs_array.area_um2 is 22039 um2 (`signoff run signoff/dac10_ci.toml --only
+drc,lvs,pex,lef,rebuilt,faults` at commit 5ba2b49), the figure of the array_area stretch row.
+The units alone take 18830 um2, and the dummy ring, the vb1 spine and the guard ring the rest.
+
+## Other segmentations
+
+`make SEG=4`, `make SEG=5` and `make SEG=7` build cs_array and abut_cs_array from the same tiler
+at that segmentation, and any other SEG stops the build with the tiler's message. SEG 7 needs
+all 9 slots in the rows of block 0 and 131 tracks of the 136 that the 34 columns hold, the dummy
+columns included. At commit 5ba2b49, copies built at SEG 4, 5 and 7 each passed the array check,
+the structure check, and signoff's drc, lvs, pex and lef for cs_array and abut_cs_array. The area
+is 22039 um2 at every SEG.
+
+## Abutment
+
+abut_cs_array places two arrays side by side, the second mirrored in x, so that their right-hand
+dummy edges meet. Met1 straps join the two guard rings across the seam. The cell is clean in
+signoff's drc and passes lvs, pex and lef.
+
+## Build and sign-off time
+
+The times are wall times on this machine (8 cores) at commit 5ba2b49, with signoff held to 2
+cores. signoff prints the seconds of each check, and its checks run side by side.
+
+| step | time |
+|---|---|
+| `make CELLS=cs_array`, from an empty build/ | 6.6 s |
+| `make`, every cell | 16.5 s |
+| signoff drc, lvs, pex and lef of cs_array alone | drc 16 s, lvs 9 s, pex 24 s, lef 1 s, 25 s in all |
+| `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt,faults -j 2`, every cell | drc 37 s, lvs 51 s, pex 55 s, lef 4 s, rebuilt 4 s, faults 13 s, 69 s in all |
+| `python3 -m pytest -q tests` | 27.6 s |
+| `make vss-drop` | 94 s |
