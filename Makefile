@@ -3,7 +3,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study clean
 
 all: views
 
@@ -33,17 +33,17 @@ full: views
 
 # mismatch fit, unit sizing, unit_cell spread and segmentation sweep; rewrites design/dac10.toml
 sizing:
-	$(PYTHON) -m veegrid.study fit --design $(DESIGN)
+	$(PYTHON) -m veegrid.analysis.study fit --design $(DESIGN)
 	$(PYTHON) -m veegrid.build --design $(DESIGN) unit_cell
 	signoff extract signoff/dac10_ci.toml unit_cell
-	$(PYTHON) -m veegrid.study spread --design $(DESIGN)
-	$(PYTHON) -m veegrid.study report --design $(DESIGN)
+	$(PYTHON) -m veegrid.analysis.study spread --design $(DESIGN)
+	$(PYTHON) -m veegrid.analysis.study report --design $(DESIGN)
 
 # mismatch of the extracted cc_mirror against one extracted unit_cell
 mirror-study:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) unit_cell cc_mirror
 	signoff extract signoff/dac10_ci.toml unit_cell cc_mirror
-	$(PYTHON) -m veegrid.study mirror --design $(DESIGN)
+	$(PYTHON) -m veegrid.analysis.study mirror --design $(DESIGN)
 
 # drop on the array's vss mesh at full scale, from the extracted cs_array at tt_27
 vss-drop: views
@@ -54,6 +54,14 @@ vss-drop: views
 # layout and schematic pictures of the primitives, committed in doc/pictures
 pictures: views
 	$(PYTHON) -m veegrid.pictures
+
+# gradient INL of the tiler's sequence and of raster order at every SEG (doc/cs_array.md)
+gradient-study:
+	$(PYTHON) -m veegrid.analysis.array_study --design $(DESIGN) --json doc/gradient_run.json
+
+# coupling from an aggressor met2 wire to Vb, with and without the shield
+shield-study:
+	$(PYTHON) -m veegrid.analysis.study shield --design $(DESIGN)
 
 clean:
 	rm -rf build

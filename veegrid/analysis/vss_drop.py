@@ -11,8 +11,8 @@ import numpy as np
 
 from .. import build
 from .. import design as design_file
-from .. import mismatch
 from ..blocks import cs_array, tiler
+from . import mismatch
 from .decap import read_subckt
 from .figures import FigureError
 from .gradient import GradientError, codes, end_point_inl, owner_counts, worst_inl

@@ -41,6 +41,10 @@ RULE = {
     "capm.2a": 0.84,      # capm spacing
     "capm.3": 0.14,       # met3 enclosure of capm
     "capm.4": 0.14,       # capm enclosure of via3
+    "via2.1a": 0.20,      # via2 size
+    "via2.4": 0.04,       # met2 enclosure of via2
+    "m3.1": 0.30,         # met3 width
+    "m3.4": 0.065,        # met3 enclosure of via2
 }
 
 # source and drain length for a contacted finger: licon.11 + licon.1 + licon.11, rounded up
@@ -48,6 +52,7 @@ SD_LENGTH = 0.29
 
 # magic draws via1 with its met1 and met2 enclosure as one contact square
 VIA1_DRAWN = RULE["via.1a"] + 2 * RULE["via.4a"]
+VIA2_DRAWN = RULE["via2.1a"] + 2 * RULE["via2.4"]
 
 
 def snap(value):
