@@ -32,7 +32,7 @@ def test_layout_places_every_unit_where_the_tiler_does(product, drawn, seg):
     grid = cs_array.pitch(product)
     *_, core = drawn[seg][2]
     placed = {p.name: (p.x, p.y) for p in core.placements if p.cell == cs_array.UNIT}
-    centre = ((cs_array.SIDE + 2) * grid.x / 2, (cs_array.SIDE + 2) * grid.y / 2)
+    centre = ((cs_array.SIDE + 2) * grid.x / 2 + core.dummies_at, (cs_array.SIDE + 2) * grid.y / 2)
     expected = tiler.placement(seg, grid.x, grid.y)
     assert len(placed) == len(expected) == 1024
     for unit in expected:
@@ -58,7 +58,7 @@ def test_every_owner_drain_is_one_port(product, drawn, seg):
 @pytest.mark.parametrize("seg", tiler.SEGMENTATIONS)
 def test_every_segmentation_routes_within_its_slots_and_tracks(product, seg):
     grid = cs_array.pitch(product)
-    routing = cs_array.route(grid, cs_array.units(product, seg))
+    routing = cs_array.route_drains(grid, cs_array.units(product, seg))
     assert len(set(routing.tracks.values())) == len(routing.tracks) == len(cs_array.owners(seg))
     assert max(run.slot for run in routing.runs) < cs_array.OWNER_SLOTS
     joined = {(round(x / grid.x - grid.drain_x / grid.x), run.row) for run in routing.runs for x in run.vias}
@@ -70,7 +70,7 @@ def test_one_slot_fewer_fails(product):
     grid = cs_array.pitch(product)
     grid.slots = grid.slots[:-1]
     with pytest.raises(cs_array.RouteError, match="needs 9 met2 slots, 8 are drawn"):
-        cs_array.route(grid, cs_array.units(product, 7))
+        cs_array.route_drains(grid, cs_array.units(product, 7))
 
 
 def test_other_segmentations_are_refused(product, capsys):

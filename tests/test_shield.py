@@ -224,6 +224,50 @@ def test_bias_wire_along_the_outline_fails(tmp_path):
     fails_with(tmp_path, "vb runs along the cell's outline", gaps=(None, GAP))
 
 
+# a core where the net is spread to its loads
+
+def with_core(path, stub=0):
+    """The route, and under its lower end a core cell whose bare met2 carries the bias wire on;
+    stub nm of bare wire are left in the top cell between the route and the core."""
+    write_route(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("top")
+    core = layout.create_cell("core")
+    core.shapes(layout.layer(*LAYER["met2"])).insert(db.Box(-WIRE, -3000, WIRE, 0))
+    core.shapes(layout.layer(*LAYER["met1"])).insert(db.Box(-2000, -3000, 2000, -2500))
+    top.insert(db.CellInstArray(core.cell_index(), db.Trans(0, -stub)))
+    if stub:
+        top.shapes(layout.layer(*LAYER["met2"])).insert(db.Box(-WIRE, -stub, WIRE, 0))
+    layout.write(str(path))
+
+
+CORE = '[[shield]]\ncell = "top"\ncore = "core"\nnet = "vb"\nground = "vss"\n'
+
+
+def test_bare_wire_inside_the_core_passes(tmp_path):
+    with_core(tmp_path / "top.gds")
+    assert check(write_config(tmp_path / "structure.toml", CORE), tmp_path) == OK
+
+
+def test_bare_wire_without_the_core_named_fails(tmp_path):
+    with_core(tmp_path / "top.gds")
+    messages = [message for _, _, message in check(write_config(tmp_path / "structure.toml"), tmp_path)]
+    assert any("no vss met2 within" in message for message in messages), messages
+
+
+def test_bare_stub_just_outside_the_core_fails(tmp_path):
+    with_core(tmp_path / "top.gds", stub=STEP)
+    messages = [message for _, _, message in check(write_config(tmp_path / "structure.toml", CORE), tmp_path)]
+    assert any("no vss met2 within" in message for message in messages), messages
+
+
+def test_core_not_placed_fails(tmp_path, capsys):
+    write_route(tmp_path / "top.gds")
+    assert main(["--config", str(write_config(tmp_path / "structure.toml", CORE)), "--gds-dir", str(tmp_path)]) == 2
+    assert "cell top places no core" in capsys.readouterr().err
+
+
 # input errors
 
 def test_missing_gds(tmp_path, capsys):

@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 from ..analysis.gradient import SPARE
+from ..layout import route
 from ..layout.devices import nfet
 from ..layout.guard import guard_ring, label_tracks
 from ..layout.row import CELL_MARGIN, RING_CLEARANCE, RING_WIDTH, _via
@@ -44,6 +45,11 @@ RUN_GAP = 0.3
 SPINE_WIDTH = 0.5
 SPINE_GAP = 0.4
 VSS_BAR = 2.5
+
+# vb1 enters the core this far from the spine, so that the route's vss side wires, which end at
+# the core's edge, keep clear of it; the route's corner sits this far outside the guard ring
+ENTRY = 0.6
+ROUTE_GAP = 0.3
 
 
 class RouteError(ValueError):
@@ -227,7 +233,7 @@ def _groups(places):
     return found
 
 
-def route(grid, seg_units):
+def route_drains(grid, seg_units):
     """Jumpers, run rows, met3 tracks and met2 slots for every drain net."""
     places = {place_of(unit): net_of(unit.owner) for unit in seg_units}
     groups = _groups(places)
@@ -286,7 +292,7 @@ def route(grid, seg_units):
 
 def core_layout(design, seg, dummies):
     grid = pitch(design)
-    routing = route(grid, units(design, seg))
+    routing = route_drains(grid, units(design, seg))
     core = Layout(CORE)
     top = (SIDE + 2) * grid.y
 
@@ -315,17 +321,29 @@ def core_layout(design, seg, dummies):
     for net, x in routing.tracks.items():
         core.paint("m3", Box(x - TRACK_WIDTH / 2, lowest[net] - RUN_END, x + TRACK_WIDTH / 2, top))
 
-    # vb1 comes in from the left: a spine outside the dummies feeds each row's rail
+    # vb1 comes in from the left: a spine outside the dummies feeds each row's rail, and the
+    # shielded route meets it at the middle row
     spine = Box(-SPINE_GAP - SPINE_WIDTH, grid.y + grid.vb1_y - RUN_WIDTH / 2,
                 -SPINE_GAP, SIDE * grid.y + grid.vb1_y + RUN_WIDTH / 2)
     core.paint("m2", spine)
     for row in range(1, SIDE + 1):
         y = row * grid.y + grid.vb1_y
         core.paint("m2", Box(spine.x0, y - RUN_WIDTH / 2, grid.x + 0.1, y + RUN_WIDTH / 2))
+    bias = route.sizes(design).bias
+    entry = core.paint("m2", Box(spine.x0 - ENTRY, entry_y(grid) - bias / 2, spine.x1, entry_y(grid) + bias / 2))
 
-    core.boundary = Box(spine.x0, 0, (SIDE + 2) * grid.x, top)
+    # the core's boundary starts at its origin, as the LEF of a placed cell expects; the array's
+    # top cell is drawn with the dummies' place (0, 0) as its origin
+    core.boundary = Box(entry.x0, 0, (SIDE + 2) * grid.x, top)
     core.routing = routing
+    core.dummies_at = -entry.x0
+    core.translate(core.dummies_at, 0)
     return core
+
+
+def entry_y(grid):
+    """Height of the middle row's vb1 rail, where the shielded route enters the core."""
+    return (SIDE // 2) * grid.y + grid.vb1_y
 
 
 def layout(design, seg):
@@ -338,22 +356,29 @@ def layout(design, seg):
     core = core_layout(design, seg, dummies)
 
     top = Layout(NAME)
-    # magic puts a placed cell's boundary, not its origin, at the given point
-    top.place(CORE, "Xcore", core.boundary.x0, core.boundary.y0)
-    outer = guard_ring(top, core.boundary.grow(RING_CLEARANCE))
+    top.place(CORE, "Xcore", -core.dummies_at, 0)
+    placed = core.boundary.moved(-core.dummies_at, 0)
+    outer = guard_ring(top, placed.grow(RING_CLEARANCE))
 
     # drain nets leave at the top on met3
     for net, x in core.routing.tracks.items():
-        lead = Box(x - TRACK_WIDTH / 2, core.boundary.y1 - 1.0, x + TRACK_WIDTH / 2, outer.y1)
+        lead = Box(x - TRACK_WIDTH / 2, placed.y1 - 1.0, x + TRACK_WIDTH / 2, outer.y1)
         top.paint("m3", lead)
         top.port(net, "m3", Box(lead.x0, lead.y1 - TRACK_WIDTH, lead.x1, lead.y1),
                  "inout" if net == SPARE_NET else "out", "signal")
 
-    # vb1 leaves at the left on met2
-    y = (SIDE // 2) * grid.y + grid.vb1_y
-    lead = Box(outer.x0, y - RUN_WIDTH / 2, core.boundary.x0 + SPINE_WIDTH, y + RUN_WIDTH / 2)
-    top.paint("m2", lead)
-    top.port("vb1", "m2", Box(lead.x0, lead.y0, lead.x0 + RUN_WIDTH, lead.y1), "in", "signal")
+    # vb1 comes down the left side in the shielded route from the cell's top edge, where the next
+    # route continues it, turns in over the guard ring and ends at the core's edge
+    sizes = route.sizes(design)
+    turn = snap(placed.x0 - outer.x0 + ROUTE_GAP + sizes.half)
+    edge = outer.y1 + CELL_MARGIN
+    leg = Layout("vb1_route")
+    route.shielded_route(leg, "vb1", snap(edge - entry_y(grid)), sizes, turn=turn)
+    leg.translate(placed.x0 - sizes.half - turn, entry_y(grid) - sizes.half)
+    top.shapes += leg.shapes
+    top.shields += leg.shields
+    x = placed.x0 - turn
+    top.port("vb1", "m2", Box(x - sizes.bias / 2, edge - sizes.bias, x + sizes.bias / 2, edge), "in", "signal")
 
     # the vss pin is a met5 bar across the bottom dummy row, over the ends of the met5 stripes, so
     # that the level above can bring the full current in along the whole edge
@@ -365,7 +390,7 @@ def layout(design, seg):
     top.paint("m2", Box(outer.x0, track.y0, 0.3, track.y1))
     _via(top, snap(outer.x0 + RING_WIDTH / 2), track.cy)
 
-    top.boundary = outer.grow(CELL_MARGIN)
+    top.boundary = Box(x - sizes.half - CELL_MARGIN, outer.y0 - CELL_MARGIN, outer.x1 + CELL_MARGIN, edge)
     top.translate(-top.boundary.x0, -top.boundary.y0)
     return cell, top, [unit_layout(design), tie_layout(design), dummies, core]
 

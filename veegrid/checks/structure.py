@@ -13,7 +13,7 @@ DEFAULT_GDS_DIR = Path("build/gds")
 # required and optional keys of each table
 TABLES = {
     "ring": (("cell", "net", "rings"), ("core",)),
-    "shield": (("cell", "net", "ground"), ()),
+    "shield": (("cell", "net", "ground"), ("core",)),
 }
 
 # largest distance, |dx| + |dy| in um, from any point of the ring's tap to a licon, and from
@@ -403,12 +403,21 @@ def shield_faults(layout, top, entry):
             region += extractor.shapes_of_net(candidate, conductors[name], True)
         return region.merged()
 
-    wire = shapes(wires, "met2")
+    # a named core is where the net is spread to its loads, so the shield is held only outside it
+    inside = db.Region(top.bbox())
+    core = entry.get("core")
+    if core is not None:
+        cores = core_boxes(layout, top, core)
+        if not cores:
+            raise StructureError(f"cell {cell} places no {core}")
+        for box in cores:
+            inside -= db.Region(box)
+
+    wire = shapes(wires, "met2") & inside
     if wire.is_empty():
         return faulty + [f"bias shield faulty: {cell}: {net} has no met2"]
     shield = {name: shapes(grounds, name) for name in ("met1", "met2", "met3")}
     outline = top.bbox()
-    inside = db.Region(outline)
     missing = []
 
     dbu = layout.dbu
@@ -426,7 +435,7 @@ def shield_faults(layout, top, entry):
 
     # a break in a side wire that the closing above has bridged
     side = shield["met2"]
-    breaks = (side.sized(half_gap).sized(-half_gap) - side).interacting(wire.sized(2 * half_gap))
+    breaks = ((side.sized(half_gap).sized(-half_gap) - side) & inside).interacting(wire.sized(2 * half_gap))
     for piece in breaks.merged().each():
         missing.append(f"break in the {ground} met2 beside {net} {span(piece.bbox(), dbu)}")
 
