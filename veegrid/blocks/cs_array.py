@@ -329,8 +329,13 @@ def core_layout(design, seg, dummies):
     for row in range(1, SIDE + 1):
         y = row * grid.y + grid.vb1_y
         core.paint("m2", Box(spine.x0, y - RUN_WIDTH / 2, grid.x + 0.1, y + RUN_WIDTH / 2))
-    bias = route.sizes(design).bias
-    entry = core.paint("m2", Box(spine.x0 - ENTRY, entry_y(grid) - bias / 2, spine.x1, entry_y(grid) + bias / 2))
+    sizes = route.sizes(design)
+    y = entry_y(grid)
+    entry = core.paint("m2", Box(spine.x0 - ENTRY, y - sizes.bias / 2, spine.x1, y + sizes.bias / 2))
+
+    # the route's met1 plate goes on under the spine to the dummy's plate, which ties the shield
+    # to the mesh rather than through the guard ring alone
+    core.paint("m1", Box(entry.x0, y - sizes.half, grid.x / 2, y + sizes.half))
 
     # the core's boundary starts at its origin, as the LEF of a placed cell expects; the array's
     # top cell is drawn with the dummies' place (0, 0) as its origin
