@@ -428,9 +428,12 @@ def abut_layout(array, drawn):
             cell.paint(layer, placed)
             cell.port(text if text == "vss" else f"{text}_{index}", layer, placed, direction, use)
 
-    # the two rings meet only through the substrate, so join them across the seam in met1
+    # the two rings meet only through the substrate, so join them across the seam in met1, and
+    # join the vss bars in met5
     ring, band = drawn.ring, drawn.ring_band
     for y in (ring.y0 + band / 2 + 0.5, ring.y1 - band / 2 - 0.5, ring.cy):
         cell.paint("m1", Box(ring.x1 - band, y - 0.5, 2 * width - ring.x1 + band, y + 0.5))
+    bar = next(box for text, _, box, *_ in drawn.labels if text == "vss")
+    cell.paint("m5", Box(bar.x1 - bar.height, bar.y0, 2 * width - bar.x1 + bar.height, bar.y1))
     cell.boundary = Box(0, 0, 2 * width, height)
     return cell
