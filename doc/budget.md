@@ -18,9 +18,9 @@ the seconds of each check. The build's time is what remains of `make check`.
 | whole `make check` | | 25 s | |
 
 cs_array and abut_cs_array, 1024 units and two arrays of them, were measured apart at commit
-5ba2b49 on this machine with signoff held to 2 cores. `make CELLS=cs_array` took 6.6 s, and
-`signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt,faults -j 2` took 69 s for
-all 12 cells, with drc 37 s, lvs 51 s, pex 55 s and faults 13 s for both planted faults
+165b37c on this machine with signoff held to 2 cores. `make CELLS=cs_array` took 9.1 s, and
+`signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt,faults -j 2` took 77 s for
+all 14 cells, with drc 38 s, lvs 51 s, pex 56 s and faults 20 s for the three planted faults
 (doc/cs_array.md).
 
 Every part that exists is far inside its line. The lines for the benches that do not exist

@@ -14,7 +14,7 @@ LVS, the array check below and the gradient analysis all read the same placement
 | k1 to k63 | out | met3, top edge | drain of MSB cell k, 16 units |
 | b0 to b3 | out | met3, top edge | drain of binary bit b, 2^b units |
 | vdda | inout | met3, top edge | drain of the spare unit |
-| vb1 | in | met2, left edge | gate of every unit |
+| vb1 | in | met2, top edge at the left corner, the open end of the shielded route | gate of every unit |
 | vss | inout | met5 bar over the bottom dummy row, 123.93 um by 2.5 um | sources, dummies, guard ring and the vss mesh |
 
 The symbol, the subcircuit and the .mag order their ports as the table does.
@@ -49,7 +49,7 @@ the text k1, deletes a unit and offers a missing and a garbled GDS, and each of 
 | unit place, one M1 as drawn plus the 0.6 um device gap | 3.645 um by 5.045 um |
 | units | 32 by 32, 116.64 um by 161.44 um |
 | with the dummy ring | 34 by 34 places, 123.93 um by 171.53 um |
-| cell, with the vb1 spine and the guard ring | 126.93 um by 173.63 um |
+| cell, with the vb1 spine, the guard ring and the vb1 route | 129.41 um by 173.63 um |
 
 Every place is wired the same way. The table gives where each layer's wires lie in a place,
 measured from its lower left corner.
@@ -82,9 +82,15 @@ LU.2 requires every n-diff within 15 um of a p-tap, which the guard ring alone c
 inside the array. Each unit therefore carries a p-tap strip under its gate pad, tied to its
 source in li, and the strips of a row abut.
 
-The vb1 rail of each row runs left over the dummy column to a met2 spine outside the dummies,
-and one rail carries on over the guard ring to the vb1 pin. The shielded bias route is not on
-main yet, so vb1 is a bare met2 pin at the left edge for now.
+The vb1 rail of each row runs left over the dummy column to a met2 spine outside the dummies.
+vb1 reaches the spine from the left side only, in a shielded route drawn by veegrid.layout.route
+(a met2 wire between vss met2 side wires, over vss met1 and under vss met3). The route's open end
+is the vb1 pin on the cell's top edge at the left corner, where the bias route of the level
+above goes on. It runs down outside the guard ring, turns in over the ring at the middle row,
+and ends at the core's edge, 0.6 um short of the spine, so that its side wires keep clear of it.
+Its met1 plate runs on under the spine to the plate of the dummy beside it, which ties the shield
+to the mesh. The structure check holds the shield up to the core's edge (design/structure.toml
+names cs_array_core as the [[shield]] entry's core), and inside the core vb1 is spread bare.
 
 ## vss drop at full scale
 
@@ -92,16 +98,16 @@ main yet, so vb1 is a bare met2 pin at the left edge for now.
 signoff/dac10.design.toml) and runs one DC operating point in ngspice, with the model header
 that signoff writes for its tt_27 runs. Every drain port and vb1 sit on one node fed with
 10.24 mA, so each unit runs as a diode at about 10 uA and a unit whose source sits higher takes
-less. The drop is the highest unit source potential less the lowest. The highest are the
-central units and the lowest those at the corners. Two feeds are run. The edge feed holds every
+less. The drop is the highest unit source potential less the lowest, and the highest are the
+central units. Two feeds are run. The edge feed holds every
 terminal of the 132 dummies and the vss pin at 0 V, as a vss ring round the array would. The
 pin feed holds only the point of the vss bar where the extraction puts the pin, which is harder
 on the mesh than any strap along the bar.
 
 | feed | unit sources (uV) | drop (uV) | INL by hand (LSB) | INL from the owner currents (LSB) |
 |---|---|---|---|---|
-| edge | 593.3 to 826.9 | 233.5 | 0.033 | 0.012 |
-| pin | 766.9 to 1123.2 | 356.2 | 0.050 | 0.022 |
+| edge | 593.2 to 826.6 | 233.4 | 0.033 | 0.012 |
+| pin | 767.0 to 1123.2 | 356.2 | 0.050 | 0.022 |
 
 By hand, a unit whose source sits 356.2 uV higher loses 2 x 356.2 uV / 0.25 V = 0.285 % of its
 current (overdrive.source_v is 0.25 V). The drop rises from the edge to the centre like the
@@ -113,42 +119,44 @@ codes and gives their end-point INL.
 
 A drop that adds more than 0.1 LSB by hand is a fault of the mesh, and
 `python3 -m veegrid.analysis.vss_drop` exits 1 on it. Both feeds stay under it. The figures are
-from `make vss-drop` at commit 5ba2b49 and are kept in doc/cs_array_run.json, which
+from `make vss-drop` at commit 165b37c and are kept in doc/cs_array_run.json, which
 `python3 -m veegrid.analysis.vss_drop --record` writes. With a single met2 pin in place of the
 bar, the pin feed gave 1.9 mV and 0.27 LSB by hand (`python3 -m veegrid.analysis.vss_drop` at
 commit dc96f8c), which is why the pin is a bar.
 
 ## Area
 
-cs_array.area_um2 is 22039 um2 (`signoff run signoff/dac10_ci.toml --only
-drc,lvs,pex,lef,rebuilt,faults` at commit 5ba2b49), the figure of the array_area stretch row.
-The units alone take 18830 um2, and the dummy ring, the vb1 spine and the guard ring the rest.
+cs_array.area_um2 is 22469 um2 (`signoff run signoff/dac10_ci.toml --only
+drc,lvs,pex,lef,rebuilt,faults` at commit 165b37c), the figure of the array_area stretch row.
+The units alone take 18830 um2, and the dummy ring, the vb1 spine and route and the guard ring
+the rest.
 
 ## Other segmentations
 
 `make SEG=4`, `make SEG=5` and `make SEG=7` build cs_array and abut_cs_array from the same tiler
 at that segmentation, and any other SEG stops the build with the tiler's message. SEG 7 needs
-all 9 slots in the rows of block 0 and 131 tracks of the 136 that the 34 columns hold, the dummy
-columns included. At commit 5ba2b49, copies built at SEG 4, 5 and 7 each passed the array check,
+all 9 slots in one row of block 0 and 131 tracks of the 136 that the 34 columns hold, the dummy
+columns included. At commit 165b37c, copies built at SEG 4, 5 and 7 each passed the array check,
 the structure check, and signoff's drc, lvs, pex and lef for cs_array and abut_cs_array. The area
-is 22039 um2 at every SEG.
+is 22469 um2 at every SEG.
 
 ## Abutment
 
 abut_cs_array places two arrays side by side, the second mirrored in x, so that their right-hand
-dummy edges meet. Met1 straps join the two guard rings across the seam. The cell is clean in
-signoff's drc and passes lvs, pex and lef.
+dummy edges meet and their vb1 routes face out. Met1 straps join the two guard rings across the
+seam, and a met5 strap joins the two vss bars. The cell is clean in signoff's drc and passes lvs,
+pex and lef.
 
 ## Build and sign-off time
 
-The times are wall times on this machine (8 cores) at commit 5ba2b49, with signoff held to 2
+The times are wall times on this machine (8 cores) at commit 165b37c, with signoff held to 2
 cores. signoff prints the seconds of each check, and its checks run side by side.
 
 | step | time |
 |---|---|
-| `make CELLS=cs_array`, from an empty build/ | 6.6 s |
-| `make`, every cell | 16.5 s |
-| signoff drc, lvs, pex and lef of cs_array alone | drc 16 s, lvs 9 s, pex 24 s, lef 1 s, 25 s in all |
-| `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt,faults -j 2`, every cell | drc 37 s, lvs 51 s, pex 55 s, lef 4 s, rebuilt 4 s, faults 13 s, 69 s in all |
-| `python3 -m pytest -q tests` | 27.6 s |
-| `make vss-drop` | 94 s |
+| `make CELLS=cs_array`, from an empty build/ | 9.1 s |
+| `make`, every cell | 22.6 s |
+| signoff drc, lvs, pex and lef of cs_array alone | drc 12 s, lvs 19 s, pex 36 s, lef 1 s, 37 s in all |
+| `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt,faults -j 2`, every cell | drc 38 s, lvs 51 s, pex 56 s, lef 4 s, rebuilt 4 s, faults 20 s, 77 s in all |
+| `python3 -m pytest -q tests` | 27.7 s |
+| `make vss-drop` | 115 s |

@@ -193,16 +193,20 @@ top cell, and its entry builds and checks only cs_array and abut_cs_array.
 
 ### Shields
 
-A [[shield]] entry names a cell, the net that it routes shielded and the net of the shield.
+A [[shield]] entry names a cell, the net that it routes shielded and the net of the shield, and
+may name a core, where the net is spread to its loads and the shield is not held.
 
-| cell | net | ground |
-|---|---|---|
-| bias_route | vb | vss |
-| abut_bias_route | vb | vss |
+| cell | core | net | ground |
+|---|---|---|---|
+| bias_route | | vb | vss |
+| abut_bias_route | | vb | vss |
+| cs_array | cs_array_core | vb1 | vss |
+| abut_cs_array | cs_array_core | vb1_0, vb1_1 | vss |
 
-Every met2 shape of the net must have the ground's met2 within 0.4 um on both sides, and the
-ground's met1 below and met3 above out to 0.54 um past each of its edges, along its whole length
-except at ends on the cell's outline, where the route goes on in the cell abutted there. 0.4 um is
+Every met2 shape of the net outside the core's placements must have the ground's met2 within
+0.4 um on both sides, and the ground's met1 below and met3 above out to 0.54 um past each of its
+edges, along its whole length except at ends on the cell's outline, where the route goes on in
+the cell abutted there, and at the core's edge. 0.4 um is
 just under 0.42 um, a met2 wire of minimum width (m2.1) with the minimum space (m2.2) on both
 sides, so no other met2 wire fits between the bias wire and its side wire, and 0.54 um is that
 gap plus a side wire of minimum width, so the plates close over the gap and the side wire.
@@ -216,8 +220,9 @@ shield faulty`. Both exit 1. tests/test_shield.py draws each broken shield as a 
 of one grid step in the side wire, the met1 and the met3, a side wire 5 nm past 0.4 um, plates 5
 nm short of 0.54 um, side wires on met1, the upper plate on met4, side wires without vias, a
 shield labelled vdd, a bias wire joined to its shield, one on met3 alone, one that runs past its
-shield and one that runs along the outline. It also checks the route as veegrid.layout.route
-draws it, straight and with its corner.
+shield and one that runs along the outline. A bare wire that goes on inside a named core passes,
+and fails when the core is not named or when 5 nm of it lie outside the core. It also checks the
+route as veegrid.layout.route draws it, straight and with its corner.
 tests/test_ring_list.py holds the build to the shield list as well.
 
 The planted fault shield_removed (tests/faults/shield_removed.patch) leaves the shield out of
