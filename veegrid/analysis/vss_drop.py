@@ -146,8 +146,18 @@ def run(folder, header, text, units, edge, current_ua, seg):
     volts = [values[f"s{index}"] for index in range(len(sources))]
     currents = {name: values[f"i_{name}"] for name in nets}
     inl, code = owner_inl(currents, seg)
+
+    # the MSB cells' mean source potentials, and how far single units stray from their cell's mean
+    at = dict(zip(sources, volts))
+    cells = {}
+    for nodes in units:
+        if net(nodes[0]).startswith("k"):
+            cells.setdefault(net(nodes[0]), []).append(at[nodes[2]])
+    means = {name: sum(found) / len(found) for name, found in cells.items()}
+    stray = max(abs(volt - means[name]) for name, found in cells.items() for volt in found)
     return {"highest_uv": max(volts) * 1e6, "lowest_uv": min(volts) * 1e6,
             "spread_uv": (max(volts) - min(volts)) * 1e6, "drawn_ma": sum(currents.values()) * 1000,
+            "cell_span_uv": (max(means.values()) - min(means.values())) * 1e6, "stray_uv": stray * 1e6,
             "simulated_inl_lsb": inl, "simulated_inl_code": code}
 
 
@@ -200,7 +210,9 @@ def main(argv=None):
     for feed in FEEDS:
         found = figures[feed]
         print(f"fed at the {feed}: {found['drawn_ma']:.3f} mA drawn, unit sources {found['lowest_uv']:.1f} to "
-              f"{found['highest_uv']:.1f} uV, drop {found['spread_uv']:.1f} uV, hand INL {found['hand_inl_lsb']:.4f} LSB, "
+              f"{found['highest_uv']:.1f} uV, drop {found['spread_uv']:.1f} uV, MSB cell means within "
+              f"{found['cell_span_uv']:.1f} uV, units up to {found['stray_uv']:.1f} uV off their cell's mean, "
+              f"hand INL {found['hand_inl_lsb']:.4f} LSB, "
               f"simulated INL {found['simulated_inl_lsb']:.4f} LSB at code {found['simulated_inl_code']}")
     if args.record:
         record = {**figures, "written_by": "python3 -m veegrid.analysis.vss_drop --record (make vss-drop); do not edit"}
