@@ -98,16 +98,19 @@ names cs_array_core as the [[shield]] entry's core), and inside the core vb1 is 
 signoff/dac10.design.toml) and runs one DC operating point in ngspice, with the model header
 that signoff writes for its tt_27 runs. Every drain port and vb1 sit on one node fed with
 10.24 mA, so each unit runs as a diode at about 10 uA and a unit whose source sits higher takes
-less. The drop is the highest unit source potential less the lowest, and the highest are the
-central units. Two feeds are run. The edge feed holds every
+less. The drop is the highest unit source potential less the lowest. Two feeds are run. The edge feed holds every
 terminal of the 132 dummies and the vss pin at 0 V, as a vss ring round the array would. The
 pin feed holds only the point of the vss bar where the extraction puts the pin, which is harder
 on the mesh than any strap along the bar.
 
-| feed | unit sources (uV) | drop (uV) | INL by hand (LSB) | INL from the owner currents (LSB) |
-|---|---|---|---|---|
-| edge | 593.2 to 826.6 | 233.4 | 0.033 | 0.012 |
-| pin | 767.0 to 1123.2 | 356.2 | 0.050 | 0.022 |
+| feed | unit sources (uV) | drop (uV) | spread of the MSB cells' means (uV) | largest unit off its cell's mean (uV) | INL by hand (LSB) | INL from the owner currents (LSB) |
+|---|---|---|---|---|---|---|
+| edge | 593.2 to 826.6 | 233.4 | 102.4 | 112.1 | 0.033 | 0.012 |
+| pin | 767.0 to 1123.2 | 356.2 | 99.0 | 183.5 | 0.050 | 0.022 |
+
+Averaged over each MSB cell's 16 units, the source potential is highest for the cells at the
+centre and falls by about 100 uV to those at the corners. Single units stray from their cell's
+mean by as much again, so the drop is about twice the fall of the cells' means.
 
 By hand, a unit whose source sits 356.2 uV higher loses 2 x 356.2 uV / 0.25 V = 0.285 % of its
 current (overdrive.source_v is 0.25 V). The drop rises from the edge to the centre like the
@@ -119,7 +122,7 @@ codes and gives their end-point INL.
 
 A drop that adds more than 0.1 LSB by hand is a fault of the mesh, and
 `python3 -m veegrid.analysis.vss_drop` exits 1 on it. Both feeds stay under it. The figures are
-from `make vss-drop` at commit 165b37c and are kept in doc/cs_array_run.json, which
+from `make vss-drop` at commit ff6368f and are kept in doc/cs_array_run.json, which
 `python3 -m veegrid.analysis.vss_drop --record` writes. With a single met2 pin in place of the
 bar, the pin feed gave 1.9 mV and 0.27 LSB by hand (`python3 -m veegrid.analysis.vss_drop` at
 commit dc96f8c), which is why the pin is a bar.
