@@ -108,9 +108,10 @@ on the mesh than any strap along the bar.
 | edge | 593.2 to 826.6 | 233.4 | 102.4 | 112.1 | 0.033 | 0.012 |
 | pin | 767.0 to 1123.2 | 356.2 | 99.0 | 183.5 | 0.050 | 0.022 |
 
-Averaged over each MSB cell's 16 units, the source potential is highest for the cells at the
-centre and falls by about 100 uV to those at the corners. Single units stray from their cell's
-mean by as much again, so the drop is about twice the fall of the cells' means.
+Averaged over each MSB cell's 16 units, the source potential is highest for the cells in the
+middle rows and about 100 uV lower for those in the top and bottom rows, with either feed.
+Single units stray from their cell's mean by as much again or more, so the drop is two to three
+times the spread of the cells' means.
 
 By hand, a unit whose source sits 356.2 uV higher loses 2 x 356.2 uV / 0.25 V = 0.285 % of its
 current (overdrive.source_v is 0.25 V). The drop rises from the edge to the centre like the
