@@ -109,7 +109,9 @@ on the mesh than any strap along the bar.
 | pin | 767.0 to 1123.2 | 356.2 | 99.0 | 183.5 | 0.050 | 0.022 |
 
 Averaged over each MSB cell's 16 units, the source potential is highest for the cells in the
-middle rows and about 100 uV lower for those in the top and bottom rows, with either feed.
+middle rows and about 100 uV lower for those in the top and bottom rows, with either feed. The
+places come from a one-off solve of the same netlist's resistors, not kept as a script, which
+matched the ngspice run to within 1 uV.
 Single units stray from their cell's mean by as much again or more, so the drop is two to three
 times the spread of the cells' means.
 
