@@ -2,13 +2,14 @@ PYTHON ?= python3
 WORKERS ?= 4
 CELLS ?=
 DESIGN ?= design/dac10.toml
+SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study pictures gradient-study shield-study reference-probe clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants clean
 
 all: views
 
 views:
-	$(PYTHON) -m veegrid.build --design $(DESIGN) $(CELLS)
+	$(PYTHON) -m veegrid.build --design $(DESIGN) $(if $(SEG),--seg $(SEG)) $(CELLS)
 
 # copy the rebuilt schematics and LEF over the committed ones
 update-views: views
@@ -45,6 +46,12 @@ mirror-study:
 	signoff extract signoff/dac10_ci.toml unit_cell cc_mirror
 	$(PYTHON) -m veegrid.analysis.study mirror --design $(DESIGN)
 
+# drop on the array's vss mesh at full scale, from the extracted cs_array at tt_27
+vss-drop: views
+	signoff extract signoff/dac10_ci.toml cs_array
+	signoff run signoff/dac10_ci.toml --only spec
+	$(PYTHON) -m veegrid.analysis.vss_drop --design $(DESIGN) $(if $(SEG),--seg $(SEG)) --record
+
 # layout and schematic pictures of the primitives, committed in doc/pictures
 pictures: views
 	$(PYTHON) -m veegrid.pictures
@@ -61,6 +68,18 @@ shield-study:
 reference-probe:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
 	$(PYTHON) -m veegrid.analysis.reference_probe --design $(DESIGN) --workers $(WORKERS)
+
+# cs_array at SEG 4, 5 and 7: build, array check, extraction, code-to-cell count, drc and lvs;
+# the product's SEG is built again at the end
+seg-variants:
+	for seg in 4 5 7; do \
+	  $(MAKE) views SEG=$$seg CELLS="cs_array abut_cs_array" && \
+	  $(PYTHON) -m veegrid.checks.array --seg $$seg && \
+	  signoff extract signoff/dac10_ci.toml cs_array && \
+	  $(PYTHON) -m veegrid.checks.owners --seg $$seg && \
+	  signoff run signoff/dac10_ci.toml --only drc,lvs || exit 1; \
+	done
+	$(MAKE) views
 
 clean:
 	rm -rf build

@@ -83,16 +83,17 @@ First review
      - guard_removed aimed at a ring that did not exist yet
      - minor
      - guard_removed starts on the ring around cc_mirror and moves to cs_array with the tiler
-     - structure check on the clean build and on the fault copy (issue 4): `.ci/run` on a clean
-       clone at commit a48750c passes the check on the build and catches guard_removed
+     - structure check on the clean build and on the fault copies: guard_removed drops the
+       ring of cc_mirror (issue 4) and guard_removed_array that of cs_array (issue 11), and
+       signoff's faults check catches both in `.ci/run` on a clean clone
    * - R12
      - fault entries in the shared design file would aim at rows that only the short form has,
        and would add about 720 core-minutes to the full table
      - blocker
      - every [[fault]] entry lives in signoff/dac10_ci.toml only
      - `signoff validate` of signoff/dac10.toml and signoff/dac10_ci.toml passes with
-       guard_removed and shield_removed in the short form only (issue 10); the faults of the
-       static rows come with step 8
+       guard_removed, shield_removed and guard_removed_array in the short form only (issues 10
+       and 11); the faults of the static rows come with step 8
    * - R13
      - a series ladder of 1, 2, 4 and 8 units spanning a ratio of 1.44 has a largest step of
        2.94 %, so 2.6 % steps end the range at -13.1 %
@@ -169,8 +170,10 @@ show it, where the part exists.
      - major
      - blocks of 2^(B-2) units a quadrant for every SEG, block 0 for the binary units and the
        spare, decoders split r = ceil(SEG/2) and c = floor(SEG/2)
-     - held on the pending row veegrid:block:seg_variants until SEG 4, 5 and 7 pass DRC, LVS,
-       the code-to-cell check and the gradient check (steps 5 and 6); open
+     - cs_array at SEG 4, 5 and 7 passes DRC and LVS, the array check and the count of units on
+       every drain net of its extracted netlist (`make seg-variants`), and the gradient
+       analysis runs at every SEG (doc/cs_array.md, issue 11); the decoders and the switch
+       matrix at those SEG keep the pending row veegrid:block:seg_variants open (step 6)
 
 Review of steps 4 to 7
 ----------------------
@@ -216,7 +219,10 @@ gave five more cases.
        met3 tracks
      - minor
      - SEG runs from 4 to 7 and the tiler refuses any other value
-     - tiler test that counts the centre-line crossings for every SEG, step 5; open
+     - tests/test_gradient.py: test_centre_line_crossings_against_met3_tracks counts the
+       crossings for SEG 4 to 8, and test_drain_nets_fit_the_drawn_met3_tracks holds the drain
+       nets to the 136 met3 tracks that the drawn cs_array has (131 at SEG 7, 258 at SEG 8);
+       `make` refuses any SEG but 4 to 7 (issue 11)
    * - R21
      - the kit's other library file gives res_xhigh_po its TC and only about 4 % corners,
        while signoff's decks give no body TC and about 15 % corners, so a study on the other

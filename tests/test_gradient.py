@@ -164,3 +164,13 @@ def test_array_study_refuses_a_missing_design(tmp_path, capsys):
     from veegrid.analysis import array_study
     assert array_study.main(["--design", str(tmp_path / "absent.toml")]) == 2
     assert "sizing file not found" in capsys.readouterr().err
+
+
+def test_drain_nets_fit_the_drawn_met3_tracks():
+    from veegrid.analysis.gradient import owner_counts
+    from veegrid.blocks import cs_array
+    drawn = cs_array.TRACKS_PER_COLUMN * (cs_array.SIDE + 2)
+    nets = {seg: len(owner_counts(10, seg)) for seg in (4, 5, 6, 7, 8)}
+    assert nets[7] == 131 and drawn == 136
+    assert all(nets[seg] <= drawn for seg in tiler.SEGMENTATIONS)
+    assert nets[8] > drawn

@@ -186,3 +186,9 @@ def test_committed_mirror_run_agrees_with_pelgrom():
 def test_mirror_spread_outside_25_percent_fails(factor):
     with pytest.raises(FigureError, match="outside"):
         agreement(factor * 1.0, 1.0, 0.25)
+
+
+def test_studies_write_into_the_project():
+    from veegrid.analysis import study
+    assert (study.ROOT / "design" / "dac10.toml").is_file()
+    assert (study.ROOT / "doc").is_dir()

@@ -19,7 +19,7 @@ from ..layout.row import DEVICE_GAP
 from ..layout.tcl import Layout
 from ..netlist import NFET, Device
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 WORK = ROOT / "build" / "sizing"
 DOC = ROOT / "doc"
 SIDES = [1.0, 2.0, 4.0, 8.0]

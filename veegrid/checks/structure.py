@@ -13,7 +13,7 @@ DEFAULT_GDS_DIR = Path("build/gds")
 # required and optional keys of each table
 TABLES = {
     "ring": (("cell", "net", "rings"), ("core",)),
-    "shield": (("cell", "net", "ground"), ()),
+    "shield": (("cell", "net", "ground"), ("core",)),
 }
 
 # largest distance, |dx| + |dy| in um, from any point of the ring's tap to a licon, and from
@@ -41,12 +41,16 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "cap2m": (97, 44),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
-STACK = ("li", "mcon", "met1", "via", "met2", "via2", "met3")
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
+STACK = ("li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 DEVICE_LAYERS = ("diff", "poly", "capm", "cap2m")
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -399,12 +403,21 @@ def shield_faults(layout, top, entry):
             region += extractor.shapes_of_net(candidate, conductors[name], True)
         return region.merged()
 
-    wire = shapes(wires, "met2")
+    # a named core is where the net is spread to its loads, so the shield is held only outside it
+    inside = db.Region(top.bbox())
+    core = entry.get("core")
+    if core is not None:
+        cores = core_boxes(layout, top, core)
+        if not cores:
+            raise StructureError(f"cell {cell} places no {core}")
+        for box in cores:
+            inside -= db.Region(box)
+
+    wire = shapes(wires, "met2") & inside
     if wire.is_empty():
         return faulty + [f"bias shield faulty: {cell}: {net} has no met2"]
     shield = {name: shapes(grounds, name) for name in ("met1", "met2", "met3")}
     outline = top.bbox()
-    inside = db.Region(outline)
     missing = []
 
     dbu = layout.dbu
@@ -422,7 +435,7 @@ def shield_faults(layout, top, entry):
 
     # a break in a side wire that the closing above has bridged
     side = shield["met2"]
-    breaks = (side.sized(half_gap).sized(-half_gap) - side).interacting(wire.sized(2 * half_gap))
+    breaks = ((side.sized(half_gap).sized(-half_gap) - side) & inside).interacting(wire.sized(2 * half_gap))
     for piece in breaks.merged().each():
         missing.append(f"break in the {ground} met2 beside {net} {span(piece.bbox(), dbu)}")
 

@@ -165,6 +165,8 @@ both lists.
 | abut_dummy_ring | dummy_ring_core | 4 |
 | trim_ladder | trim_ladder_core | 1 |
 | abut_trim_ladder | trim_ladder_core | 4 |
+| cs_array | cs_array_core | 1 |
+| abut_cs_array | cs_array_core | 2 |
 
 A ring is a closed band of p-tap (tap and psdm) with a hole. Where a core is named, every
 placement of the core cell, at any depth, must sit in the opening of a ring of its own, and a
@@ -176,7 +178,7 @@ plate of tap over the whole core is no ring. Every ring must meet these rules.
 | No point of the ring's tap lies more than 1.0 um from a licon, and no point of the li over it more than 1.0 um from an mcon, measured as \|dx\| + \|dy\|. | Contacts on one side only leave tens of microns of tap reached through diffusion. 1.0 um keeps any point within about two squares of p+ diffusion of a contact (about 0.5 kOhm at the kit's high corner of 228 ohm/sq), small beside the substrate's spreading resistance, and leaves room over the drawn rings, whose largest distances are 0.30 um to a licon and 0.26 um to an mcon. |
 | The li and met1 over the ring each close round its opening. | A gap of one grid step fails. |
 | The ring's tap touches neither nwell nor dnwell. | A p-tap inside an n-well or a deep n-well contacts no substrate. |
-| Every top-level pin labelled with the ring's net (vss) is on one net of drawn li and metal, and each ring's met1 is on that net. | A label alone does not join metal, and Magic would join same-named labels in extraction and hide the open from LVS. |
+| Every top-level pin labelled with the ring's net (vss), from li up to met5, is on one net of drawn li, metal and vias, and each ring's met1 is on that net. | A label alone does not join metal, and Magic would join same-named labels in extraction and hide the open from LVS. |
 | Every diff, poly, capm and cap2m shape of the cell lies in the opening of a ring. | A device drawn beside the ring is not guarded, however well the ring is drawn round the core. |
 
 A missing or short ring prints `guard ring missing` with the cell's name and the place, and any
@@ -184,27 +186,32 @@ other broken rule prints `guard ring faulty`. Both exit 1. A missing or garbled 
 GDS, a missing cell, a cell that places no core and a cell asked for but not listed exit 2. The
 tests in tests/test_structure.py draw each broken ring as a small GDS: contacts on one side and a
 contact gap 20 nm past the reach, a device outside the ring, a ring labelled vss but not joined
-to the pin, rings in nwell and in dnwell, and an abutment cell with a copy that lost its ring.
-tests/test_ring_list.py holds the build to the list.
+to the pin, a met5 pin whose via4 is missing, rings in nwell and in dnwell, and an abutment cell
+with a copy that lost its ring. tests/test_ring_list.py holds the build to the list.
 
 The planted fault guard_removed (tests/faults/guard_removed.patch) drops the ring's shapes from
 cc_mirror's top cell in a copy of the project. Its entry in signoff/dac10_ci.toml builds
 cc_mirror and abut_cc_mirror and checks only those two cells, so the message comes from the ring
-that it removes whichever other cells are built, and expects `guard ring missing`. The ring
-round cs_array joins the check with the tiler.
+that it removes whichever other cells are built, and expects `guard ring missing`. The planted
+fault guard_removed_array (tests/faults/guard_removed_array.patch) does the same to cs_array's
+top cell, and its entry builds and checks only cs_array and abut_cs_array.
 
 ### Shields
 
-A [[shield]] entry names a cell, the net that it routes shielded and the net of the shield.
+A [[shield]] entry names a cell, the net that it routes shielded and the net of the shield, and
+may name a core, where the net is spread to its loads and the shield is not held.
 
-| cell | net | ground |
-|---|---|---|
-| bias_route | vb | vss |
-| abut_bias_route | vb | vss |
+| cell | core | net | ground |
+|---|---|---|---|
+| bias_route | | vb | vss |
+| abut_bias_route | | vb | vss |
+| cs_array | cs_array_core | vb1 | vss |
+| abut_cs_array | cs_array_core | vb1_0, vb1_1 | vss |
 
-Every met2 shape of the net must have the ground's met2 within 0.4 um on both sides, and the
-ground's met1 below and met3 above out to 0.54 um past each of its edges, along its whole length
-except at ends on the cell's outline, where the route goes on in the cell abutted there. 0.4 um is
+Every met2 shape of the net outside the core's placements must have the ground's met2 within
+0.4 um on both sides, and the ground's met1 below and met3 above out to 0.54 um past each of its
+edges, along its whole length except at ends on the cell's outline, where the route goes on in
+the cell abutted there, and at the core's edge. 0.4 um is
 just under 0.42 um, a met2 wire of minimum width (m2.1) with the minimum space (m2.2) on both
 sides, so no other met2 wire fits between the bias wire and its side wire, and 0.54 um is that
 gap plus a side wire of minimum width, so the plates close over the gap and the side wire.
@@ -218,8 +225,9 @@ shield faulty`. Both exit 1. tests/test_shield.py draws each broken shield as a 
 of one grid step in the side wire, the met1 and the met3, a side wire 5 nm past 0.4 um, plates 5
 nm short of 0.54 um, side wires on met1, the upper plate on met4, side wires without vias, a
 shield labelled vdd, a bias wire joined to its shield, one on met3 alone, one that runs past its
-shield and one that runs along the outline. It also checks the route as veegrid.layout.route
-draws it, straight and with its corner.
+shield and one that runs along the outline. A bare wire that goes on inside a named core passes,
+and fails when the core is not named or when 5 nm of it lie outside the core. It also checks the
+route as veegrid.layout.route draws it, straight and with its corner.
 tests/test_ring_list.py holds the build to the shield list as well.
 
 The planted fault shield_removed (tests/faults/shield_removed.patch) leaves the shield out of
