@@ -167,9 +167,23 @@ the rest.
 `make SEG=4`, `make SEG=5` and `make SEG=7` build cs_array and abut_cs_array from the same tiler
 at that segmentation, and any other SEG stops the build with the tiler's message. SEG 7 needs
 all 9 slots in one row of block 0 and 131 tracks of the 136 that the 34 columns hold, the dummy
-columns included. At commit 165b37c, copies built at SEG 4, 5 and 7 each passed the array check,
-the structure check, and signoff's drc, lvs, pex and lef for cs_array and abut_cs_array. The area
-is 22469 um2 at every SEG.
+columns included. `make seg-variants` builds each variant, runs the array check on its GDS,
+extracts it, counts the units on every drain net of the extracted netlist
+(`python3 -m veegrid.checks.owners`, the code-to-cell check of the array) and runs signoff's drc
+and lvs, then builds SEG 6 again.
+
+| SEG | MSB nets, units each | binary units (b0 up) | array check | units on every drain net | drc | lvs of cs_array and abut_cs_array |
+|---|---|---|---|---|---|---|
+| 4 | 15 of 64 | 1, 2, 4, 8, 16, 32 | pass | pass | pass | pass |
+| 5 | 31 of 32 | 1, 2, 4, 8, 16 | pass | pass | pass | pass |
+| 6 | 63 of 16 | 1, 2, 4, 8 | pass | pass | pass | pass |
+| 7 | 127 of 8 | 1, 2, 4 | pass | pass | pass | pass |
+
+SEG 4, 5 and 7 are from `make seg-variants` on the tree of commit 9b13b8b, 4 min 25 s on this
+machine, and SEG 6 from `signoff run signoff/dac10_ci.toml` and `python3 -m veegrid.checks.owners`
+at the same commit. The area is 22469 um2 at every SEG. The variants are not in CI, because
+every variant rebuilds the array in build/, which the product's checks read; the pending row
+veegrid:block:seg_variants keeps the decoders and the switch matrix at those SEG.
 
 ## Abutment
 
