@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, bias_decap, bias_route, cc_mirror, rings, unit_cell
+from .blocks import abut, bias_decap, bias_route, cc_mirror, logic, rings, unit_cell
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,6 +58,19 @@ def _abut(primitive, shared=("vss",), copies=len(abut.ORIENTATIONS)):
     return builder
 
 
+def _logic(name):
+    def builder(design, done):
+        return (*logic.layout(name, design), [])
+    return builder
+
+
+def _abut_logic(design, done):
+    cells = {name: done[name][0] for name in logic.NAMES}
+    layouts = {name: done[name][1] for name in logic.NAMES}
+    placed = logic.row_placements(logic.NAMES, {name: drawn.boundary.width for name, drawn in layouts.items()})
+    return logic.abut_describe(cells, placed), logic.abut_layout(cells, layouts, placed), []
+
+
 # cell name, builder, cells it places
 CELLS = {
     "unit_cell": (_unit_cell, []),
@@ -72,6 +85,8 @@ CELLS = {
     "abut_bias_decap": (_abut("bias_decap"), ["bias_decap"]),
     "bias_route": (_bias_route, []),
     "abut_bias_route": (_abut("bias_route", ("vb", "vss"), copies=2), ["bias_route"]),
+    **{name: (_logic(name), []) for name in logic.NAMES},
+    "abut_logic": (_abut_logic, list(logic.NAMES)),
 }
 
 

@@ -58,6 +58,13 @@ SCHEMA = {
         "tiles": int,
         "decoder_run_um": float,
     },
+    "logic": {
+        "length_um": float,
+        "nfet_w_um": float,
+        "pfet_w_um": float,
+        "pass_w_um": float,
+        "keeper_w_um": float,
+    },
 }
 
 

@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 
 
 @dataclass(frozen=True)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..layout.rules import RULE
 from . import structure
 
 # routing layers of the LEF, by their stream layer
@@ -19,6 +20,11 @@ SYMMETRY = {"X", "Y"}
 
 # OBS or PIN must cover each routing layer's extent, set back this far in um
 SETBACK = 1.0
+
+# Magic's hidden abstract keeps two spacings of each layer clear round a pin inside the cell, so
+# that a router can reach it; that channel is no fault
+PIN_CLEARANCE = {"li1": 2 * RULE["li.3"], "met1": 2 * RULE["m1.2"], "met2": 2 * RULE["m2.2"],
+                 "met3": 2 * RULE["m3.2"]}
 
 BLOCKS = {"MACRO", "PIN", "PORT", "OBS", "END"}
 _SYMBOL_PIN = re.compile(r"^B 5 .*\{(.*)\}\s*$")
@@ -196,6 +202,11 @@ def lef_faults(macro, ports, extents, setback=SETBACK):
         for name, rect in shapes:
             if name == layer:
                 covered.insert(_box(rect, macro.origin))
+        clearance = round(PIN_CLEARANCE.get(layer, 0.0) * 1000)
+        for pin in macro.pins.values():
+            for name, rect in pin:
+                if name == layer:
+                    covered.insert(_box(rect, macro.origin).enlarged(clearance, clearance))
         free = db.Region(inside) - covered
         if not free.is_empty():
             faults.append(f"{macro.name}: {layer} more than {setback:g} um inside its extent is under "

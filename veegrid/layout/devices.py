@@ -1,4 +1,4 @@
-"""Own drawing of nfet_01v8 devices with contacted fingers."""
+"""Own drawing of nfet_01v8 devices with contacted fingers, and the parts of the logic cells' devices."""
 
 from dataclasses import dataclass
 
@@ -63,3 +63,52 @@ def nfet(layout, x, y, device):
 
     extent = Box(x, snap(pad_bottom), x + length, y + w + RULE["poly.8"])
     return terminals, extent
+
+
+# diffusion and contact layers of each device and tap, by kit model and by the net a tap ties
+DIFFUSION = {"sky130_fd_pr__nfet_01v8": ("ndiff", "ndc"), "sky130_fd_pr__pfet_01v8": ("pdiff", "pdc")}
+TAP = {"p": ("psd", "psc"), "n": ("nsd", "nsc")}
+TAP_ENCLOSURE = 0.12         # tap and li around a strip of tap contacts, above licon.5 and li.5
+PAD_SIDE = 0.05              # poly enclosure of a poly licon on the sides without licon.8a
+
+
+def diffusion(layout, model, box):
+    """Source and drain diffusion of model over box; gates are poly drawn across it."""
+    if model not in DIFFUSION:
+        raise ValueError(f"no own drawing of {model}")
+    return layout.paint(DIFFUSION[model][0], box)
+
+
+def contact_strip(layout, model, cx, y0, y1):
+    """One column of source or drain contacts centred on cx over the diffusion from y0 to y1;
+    returns its li."""
+    cut = Box(cx - CONTACT / 2, y0 + CONTACT_INSET, cx + CONTACT / 2, y1 - CONTACT_INSET)
+    if cut.height < CONTACT:
+        raise ValueError(f"diffusion from {y0} to {y1} um is too narrow for a contact")
+    layout.paint(DIFFUSION[model][1], cut)
+    return layout.paint("li", cut.grow(0, RULE["li.5"]))
+
+
+def gate_pad(layout, cx, cy):
+    """Poly pad with its licon and li centred on (cx, cy); returns the poly pad and the li."""
+    cut = Box.centred(cx, cy, CONTACT, CONTACT)
+    poly = layout.paint("poly", cut.grow(PAD_SIDE, PAD_ENCLOSURE))
+    layout.paint("pc", cut)
+    return poly, layout.paint("li", cut.grow(0, RULE["li.5"]))
+
+
+def mcon(layout, cx, cy):
+    """An mcon on li and its met1 pad, with the longer enclosure (m1.5) along y."""
+    cut = Box.centred(cx, cy, RULE["ct.1"], RULE["ct.1"])
+    layout.paint("viali", cut)
+    return layout.paint("m1", cut.grow(M1_SIDE, M1_END))
+
+
+def tap_strip(layout, kind, box):
+    """A tap band over box with one row of contacts along it, li over them and mcons up to met1."""
+    tap, contact = TAP[kind]
+    layout.paint(tap, box)
+    cut = Box(box.x0 + TAP_ENCLOSURE, box.cy - CONTACT / 2, box.x1 - TAP_ENCLOSURE, box.cy + CONTACT / 2)
+    layout.paint(contact, cut)
+    layout.paint("viali", cut)
+    return cut

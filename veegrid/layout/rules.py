@@ -42,6 +42,7 @@ RULE = {
     "via2.1a": 0.20,      # via2 size
     "via2.4": 0.04,       # met2 enclosure of via2
     "m3.1": 0.30,         # met3 width
+    "m3.2": 0.30,         # met3 spacing
     "m3.4": 0.065,        # met3 enclosure of via2
 }
 

@@ -65,8 +65,9 @@ def _device_symbol(model):
     if not path.is_file():
         raise ValueError(f"no kit symbol for {model} ({path})")
     pins = read_pins(path)
-    if pins != DEVICE_PINS:
-        raise ValueError(f"kit symbol {reference} has pins {pins}, the stacks are drawn for {DEVICE_PINS}")
+    wanted = PFET_PINS if short.startswith("pfet") else DEVICE_PINS
+    if pins != wanted:
+        raise ValueError(f"kit symbol {reference} has pins {pins}, the stacks are drawn for {wanted}")
     return reference, short, pins
 
 
@@ -88,6 +89,8 @@ def _passive_symbol(passive):
 GROUND = "vss"
 SUPPLY_PREFIX = "vdd"
 DEVICE_PINS = {"D": (20.0, -30.0), "G": (-20.0, 0.0), "S": (20.0, 30.0)}
+PFET_PINS = {"D": (20.0, 30.0), "G": (-20.0, 0.0), "S": (20.0, -30.0)}
+PULL_UP = "pfet"
 
 LEVEL_PITCH = 140
 COLUMN_PITCH = 240
@@ -249,8 +252,66 @@ def _stacks(devices):
     return stacks
 
 
-def _levels(devices, members):
-    """Level of each device in its stack: 0 on ground, one above the device that feeds its source."""
+def _pull_up(device):
+    return device.model.startswith(KIT_PREFIX + PULL_UP)
+
+
+def _rail(device):
+    """The rail at the end of a device's network, which is the net its body is tied to."""
+    return device.b
+
+
+def _cmos_stacks(devices):
+    """Logic gates, each its pull-up network over its pull-down network, and the pass devices apart.
+
+    An output is a net on the channels of both kinds. A device belongs to a gate when a chain of
+    its own kind leads from it to its rail without passing an output; the rest pass signals
+    between outputs and stand alone.
+    """
+    kinds = {}
+    for device in devices:
+        for net in (device.d, device.s):
+            kinds.setdefault(net, set()).add(_pull_up(device))
+    outputs = {net for net, found in kinds.items() if len(found) == 2}
+
+    reached = {}
+    changed = True
+    while changed:
+        changed = False
+        for index, device in enumerate(devices):
+            if index in reached:
+                continue
+            rail = _rail(device)
+            for near, far in ((device.s, device.d), (device.d, device.s)):
+                inner = near not in outputs and any(
+                    other != index and _pull_up(devices[other]) == _pull_up(device)
+                    and near in (devices[other].d, devices[other].s) for other in reached)
+                if near == rail or inner:
+                    reached[index] = rail
+                    changed = True
+                    break
+
+    parent = list(range(len(devices)))
+
+    def root(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    for first in reached:
+        for second in reached:
+            shared = {devices[first].d, devices[first].s} & {devices[second].d, devices[second].s}
+            if first < second and shared - {reached[first], reached[second]}:
+                parent[root(second)] = root(first)
+    gates = {}
+    for index in sorted(reached):
+        gates.setdefault(root(index), []).append(index)
+    alone = [[index] for index in range(len(devices)) if index not in reached]
+    return [(members, True) for members in gates.values()] + [(members, False) for members in alone]
+
+
+def _levels(devices, members, rail=GROUND):
+    """Level of each device in its stack: 0 on its rail, one further than the device that feeds its source."""
     levels = {}
 
     def level(index, seen=()):
@@ -258,7 +319,7 @@ def _levels(devices, members):
             device = devices[index]
             below = [other for other in members
                      if other != index and other not in seen and devices[other].d == device.s]
-            if device.s == GROUND or not below:
+            if device.s == rail or not below:
                 levels[index] = 0
             else:
                 levels[index] = 1 + max(level(other, seen + (index,)) for other in below)
@@ -269,11 +330,8 @@ def _levels(devices, members):
     return levels
 
 
-def _draw_stack(sheet, devices, members, x0, outside, symbols):
-    """Draws one stack from x0 and returns its right edge."""
-    levels = _levels(devices, members)
-
-    # columns: devices fed by one device sit centred over it, so a pair reads as a pair
+def _columns(devices, members, levels):
+    """Column of each device: devices fed by one device sit centred on it, so a pair reads as a pair."""
     columns = {}
     for level in sorted(set(levels.values())):
         row = [index for index in members if levels[index] == level]
@@ -291,9 +349,78 @@ def _draw_stack(sheet, devices, members, x0, outside, symbols):
                 columns[index] = start + offset
                 used.append(start + offset)
     shift = -min(columns.values())
-    columns = {index: column + shift for index, column in columns.items()}
+    return {index: column + shift for index, column in columns.items()}
 
-    places = {index: (x0 + COLUMN_PITCH * columns[index], -LEVEL_PITCH * levels[index]) for index in members}
+
+def _places(devices, members, x0):
+    """Places of an nfet stack: level 0 at the bottom, each level one pitch up."""
+    levels = _levels(devices, members)
+    columns = _columns(devices, members, levels)
+    return {index: (x0 + COLUMN_PITCH * columns[index], -LEVEL_PITCH * levels[index]) for index in members}
+
+
+def _cmos_places(devices, members, x0):
+    """Places of a logic gate: the pull-down network as an nfet stack, and the pull-up network
+    above it, mirrored, with its rail at the top."""
+    down = [index for index in members if not _pull_up(devices[index])]
+    up = [index for index in members if _pull_up(devices[index])]
+    places = _places(devices, down, x0) if down else {}
+    if up:
+        rail = _rail(devices[up[0]])
+        levels = _levels(devices, up, rail)
+        columns = _columns(devices, up, levels)
+        above = max((-y // LEVEL_PITCH for _, y in places.values()), default=-1) + 1
+        top = above + max(levels.values())
+        places.update({index: (x0 + COLUMN_PITCH * columns[index], -LEVEL_PITCH * (top - levels[index]))
+                       for index in up})
+    return places
+
+
+class _Undo:
+    """Restores the sheet when a drawing step inside it is refused."""
+
+    def __init__(self, sheet):
+        self.sheet = sheet
+        self.sizes = (len(sheet.lines), len(sheet.wires), len(sheet.pins), sheet.labels)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is ValueError:
+            lines, wires, pins, labels = self.sizes
+            del self.sheet.lines[lines:], self.sheet.wires[wires:], self.sheet.pins[pins:]
+            self.sheet.labels = labels
+            return True
+        return False
+
+
+def _join_gates(sheet, net, gates, named):
+    """Wires the gates of one net to a trunk on their left; False when every trunk would touch
+    another net, and the sheet is left as it was."""
+    left = min(x for x, _ in gates)
+    low, high = min(y for _, y in gates), max(y for _, y in gates)
+    middle = low + (high - low) // (2 * TRUNK_STEP) * TRUNK_STEP
+    # two jogs out, so that a label on a gate beside the trunk stays clear of it
+    for step in range(4):
+        trunk = left - 2 * GATE_JOG - step * TRUNK_STEP
+        with _Undo(sheet):
+            for x, y in gates:
+                sheet.wire((x, y), (trunk, y), net)
+            sheet.wire((trunk, low), (trunk, middle), net)
+            sheet.wire((trunk, middle), (trunk, high), net)
+            sheet.wire((trunk, middle), (trunk - GATE_JOG, middle), net)
+            if named:
+                sheet.label((trunk - GATE_JOG, middle), net, False)
+            else:
+                sheet.label((trunk - GATE_JOG, middle), net, False, "lab_wire.sym")
+            return True
+    return False
+
+
+def _draw_stack(sheet, devices, members, x0, outside, symbols, cmos=False):
+    """Draws one stack from x0 and returns its right edge."""
+    places = _cmos_places(devices, members, x0) if cmos else _places(devices, members, x0)
     for index in members:
         device = devices[index]
         reference, short, _ = symbols[device.model]
@@ -302,55 +429,62 @@ def _draw_stack(sheet, devices, members, x0, outside, symbols):
         lines += f"nf={device.nf} mult=1 body={device.b} model={short} spiceprefix=X}}"
         sheet.lines.append(lines)
 
-    # pins of each net: (kind, point, level)
+    # pins of each net: (kind, point), T and B for the upper and lower channel pin
     nets = {}
     for index in members:
         device = devices[index]
         x, y = places[index]
-        sheet.pins += [(device.d, (x + 20, y - 30)), (device.g, (x - 20, y)), (device.s, (x + 20, y + 30))]
+        pins = symbols[device.model][2]
+        sheet.pins += [(net, (x + pins[pin][0], y + pins[pin][1]))
+                       for pin, net in (("D", device.d), ("G", device.g), ("S", device.s))]
     for index in members:
         device = devices[index]
         x, y = places[index]
+        pins = symbols[device.model][2]
+        ends = sorted((pins[pin][1], pins[pin][0], net) for pin, net in (("D", device.d), ("S", device.s)))
+        (top_y, top_x, upper), (bottom_y, bottom_x, lower) = ends
+        top, bottom = (x + top_x, y + top_y), (x + bottom_x, y + bottom_y)
         if device.d == device.s:
-            sheet.wire((x + 20, y - 30), (x + 20, y + 30), device.d)
-            nets.setdefault(device.s, []).append(("S", (x + 20, y + 30), levels[index]))
+            sheet.wire(top, bottom, device.d)
+            nets.setdefault(lower, []).append(("B", bottom))
         else:
-            nets.setdefault(device.d, []).append(("D", (x + 20, y - 30), levels[index]))
-            nets.setdefault(device.s, []).append(("S", (x + 20, y + 30), levels[index]))
-        nets.setdefault(device.g, []).append(("G", (x - 20, y), levels[index]))
+            nets.setdefault(upper, []).append(("T", top))
+            nets.setdefault(lower, []).append(("B", bottom))
+        nets.setdefault(device.g, []).append(("G", (x + pins["G"][0], y + pins["G"][1])))
 
     trunks = []
     for net, pins in nets.items():
         channel = [pin for pin in pins if pin[0] != "G"]
-        gates = [pin for pin in pins if pin[0] == "G"]
+        gates = [point for kind, point in pins if kind == "G"]
         named = net in outside
 
-        # gates alone: a label on each
+        # gates alone: one trunk in a logic gate where it fits, else a label on each
         if not channel:
-            for _, point, _ in gates:
-                sheet.label(point, net, False)
+            if not (cmos and len(gates) > 1 and _join_gates(sheet, net, gates, named)):
+                for point in gates:
+                    sheet.label(point, net, False)
             continue
 
-        drains = [point for kind, point, _ in channel if kind == "D"]
-        sources = [point for kind, point, _ in channel if kind == "S"]
-        if drains and sources:
-            y = (min(p[1] for p in drains) + max(p[1] for p in sources)) / 2
+        uppers = [point for kind, point in channel if kind == "T"]
+        lowers = [point for kind, point in channel if kind == "B"]
+        if uppers and lowers:
+            y = (min(p[1] for p in uppers) + max(p[1] for p in lowers)) / 2
             step = -TRUNK_STEP
-        elif drains:
-            y = min(p[1] for p in drains) - 20
+        elif uppers:
+            y = min(p[1] for p in uppers) - 20
             step = -TRUNK_STEP
         else:
-            y = max(p[1] for p in sources) + 20
+            y = max(p[1] for p in lowers) + 20
             step = TRUNK_STEP
-        ends = [point[0] for _, point, _ in channel] + [point[0] - GATE_JOG for _, point, _ in gates]
+        ends = [point[0] for _, point in channel] + [point[0] - GATE_JOG for point in gates]
         low, high = min(ends), max(ends)
         while any(other_y == y and other_low <= high and low <= other_high for other_y, other_low, other_high in trunks):
             y += step
         trunks.append((y, low, high))
 
-        for _, (x, py), _ in channel:
+        for _, (x, py) in channel:
             sheet.wire((x, py), (x, y), net)
-        for _, (x, py), _ in gates:
+        for x, py in gates:
             sheet.wire((x, py), (x - GATE_JOG, py), net)
             sheet.wire((x - GATE_JOG, py), (x - GATE_JOG, y), net)
         sheet.wire((low, y), (high, y), net)
@@ -392,9 +526,13 @@ def write_schematic(cell, folder):
             _check_name("net", net)
         if device.model not in symbols:
             symbols[device.model] = _device_symbol(device.model)
-    stacks = _stacks(cell.devices)
+    if any(_pull_up(device) for device in cell.devices):
+        stacks, kinds = zip(*_cmos_stacks(cell.devices))
+    else:
+        stacks = _stacks(cell.devices)
+        kinds = [False] * len(stacks)
     x = 0
-    for members in stacks:
+    for members, cmos in zip(stacks, kinds):
         # a net is named with a pin label where it is a port or reaches another stack
         elsewhere = set(cell.port_names())
         for other in stacks:
@@ -404,7 +542,7 @@ def write_schematic(cell, folder):
                     elsewhere |= {device.d, device.g, device.s}
         for instance in cell.instances:
             elsewhere |= set(instance.pins.values())
-        x = _draw_stack(sheet, cell.devices, members, x, elsewhere, symbols) + GROUP_GAP
+        x = _draw_stack(sheet, cell.devices, members, x, elsewhere, symbols, cmos) + GROUP_GAP
 
     # kit resistors and capacitors, each pin labelled
     for passive in cell.passives:
