@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS ?=
 DESIGN ?= design/dac10.toml
 
-.PHONY: all views update-views check test signoff full sizing mirror-study pictures gradient-study shield-study clean
+.PHONY: all views update-views check test signoff full sizing mirror-study pictures gradient-study shield-study logic-study clean
 
 all: views
 
@@ -55,6 +55,10 @@ gradient-study:
 # coupling from an aggressor met2 wire to Vb, with and without the shield
 shield-study:
 	$(PYTHON) -m veegrid.analysis.study shield --design $(DESIGN)
+
+# levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md)
+logic-study: views
+	$(PYTHON) -m veegrid.analysis.logic --json doc/logic_run.json
 
 clean:
 	rm -rf build

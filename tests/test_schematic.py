@@ -1,6 +1,6 @@
 import pytest
 
-from veegrid.netlist import NFET, Cell, Device, Instance, Port
+from veegrid.netlist import NFET, PFET, Cell, Device, Instance, Port
 from veegrid.schematic.xschem import BANNER, netlist, write_schematic, write_symbol
 
 
@@ -285,3 +285,92 @@ def test_passive_pins_out_of_the_symbol_order_are_refused(tmp_path):
         Passive("R1", "sky130_fd_pr__res_xhigh_po_0p69", (("P", "a"), ("M", "vss"), ("B", "vss")), (("L", 20),))])
     with pytest.raises(ValueError, match="in its order"):
         write_schematic(cell, tmp_path)
+
+
+# logic gates: pull-up network over pull-down network
+
+def cmos_nand2():
+    ports = [Port("a", "in"), Port("b", "in"), Port("y", "out"), Port("vddd", "inout"), Port("vss", "inout")]
+    return Cell("cmos_nand2", ports, devices=[
+        Device("MN1", NFET, 0.84, 0.15, d="y", g="a", s="mid", b="vss"),
+        Device("MN2", NFET, 0.84, 0.15, d="mid", g="b", s="vss", b="vss"),
+        Device("MP1", PFET, 0.84, 0.15, d="y", g="a", s="vddd", b="vddd"),
+        Device("MP2", PFET, 0.84, 0.15, d="y", g="b", s="vddd", b="vddd"),
+    ])
+
+
+def cmos_inverter():
+    ports = [Port("a", "in"), Port("y", "out"), Port("vddd", "inout"), Port("vss", "inout")]
+    return Cell("cmos_inverter", ports, devices=[
+        Device("MN1", NFET, 0.42, 0.15, d="y", g="a", s="vss", b="vss"),
+        Device("MP1", PFET, 0.84, 0.15, d="y", g="a", s="vddd", b="vddd"),
+    ])
+
+
+def wires_of(text, net):
+    found = []
+    for line in text.splitlines():
+        if line.startswith("N ") and line.endswith(f"{{lab={net}}}"):
+            x1, y1, x2, y2 = (float(word) for word in line.split()[1:5])
+            found.append(((x1, y1), (x2, y2)))
+    return found
+
+
+def labels_of(text, symbol):
+    return sorted(line.split("lab=")[1].rstrip("}") for _, _, line in components(text, symbol))
+
+
+def test_pull_up_sits_over_pull_down_between_the_rails(tmp_path):
+    text = write_schematic(cmos_nand2(), tmp_path).read_text()
+    places = {}
+    for symbol in ("sky130_fd_pr/nfet3_01v8.sym", "sky130_fd_pr/pfet3_01v8.sym"):
+        for x, y, line in components(text, symbol):
+            places[line.split("name=")[1].split()[0]] = (x, y)
+    assert max(places["MP1"][1], places["MP2"][1]) < places["MN1"][1] < places["MN2"][1]
+
+    # vddd wired above every device, vss below, and the output between the networks
+    assert max(y for wire in wires_of(text, "vddd") for _, y in wire) <= places["MP1"][1] - 30
+    assert min(y for wire in wires_of(text, "vss") for _, y in wire) >= places["MN2"][1] + 30
+    output = [y for (_, y1), (_, y2) in wires_of(text, "y") for y in (y1, y2) if y1 == y2]
+    assert places["MP1"][1] + 30 < output[0] < places["MN1"][1] - 30
+
+
+def test_logic_gate_labels_only_ports_and_names_its_inner_net(tmp_path):
+    text = write_schematic(cmos_nand2(), tmp_path).read_text()
+    assert labels_of(text, "lab_wire.sym") == ["mid"]
+    assert set(labels_of(text, "lab_pin.sym")) == {"a", "b", "y", "vddd", "vss"}
+
+
+def test_inverter_input_is_one_wired_net_with_one_label(tmp_path):
+    text = write_schematic(cmos_inverter(), tmp_path).read_text()
+    assert labels_of(text, "lab_pin.sym") == ["a", "vddd", "vss", "y"]
+    gates = [(x - 20, y) for symbol in ("nfet3_01v8", "pfet3_01v8")
+             for x, y, _ in components(text, f"sky130_fd_pr/{symbol}.sym")]
+    ends = {point for wire in wires_of(text, "a") for point in wire}
+    assert all(gate in ends for gate in gates)
+
+
+def test_logic_gate_netlists_as_described(tmp_path):
+    cell = cmos_nand2()
+    write([cell], tmp_path)
+    cards = subcircuits(netlist(cell.name, tmp_path, tmp_path / "out.spice").read_text())[cell.name]["cards"]
+    for device in cell.devices:
+        assert cards[f"X{device.name}"][:5] == [device.d, device.g, device.s, device.b, device.model]
+
+
+def test_pass_devices_stand_apart_from_the_gates_they_join():
+    from veegrid import design
+    from veegrid.blocks import logic
+    from veegrid.schematic.xschem import _cmos_stacks
+    cell = logic.describe("latch", design.load())
+    stacks = {tuple(sorted(cell.devices[index].name for index in members)): gate
+              for members, gate in _cmos_stacks(cell.devices)}
+    assert stacks == {("MN0", "MP0"): True, ("MN3", "MP3"): True, ("MN4", "MP4"): True,
+                      ("MN1",): False, ("MN2",): False}
+
+
+def test_kit_pfet_symbol_with_nfet_pins_is_refused(monkeypatch):
+    from veegrid.schematic import xschem
+    monkeypatch.setattr(xschem, "read_pins", lambda path: dict(xschem.DEVICE_PINS))
+    with pytest.raises(ValueError, match="the stacks are drawn for"):
+        xschem._device_symbol(PFET)

@@ -112,6 +112,15 @@ def test_obstruction_just_short_of_the_setback_fails(name):
         "tile: met2 more than 1 um inside its extent is under no OBS or PIN at (1.002, 5.000) um"]
 
 
+def test_clearance_of_two_spacings_round_an_inner_pin_passes():
+    assert views.lef_faults(tile("tile_inner_pin"), TILE_PORTS, TILE_EXTENTS) == []
+
+
+def test_clearance_just_past_two_spacings_fails():
+    assert views.lef_faults(tile("tile_inner_pin_wide"), TILE_PORTS, TILE_EXTENTS) == [
+        "tile: met2 more than 1 um inside its extent is under no OBS or PIN at (4.150, 4.150) um"]
+
+
 def test_layer_in_use_without_obstruction_fails():
     extents = dict(TILE_EXTENTS, li1=(0, 0, 2.01, 2.01))
     assert views.lef_faults(tile(), TILE_PORTS, extents) == [

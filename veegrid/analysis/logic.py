@@ -112,6 +112,8 @@ def level_deck(header, netlists, tables):
     probes = []
     steps = 1
     for cell, table in tables.items():
+        if cell not in netlists:
+            raise FigureError(f"no netlist of {cell}")
         ports = ports_of(netlists[cell], cell)
         for row_index, row in enumerate(table):
             steps = max(steps, len(row))
@@ -156,6 +158,11 @@ def run(deck, names, folder):
         raise FigureError(f"{folder}: {error}") from None
 
 
+def off_level(volts, level):
+    """True when volts lies further than LEVEL_MARGIN of the supply from the rail of level."""
+    return abs(volts - level * SUPPLY_V) > LEVEL_MARGIN * SUPPLY_V
+
+
 def level_faults(header, netlists, tables, folder):
     """Each probe of the level deck that is not within LEVEL_MARGIN of the supply it should sit on."""
     deck, probes = level_deck(header, netlists, tables)
@@ -163,7 +170,7 @@ def level_faults(header, netlists, tables, folder):
     faults = []
     for probe, cell, row, step, inputs, port, level in probes:
         volts = values[probe]
-        if abs(volts - level * SUPPLY_V) > LEVEL_MARGIN * SUPPLY_V:
+        if off_level(volts, level):
             faults.append(f"{cell} row {row} step {step}: {port} is {volts:.3f} V for {inputs}, not level {level}")
     return faults
 

@@ -169,11 +169,19 @@ def evaluate(netlist, inputs, state=None):
     watched = set(netlist.ports) | {switch.g for switch in netlist.switches}
     levels = {}
     for net in sorted(nets & watched):
-        value = voltages[net]
-        if LOW < value < HIGH:
-            raise LogicError(f"{netlist.cell}: {net} settles at {value:.2f} of the supply for {inputs}")
-        levels[net] = int(value >= HIGH)
+        levels[net] = level(voltages[net])
+        if levels[net] is None:
+            raise LogicError(f"{netlist.cell}: {net} settles at {voltages[net]:.2f} of the supply for {inputs}")
     return levels
+
+
+def level(value):
+    """0 or 1 for a voltage as a fraction of the supply, None between LOW and HIGH."""
+    if value <= LOW:
+        return 0
+    if value >= HIGH:
+        return 1
+    return None
 
 
 def truth_faults(netlist, table):

@@ -15,8 +15,8 @@ SUPPLY = "vddd"
 ROW_HEIGHT = 4.80
 RAIL = 0.52
 TAP_BAND = 0.45
-WELL_ENCLOSURE = 0.18        # n-well around pdiff and the n-tap (difftap.8, difftap.10)
-WELL_TO_NDIFF = 0.34         # difftap.9
+WELL_ENCLOSURE = max(RULE["difftap.8"], RULE["difftap.10"])
+WELL_TO_NDIFF = RULE["difftap.9"]
 DIFF_TO_TAP = 0.30
 # the p-tap keeps half of difftap.3 inside the cell's sides, so that its implant stays inside too
 TAP_INSET = RULE["difftap.3"] / 2

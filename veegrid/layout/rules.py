@@ -7,6 +7,9 @@ RULE = {
     "difftap.2": 0.42,    # transistor width
     "difftap.3": 0.27,    # diff spacing
     "difftap.5": 0.13,    # tap spacing to the edge of diff, used for tap width
+    "difftap.8": 0.18,    # nwell enclosure of p+ diff
+    "difftap.9": 0.34,    # n+ diff spacing to nwell
+    "difftap.10": 0.18,   # nwell enclosure of n+ tap
     "poly.1a": 0.15,      # poly width
     "poly.2": 0.21,       # poly spacing
     "poly.4": 0.075,      # poly to diff spacing

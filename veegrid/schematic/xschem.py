@@ -282,10 +282,10 @@ def _cmos_stacks(devices):
             if index in reached:
                 continue
             rail = _rail(device)
-            for near, far in ((device.s, device.d), (device.d, device.s)):
+            for near in (device.s, device.d):
                 inner = near not in outputs and any(
-                    other != index and _pull_up(devices[other]) == _pull_up(device)
-                    and near in (devices[other].d, devices[other].s) for other in reached)
+                    _pull_up(devices[other]) == _pull_up(device) and near in (devices[other].d, devices[other].s)
+                    for other in reached)
                 if near == rail or inner:
                     reached[index] = rail
                     changed = True
