@@ -122,6 +122,18 @@ def test_extracted_cell_against_a_wrong_table_fails(extracted, tmp_path):
     assert faults and all(fault.startswith("nand2 row") for fault in faults)
 
 
+def test_delays_at_tt_lie_inside_the_half_period(extracted, tmp_path):
+    header, netlists = extracted
+    values = spice.delays(header, netlists, tmp_path)
+    cells = ("inverter", "nand2", "nor2", "latch_q", "latch_qn")
+    assert set(values) == {f"{cell}_{edge}_ps" for cell in cells for edge in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("value, faulty", [(2499.0, False), (2501.0, True), (0.0, True), (-5.0, True)])
+def test_delay_just_inside_and_past_the_half_period(value, faulty):
+    assert bool(spice.delay_faults({"latch_q_rise_ps": value})) is faulty
+
+
 @pytest.mark.parametrize("volts, level_wanted, off", [(0.17, 0, False), (0.19, 0, True), (1.63, 1, False),
                                                       (1.61, 1, True)])
 def test_levels_just_inside_and_past_the_margin(volts, level_wanted, off):

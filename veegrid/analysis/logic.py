@@ -184,7 +184,7 @@ def delay_deck(header, netlists):
     ports = {cell: ports_of(path, cell) for cell, path in netlists.items()}
     lines = ["* delays of the logic cells", header.rstrip()]
     lines += [f".include {Path(path).resolve()}" for path in netlists.values()]
-    lines += [f"Vsupply vddd 0 {SUPPLY_V:g}", "Vone one 0 1.8"]
+    lines += [f"Vsupply vddd 0 {SUPPLY_V:g}", f"Vone one 0 {SUPPLY_V:g}"]
     lines.append(_pwl("step", "step", [1, 0, 1, 0, 1]))
     lines.append(_pwl("clock", "clock", [1, 0, 1, 0, 1]))
     lines.append(_pwl("data", "data", [0, 1, 1, 0, 0], DATA_OFFSET_NS))
@@ -223,18 +223,23 @@ def delay_deck(header, netlists):
     return "\n".join(lines), [name for name, *_ in measures]
 
 
+def delay_faults(values):
+    """Each delay, in ps, that is not positive or does not end within the half period."""
+    return [f"{name} is {value:.0f} ps" for name, value in values.items() if not 0 < value < 1000 * HALF_PERIOD_NS]
+
+
 def delays(header, netlists, folder):
     deck, names = delay_deck(header, netlists)
     values = run(deck, names, folder)
-    bad = [name for name, value in values.items() if not 0 < value < 1000 * HALF_PERIOD_NS]
-    if bad:
-        raise FigureError(f"delays outside the half period: {', '.join(bad)}")
+    faults = delay_faults(values)
+    if faults:
+        raise FigureError(f"outside the half period of {HALF_PERIOD_NS:g} ns: {', '.join(faults)}")
     return values
 
 
 def study(out):
     netlists = extract()
-    record = {"written_by": "python3 -m veegrid.analysis.logic; do not edit",
+    record = {"written_by": "python3 -m veegrid.analysis.logic (make logic-study); do not edit",
               "half_period_ns": HALF_PERIOD_NS, "fanout": FANOUT, "corners": {}}
     with tempfile.TemporaryDirectory() as scratch:
         for config, corners in CORNERS.items():

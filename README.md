@@ -19,6 +19,7 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make mirror-study` | mismatch of the extracted cc_mirror against one unit_cell (doc/primitives.md) |
 | `make pictures` | builds the views, then draws a layout and a schematic PNG of each primitive into doc/pictures |
 | `make shield-study` | coupling from a met2 wire beside bias_route to Vb, with and without the shield (doc/primitives.md) |
+| `make logic-study` | levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md) |
 
 `make check` also runs the structure check, `python3 -m veegrid.checks.structure`, which
 requires a closed, contacted p-tap guard ring, tied to vss, round every device of each cell
@@ -38,9 +39,11 @@ xschemrc, which reads the kit's settings and puts xschem/ first on the symbol pa
 
     xschem --rcfile xschem/xschemrc xschem/unit_cell.sch
 
-Each device stack is drawn drain over source and wired. Ports and nets that leave a stack carry
-a pin label, and the inner nets of a stack (src, tail, mid) a wire label, because signoff's
-extraction takes its net names from the schematic and the rout bench probes them.
+Each device stack is drawn drain over source and wired. A logic gate is drawn with its pfet
+network over its nfet network, vddd wired at the top and vss at the bottom, and the pass gates of
+the latch stand apart. Ports and nets that leave a stack carry a pin label, and the inner nets of
+a stack (src, tail, mid) a wire label, because signoff's extraction takes its net names from the
+schematic and the rout bench probes them.
 
 tests/test_views.py holds the port order of each .mag, symbol and subcircuit to the cell's, and
 every LEF in lef/ to a pin for each port, SYMMETRY X Y and OBS over every routing layer the cell
