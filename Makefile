@@ -4,7 +4,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants logic-study clean
 
 all: views
 
@@ -80,6 +80,10 @@ seg-variants:
 	  signoff run signoff/dac10_ci.toml --only drc,lvs || exit 1; \
 	done
 	$(MAKE) views
+
+# levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md)
+logic-study: views
+	$(PYTHON) -m veegrid.analysis.logic --json doc/logic_run.json
 
 clean:
 	rm -rf build

@@ -67,6 +67,13 @@ SCHEMA = {
         "switch_l_um": float,
         "switch_fingers": int,
     },
+    "logic": {
+        "length_um": float,
+        "nfet_w_um": float,
+        "pfet_w_um": float,
+        "pass_w_um": float,
+        "keeper_w_um": float,
+    },
 }
 
 # res_xhigh_po comes in these drawn widths only, each with a model and a device generator of its own
