@@ -262,3 +262,13 @@ dummy_ring and abut_cc_mirror, found rings that it passed.
        test_ring_in_nwell_fails, test_abutment_copy_without_its_ring_fails) and
        tests/test_ring_list.py; guard_removed in `signoff run signoff/dac10_ci.toml`; closed
        when `.ci/run` passes on a clean clone
+   * - P2
+     - the latch closes on the falling edge of clk, the edge on which the data changes (R15), so
+       the data path must reach the latch later than clk by the latch's hold time; the logic
+       study moves the data a quarter period later to stand in for the decoder's delay, and
+       nothing measures the hold time
+     - major
+     - the switch matrix keeps the clock path to every latch faster than the decoded data by
+       at least the latch's hold time at ff_m40
+     - the transient of switch_matrix at ss_m40 and a hold check at the fast corners, step 6
+       (decoders and switch matrix); open
