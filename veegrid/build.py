@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, bias_decap, bias_route, cc_mirror, cs_array, logic, rings, tiler, trim_ladder, unit_cell
+from .blocks import abut, bias_decap, bias_route, cc_mirror, cs_array, logic, rings, switch, tiler, trim_ladder, unit_cell
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,6 +85,21 @@ def _abut_logic(design, done, seg):
     return logic.abut_describe(cells, placed), logic.abut_layout(cells, layouts, placed), []
 
 
+def _gate(design, done, seg):
+    return (*switch.gate_layout(design), [])
+
+
+def _switch(name):
+    def builder(design, done, seg):
+        if name == switch.MSB and seg != design["dac.thermometer_bits"]:
+            raise BuildError(f"{name} is sized for {switch.units(name, design)} units at SEG "
+                             f"{design['dac.thermometer_bits']}, not for SEG {seg}")
+        return switch.layout(name, design, {cell: done[cell][1] for cell in SWITCH_PARTS})
+    return builder
+
+
+SWITCH_PARTS = ["inverter", "latch", switch.GATE]
+
 # cell name, builder, cells it places
 CELLS = {
     "unit_cell": (_unit_cell, []),
@@ -105,6 +120,8 @@ CELLS = {
     "abut_cs_array": (_abut_cs_array, ["cs_array"]),
     **{name: (_logic(name), []) for name in logic.NAMES},
     "abut_logic": (_abut_logic, list(logic.NAMES)),
+    switch.GATE: (_gate, []),
+    **{name: (_switch(name), SWITCH_PARTS) for name in switch.NAMES},
 }
 
 

@@ -74,7 +74,22 @@ SCHEMA = {
         "pass_w_um": float,
         "keeper_w_um": float,
     },
+    "aoi21": {"nfet_w_um": float, "pfet_w_um": float},
 }
+
+# one section a switch cell: its cascode M2 and its switch pair M3, M4
+SWITCH_CELLS = ("switch_msb", "switch_bit0", "switch_bit1", "switch_bit2", "switch_bit3")
+SWITCH_KEYS = {
+    "cascode_w_um": float,
+    "cascode_l_um": float,
+    "cascode_fingers": int,
+    "switch_w_um": float,
+    "switch_l_um": float,
+    "switch_fingers": int,
+}
+SCHEMA.update({name: dict(SWITCH_KEYS) for name in SWITCH_CELLS})
+MIN_FINGER_W_UM = 0.42
+MIN_L_UM = 0.15
 
 # res_xhigh_po comes in these drawn widths only, each with a model and a device generator of its own
 RESISTOR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -167,6 +182,19 @@ def load(path=DEFAULT_PATH, pdk_root=None):
                           f"{SWITCH_MIN_FINGER_UM} um")
     if trim["switch_l_um"] < SWITCH_MIN_L_UM:
         raise DesignError(f"{path}: trim.switch_l_um is below the {SWITCH_MIN_L_UM} um of nfet_01v8")
+
+    for name in SWITCH_CELLS:
+        size = values[name]
+        for device in ("cascode", "switch"):
+            where = f"{path}: {name}.{device}"
+            if size[f"{device}_w_um"] / size[f"{device}_fingers"] < MIN_FINGER_W_UM:
+                raise DesignError(f"{where}_w_um over {name}.{device}_fingers gives fingers below "
+                                  f"{MIN_FINGER_W_UM} um")
+            if size[f"{device}_l_um"] < MIN_L_UM:
+                raise DesignError(f"{where}_l_um is below the {MIN_L_UM} um of nfet_01v8")
+        # both ends of an even switch are its source, so M3 and M4 stand mirrored about the cascode
+        if size["switch_fingers"] % 2:
+            raise DesignError(f"{path}: {name}.switch_fingers is {size['switch_fingers']}, not an even number")
 
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "")
     pdk = values["process"]["pdk"]

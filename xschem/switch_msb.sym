@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -70 60 -70 {}
+L 4 60 -70 60 70 {}
+L 4 60 70 -60 70 {}
+L 4 -60 70 -60 -70 {}
+L 4 80 -20 60 -20 {}
+L 4 80 0 60 0 {}
+L 4 80 20 60 20 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+L 4 0 -90 0 -70 {}
+L 4 0 90 0 70 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=outp dir=out}
+B 5 77.5 -2.5 82.5 2.5 {name=outn dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=src dir=inout}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vb2 dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=row dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=previous_row dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=column dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=clk dir=in}
+B 5 -2.5 -92.5 2.5 -87.5 {name=vddd dir=inout}
+B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout}
+T {outp} 55 -26 0 1 0.2 0.2 {}
+T {outn} 55 -6 0 1 0.2 0.2 {}
+T {src} 55 14 0 1 0.2 0.2 {}
+T {vb2} -55 -46 0 0 0.2 0.2 {}
+T {row} -55 -26 0 0 0.2 0.2 {}
+T {previous_row} -55 -6 0 0 0.2 0.2 {}
+T {column} -55 14 0 0 0.2 0.2 {}
+T {clk} -55 34 0 0 0.2 0.2 {}
+T {vddd} 0 -66 0 0 0.2 0.2 {hcenter=true}
+T {vss} 0 54 0 0 0.2 0.2 {hcenter=true}
+T {@symname} -60 -95 0 0 0.25 0.25 {}
+T {@name} -60 95 0 0 0.25 0.25 {}
