@@ -4,7 +4,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants logic-study clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants logic-study switch-study clean
 
 all: views
 
@@ -84,6 +84,11 @@ seg-variants:
 # levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md)
 logic-study: views
 	$(PYTHON) -m veegrid.analysis.logic --json doc/logic_run.json
+
+# drive coupling into vb2 of the extracted switch cells, and switch_msb on 16 unit sources at the
+# five corners of the CI form (doc/switch_matrix.md); rewrites doc/switch_run.json
+switch-study: views
+	$(PYTHON) -m veegrid.analysis.switch --json doc/switch_run.json
 
 clean:
 	rm -rf build

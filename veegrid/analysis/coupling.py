@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 # SPICE scale suffixes, to fF
 SCALE = {"": 1e15, "a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}
@@ -39,3 +40,45 @@ def coupling_ff(text, first, second):
     if missing:
         raise CouplingError(f"no capacitor on net {', '.join(missing)} in the extracted netlist")
     return sum(value for a, b, value in cards if {a, b} == {first, second})
+
+
+# switch cells: each drive line couples at most DRIVE_MAX_FF into vb2, and the two lie within
+# BALANCE of the larger, so that the charge that one puts on vb2 the other takes off
+DRIVES = ("inp", "inn")
+DRIVE_MAX_FF = 0.25
+BALANCE = 0.05
+
+
+def subcircuit(text, cell):
+    """The cards of cell's .subckt, continuation lines joined."""
+    found, inside = [], False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not inside:
+            inside = len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell
+            continue
+        if words and words[0].lower() == ".ends":
+            return "\n".join(found) + "\n"
+        found.append(line)
+    if inside:
+        raise CouplingError(f".subckt {cell} does not end")
+    raise CouplingError(f"no .subckt {cell} in the extracted netlist")
+
+
+def drive_coupling(path, cell, bias="vb2"):
+    """Coupling from inp and from inn to bias in cell's extracted netlist, in fF."""
+    path = Path(path)
+    if not path.is_file():
+        raise CouplingError(f"no extracted netlist at {path}")
+    text = subcircuit(path.read_text(), cell)
+    return {drive: coupling_ff(text, drive, bias) for drive in DRIVES}
+
+
+def drive_faults(cell, values):
+    faults = [f"{cell}: {drive} couples {value:.3g} fF into vb2, more than {DRIVE_MAX_FF:g} fF"
+              for drive, value in values.items() if value > DRIVE_MAX_FF]
+    difference = abs(values["inp"] - values["inn"])
+    if difference > BALANCE * max(values.values()):
+        faults.append(f"{cell}: inp couples {values['inp']:.3g} fF and inn {values['inn']:.3g} fF into vb2, "
+                      f"more than {BALANCE:.0%} apart")
+    return faults
