@@ -167,6 +167,11 @@ both lists.
 | abut_trim_ladder | trim_ladder_core | 4 |
 | cs_array | cs_array_core | 1 |
 | abut_cs_array | cs_array_core | 2 |
+| switch_msb | | 2 |
+| switch_bit0 | | 2 |
+| switch_bit1 | | 2 |
+| switch_bit2 | | 2 |
+| switch_bit3 | | 2 |
 
 A ring is a closed band of p-tap (tap and psdm) with a hole. Where a core is named, every
 placement of the core cell, at any depth, must sit in the opening of a ring of its own, and a
@@ -207,6 +212,11 @@ may name a core, where the net is spread to its loads and the shield is not held
 | abut_bias_route | | vb | vss |
 | cs_array | cs_array_core | vb1 | vss |
 | abut_cs_array | cs_array_core | vb1_0, vb1_1 | vss |
+| switch_msb | switch_msb_core | vb2 | vss |
+| switch_bit0 | switch_bit0_core | vb2 | vss |
+| switch_bit1 | switch_bit1_core | vb2 | vss |
+| switch_bit2 | switch_bit2_core | vb2 | vss |
+| switch_bit3 | switch_bit3_core | vb2 | vss |
 
 Every met2 shape of the net outside the core's placements must have the ground's met2 within
 0.4 um on both sides, and the ground's met1 below and met3 above out to 0.54 um past each of its

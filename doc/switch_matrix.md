@@ -4,8 +4,9 @@ The switch matrix turns the data word into the gate drive of the switch pairs. E
 cell holds its own row-column logic and the synchronized driver of its switch pair, and the
 binary bits pass through logic of the same depth. The logic is built from four cells of
 veegrid's own, an inverter, a nand2, a nor2 and a latch, drawn on nfet_01v8 and pfet_01v8 by the
-library's device code. No standard cell is copied. The switch cells, drivers and decoders that
-place them are not built yet.
+library's device code. No standard cell is copied. The MSB and binary switch cells are built,
+with the latch and two inverters in the place of the synchronized driver. The row and column
+decoders and the matrix that places the cells are not built yet.
 
 ## Logic cells
 
@@ -147,3 +148,198 @@ either value, and loads d again. The extracted cells then run in one ngspice dec
 the model lines of signoff's deck, and every output must lie within 10 % of the supply from its
 rail. A wrong table, an undecided net, a missing or garbled netlist or deck, and a delay outside
 the half period each fail.
+
+## Switch cells
+
+A switch cell holds the cascode M2 and the switch pair M3 and M4 of one current cell, with the
+logic that steers them. The unit sources M1 stay in cs_array, and the cell's src port joins its
+owner's drain net there (k1 to k63, b0 to b3). switch_msb steers the 16 units of an MSB cell, and
+switch_bit0 to switch_bit3 steer the 1, 2, 4 and 8 units of the binary bits. One description in
+veegrid.blocks.switch writes all five cells.
+
+### Sizes
+
+M2, M3 and M4 are the unit_cell's devices widened by the cell's units at the unit's lengths. Each
+device then carries the unit's current density, so its gate-source voltage, and with it the
+potentials of src and tail and every margin, are those of unit_cell, with the same Vb2 for every
+cell. The switches have an even number of fingers, so both ends of each switch are its source and
+M3 and M4 are mirror images about M2. The sizes are in the [switch_msb] and [switch_bit0] to
+[switch_bit3] sections of design/dac10.toml. Besides the refusals that every key has, the build
+refuses an odd number of switch fingers, a finger narrower than 0.42 um (difftap.2) and a length
+under 0.15 um. switch_msb is sized for 16 units, so the build refuses it at any SEG other than
+the sizing file's.
+
+| cell | units | M2, W / L (um), fingers | M3 and M4, W / L (um), fingers | size (um) | area (um2) |
+|---|---|---|---|---|---|
+| switch_msb | 16 | 16 / 1.0, 4 | 32 / 0.15, 8 | 16.68 x 17.56 | 292.90 |
+| switch_bit0 | 1 | 1 / 1.0, 1 | 2 / 0.15, 2 | 11.815 x 14.56 | 172.03 |
+| switch_bit1 | 2 | 2 / 1.0, 1 | 4 / 0.15, 2 | 11.815 x 15.56 | 183.84 |
+| switch_bit2 | 4 | 4 / 1.0, 1 | 8 / 0.15, 2 | 11.815 x 17.56 | 207.47 |
+| switch_bit3 | 8 | 8 / 1.0, 2 | 16 / 0.15, 4 | 13.34 x 17.56 | 234.25 |
+
+The areas are the figures of `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt`
+at commit 52cca88, in which the five cells and aoi21 passed DRC, LVS, extraction, LEF and the
+comparison of their committed views.
+
+### Logic
+
+An MSB cell in row i is on when row or (previous_row and column) is high, where row is row i's
+line of the row decoder and previous_row is row i-1's. The cell forms the complement, off, in one gate, aoi21, with row on b,
+previous_row on a1 and column on a2. The latch takes off while clk is high. drive_p inverts q
+(off) into inp, the gate of M3, and drive_n inverts qn (on) into inn, the gate of M4. A binary
+cell places the same gate with a2 tied to vddd, b tied to vss and its bit on a1, the pin that
+previous_row takes in the MSB cell. The bit therefore meets the same gate, pin and load as the
+decoded MSB data, and the same delay.
+
+| port | cells | direction | function |
+|---|---|---|---|
+| outp, outn | all | out | drains of M3 and M4, met2 tracks across the whole cell, pins at the left edge |
+| src | all | inout | source of M2, to the owner's drain net in cs_array, met2 pin at the left edge |
+| vb2 | all | in | cascode bias, met2 at the open end of the shielded route on the bottom edge |
+| row, previous_row, column | switch_msb | in | lines of the row and column decoders, met3 pins on the top edge |
+| data | switch_bit0 to switch_bit3 | in | the binary bit, met3 pin on the top edge |
+| clk | all | in | latch clock, transparent while high, met3 pin on the top edge |
+| vddd | all | inout | logic supply, met2 pin on the top edge |
+| vss | all | inout | ground, guard rings and shield, met3 pin at the route's end |
+
+aoi21 is a logic cell of its own, on the row height and rails of the others. The cells of the
+logic row are wired from above, and the input a of nand2 and both inputs of nor2 cannot be reached
+that way. An mcon on any of those pads puts its met1 0.01 um from the met1 of the cell's output,
+against the 0.14 um of m1.2. aoi21 puts each input pad under a met1 square on which a via1 lands.
+Its pad for b stands beside the crossing column of y, 0.13 um from the pad of a2, so the two pads
+are staggered in height, and the pfets are 1.05 um wide, the widest that leaves room for that.
+The nfets are twice the unit inverter's for the series pair. The widths are in the [aoi21]
+section of design/dac10.toml. tests/test_switch.py holds its LVS netlist to its truth table with
+the switch model of the logic cells.
+
+| cell | function | devices, W / L in um | size (um) | area (um2) |
+|---|---|---|---|---|
+| aoi21 | y = not ((a1 and a2) or b) | MN1 and MN2 in series, and MN3, 0.84 / 0.15; MP1 and MP2 in parallel, in series with MP3, 1.05 / 0.15 | 2.14 x 4.80 | 10.272 |
+
+The same test holds the extracted switch cells to their function with clk high. switch_msb drives
+inp high and inn low for exactly the five of eight input codes in which row or (previous_row and
+column) is high, and each binary cell drives inp to its bit. A table that swaps the rule for row or
+column fails.
+
+### Driver place
+
+The latch, drive_n and drive_p stand in the logic row where the synchronized driver goes, from the
+latch's left edge to the row's right end. The driver's nets there are off in, clk, and inp and inn
+out to the switches, and the driver cell takes that place and those nets when it lands. The two
+output inverters are the unit inverter for now. In switch_msb each of them drives 32 um by
+0.15 um of switch gate, and the edges that gives are not measured here. The output inverters are
+sized with the driver.
+
+### Layout
+
+![switch_msb layout](pictures/switch_msb_layout.png)
+
+![switch_msb schematic](pictures/switch_msb_schematic.png)
+
+![switch_bit0 layout](pictures/switch_bit0_layout.png) ![aoi21 layout](pictures/aoi21_layout.png)
+
+The pictures are from `python3 -m veegrid.pictures switch_msb switch_bit0 aoi21` at commit
+52cca88.
+
+The core places M4, M2 and M3 in one row in that order. Sources and drains join on met2 tracks
+above the row (outp, outn, src and tail, upwards), and each gate bar below the row takes one via
+at its device's centre. A p-tap guard ring surrounds the core, and a second one the logic row
+above it. The two rings stand 0.3 um apart, more than difftap.3, so that neither is drawn over the
+other's contacts, and met1 bridges the gap. The logic row abuts aoi21, the latch, drive_n and
+drive_p on shared rails. Its vss rail runs out to its ring at both ends, vddd leaves over the ring
+in met2, and its nets run on short met2 lanes over the cells.
+
+vb2 enters at the bottom edge in the shielded route of veegrid.layout.route, with the sizes of the
+[bias_route] table, crosses the analog ring and ends at the core's lower edge under M2's gate. From
+there it drops 0.465 um bare onto the gate bar. design/structure.toml lists each cell's core
+(switch_msb_core and the like) with its [[shield]] entry, so the structure check holds the shield
+up to that edge, and both rings under its [[ring]] entry.
+
+inp and inn leave the driver on met3, jog sideways over the gap between the rings and come down
+onto the gate bars of M3 and M4. The logic row is placed so that the two driver outputs stand
+equally far from M2's gate on either side, and below the jog the two lines are mirror images about
+it. No drive line runs beside vb2. vb2 drops between its side wires under M2, and the drive lines
+land 5.23 um to either side of it in switch_msb, 3.06 um in switch_bit3 and 1.975 um in the
+smaller cells.
+
+### Drive coupling into vb2
+
+Through the thesis's equation 7.5, the bias node moves with the charge that the decoder outputs put
+on it through their coupling, and that charge reflects the code as a second harmonic (section
+7.4). inp and inn of one cell always swing in opposite directions, so equal couplings put no net
+charge on vb2. A switch cell must therefore keep each coupling at or under 0.25 fF, and the two
+within 5 % of the larger.
+
+| cell | inp to vb2 (fF) | inn to vb2 (fF) |
+|---|---|---|
+| switch_msb | 0.15964 | 0.15964 |
+| switch_bit0 | 0.04911 | 0.04911 |
+| switch_bit1 | 0.06173 | 0.06173 |
+| switch_bit2 | 0.08674 | 0.08674 |
+| switch_bit3 | 0.12769 | 0.12769 |
+
+The figures are from `make switch-study` at commit 52cca88 and are kept in doc/switch_run.json,
+which that command writes. `python3 -m veegrid.analysis.switch` reads them with
+veegrid.analysis.coupling.drive_coupling from the netlists of
+`signoff extract signoff/dac10_ci.toml CELL`, which keep Magic's coupling capacitors, and exits 1
+on a cell that breaks the rule. By the same reading, unit_cell's inn couples 0.855 fF into vb1 and
+its inp 0.115 fF, which breaks both limits. tests/test_switch.py holds the five extracted cells to
+the rule in CI, and checks that a coupling just past 0.25 fF, couplings of 0.100 fF and 0.106 fF
+in either order, a missing netlist, a missing subcircuit, an unended subcircuit, a garbled capacitor value
+and a drive net without a capacitor each fail.
+
+### Output resistance and margins
+
+The bench benches/switch_rout.sp places the extracted switch_msb on 16 unit sources, each an
+nfet_01v8 of the unit_cell's source W and L with its gate on Vb1, one instance each. As in the rout
+bench of unit_cell, Vb1 and Vb2 come from the drawn cc_mirror fed with 80 uA and 2.5 uA from bench
+sources. clk and row are held high, so the cell's own logic turns it on, outp is held at 1.2885 V
+and outn at 1.8 V. Replicas of M2 and M3 at the cell's node voltages give the margins and the
+small-signal values, because the extracted netlist renames its devices. Rout is taken from the
+change in current between 1.2835 V and 1.2935 V, and again from the small-signal current at 1 Hz.
+The hand value is (gm3 + gmbs3) ro3 (gm2 + gmbs2) ro2 ro1, with ro1 one unit's over 16.
+
+| corner | Rout (MOhm) | hand (MOhm) | ratio | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) | cell current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 65.53 | 58.99 | 1.11 | 283 | 209 | 271 | 157.5 |
+| ss_m40 | 54.96 | 49.09 | 1.12 | 399 | 106 | 353 | 157.8 |
+| ss_125 | 46.36 | 41.67 | 1.11 | 160 | 206 | 243 | 156.5 |
+| ff_m40 | 61.04 | 54.48 | 1.12 | 375 | 234 | 273 | 157.7 |
+| ff_125 | 27.84 | 23.90 | 1.16 | 137 | 322 | 175 | 156.3 |
+
+The figures are from `make switch-study` at commit 52cca88, kept in doc/switch_run.json. The two
+ways of taking Rout agree within 0.01 % at every corner. The margins follow unit_cell's, as the
+sizing intends. M1 has its least margin at ff_125 (137 mV, against 134 mV in unit_cell), and M2
+at ss_m40 (106 mV, against 99 mV). The specification's rout row holds for unit_cell alone, and
+switch_msb's Rout is printed without a limit.
+
+`python3 -m veegrid.analysis.switch` exits 1 at a corner where M1 has less than the sizing file's
+overdrive.source_margin_min_mv (100 mV), M2 or M3 leaves saturation, or Rout lies more than 25 %
+from the hand value or more than 1 % from the small-signal figure. tests/test_switch.py runs the
+bench at tt_27 in CI and checks a case just inside and just past each of those limits, and a
+missing or garbled run log.
+
+The bench is a [[bench]] of signoff/dac10.design.toml, and `signoff validate` accepts it without a
+row. `signoff run` leaves it out ("not run, as no row uses them"), since no row of the locked
+specification reads it. It runs through `signoff sim` instead, in `make switch-study` and in the
+test.
+
+The bench was also run once outside CI at the crossings of signoff/dac10_crossings.toml
+(`signoff sim signoff/dac10_crossings.toml switch_rout` at commit 52cca88). The crossings repeat
+the figures of ss_m40 and ff_125, and sf and fs lie between them.
+
+| corner | Rout (MOhm) | hand (MOhm) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |
+|---|---|---|---|---|---|
+| ss, -40 C, low resistors and capacitors | 54.96 | 49.09 | 399 | 106 | 353 |
+| ff, 125 C, high resistors and capacitors | 27.84 | 23.90 | 137 | 322 | 175 |
+| sf, 27 C | 75.39 | 68.51 | 258 | 274 | 236 |
+| fs, 27 C | 50.15 | 44.26 | 309 | 143 | 307 |
+
+### Open points
+
+- The latch and two unit inverters stand in for the synchronized driver, whose output inverters
+  must be sized for the switches' gates.
+- The bench feeds cc_mirror from bench currents, as the rout bench does, not from ref80u at its
+  calibrated trim code.
+- The decoders and the matrix that places the cells against cs_array are not built, so the cells'
+  pins are placed for the cells alone.
