@@ -25,7 +25,7 @@ PMID_TRACK = 3.4
 PAD = 0.29
 
 # M2 stands between the switches, so that inp and inn reach vb2 alike
-ORDER = ["M4", "M2", "M3"]
+ORDER = ["M3", "M2", "M4"]
 SOURCE_DRAIN = ["outp", "outn", "src", "tail"]
 TRACK_END = 0.3
 CORE_MARGIN = 0.3
@@ -38,6 +38,8 @@ VIA2_LONG = 0.37
 LEAD = VIA2_DRAWN + 2 * (RULE["m3.4"] - RULE["via2.4"])
 LEAD_STEP = 0.25
 OUTPUT_ACCESS_Y = 1.45
+ON_ACCESS_Y = 2.87
+OFF_LANE_Y = 0.8
 
 # the two guard rings stand apart by more than difftap.3, so that neither draws over the other's
 # contacts, and met1 bridges the gap
@@ -101,15 +103,15 @@ def logic_instances(name):
         inputs = {"a1": "previous_row", "a2": "column", "b": "row"}
     else:
         inputs = {"a1": "data", "a2": "vddd", "b": "vss"}
-    return [("gate", GATE, {**inputs, "y": "off"})] + driver()
+    return [("gate", GATE, {**inputs, "y": "off"}), ("invert", "inverter", {"a": "off", "y": "on"})] + driver()
 
 
 def driver():
-    """The synchronized driver's place in the row. The latch and two output inverters stand in for
-    it, with off in, clk and inp and inn out."""
-    return [("latch", "latch", {"d": "off", "clk": "clk", "q": "q", "qn": "qn"}),
-            ("drive_n", "inverter", {"a": "qn", "y": "inn"}),
-            ("drive_p", "inverter", {"a": "q", "y": "inp"})]
+    """The synchronized driver's place in the row, with the driver's nets: d, clk, inp and inn. The
+    latch and two output inverters stand in for it, the one on qn driving inp as in the driver."""
+    return [("latch", "latch", {"d": "on", "clk": "clk", "q": "q", "qn": "qn"}),
+            ("drive_p", "inverter", {"a": "qn", "y": "inp"}),
+            ("drive_n", "inverter", {"a": "q", "y": "inn"})]
 
 
 def ports(name):
@@ -216,6 +218,13 @@ def _stack(layout, x, y, li=False, up=True):
         _via2(layout, x, y)
 
 
+def _lane(layout, points):
+    """met2 along a path of points, one via wide."""
+    half = VIA1_DRAWN / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        layout.paint("m2", Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+
+
 def _label(drawn, text):
     return next(box for name, _, box, *_ in drawn.labels if name == text)
 
@@ -244,13 +253,18 @@ def logic_layout(name, layouts, origin, ring_inner, top):
     row.paint("m1", Box(rail.x0, rail.y0, x0, rail.y1))
     row.paint("m1", Box(x0 + width, rail.y0, rail.x1, rail.y1))
 
-    # off, from the gate's y track to the latch's d track
-    out, data = at("gate", "y"), at("latch", "d")
-    start, end = (snap(out.x1 - 0.145), out.cy), (snap(data.x0 + 0.145), data.cy)
-    _via1(row, *start)
-    _via1(row, *end)
+    # off from the gate's y track under to the inverter, and on from the inverter's output over to
+    # the latch's d track, so that the two lanes never meet
     half = VIA1_DRAWN / 2
-    row.paint("m2", Box(start[0] - half, min(start[1], end[1]) - half, end[0] + half, max(start[1], end[1]) + half))
+    out, pad, strip, data = at("gate", "y"), at("invert", "a"), at("invert", "y"), at("latch", "d")
+    start, low = (snap(out.x1 - 0.145), out.cy), y0 + OFF_LANE_Y
+    _via1(row, *start)
+    _stack(row, pad.cx, pad.cy, li=True, up=False)
+    _lane(row, [start, (start[0], low), (pad.cx, low), (pad.cx, pad.cy)])
+    start, end = (strip.cx, y0 + ON_ACCESS_Y), (snap(data.x0 + 0.145), data.cy)
+    _stack(row, *start, li=True, up=False)
+    _via1(row, *end)
+    _lane(row, [start, (end[0], start[1]), end])
 
     # clk up to the top edge
     leads = {}
@@ -260,19 +274,17 @@ def logic_layout(name, layouts, origin, ring_inner, top):
     leads["clk"] = point
 
     # q and qn to the output inverters, on met2 lanes at the heights of their tracks
-    for source, inverter in (("qn", "drive_n"), ("q", "drive_p")):
+    for source, inverter in (("qn", "drive_p"), ("q", "drive_n")):
         track, pad = at("latch", source), at(inverter, "a")
         start = (snap(track.x1 - 0.13), track.cy)
         _via1(row, *start)
         _stack(row, pad.cx, pad.cy, li=True, up=False)
-        row.paint("m2", Box(start[0] - half, track.cy - half, pad.cx + half, track.cy + half))
-        row.paint("m2", Box(pad.cx - half, min(pad.cy, track.cy) - half, pad.cx + half,
-                            max(pad.cy, track.cy) + half))
+        _lane(row, [start, (pad.cx, track.cy), (pad.cx, pad.cy)])
 
     # driver outputs down to met3 and out at the row's lower edge
     outputs = {}
     outer = ring_inner.grow(RING_WIDTH)
-    for inverter, net in (("drive_n", "inn"), ("drive_p", "inp")):
+    for inverter, net in (("drive_p", "inp"), ("drive_n", "inn")):
         strip = at(inverter, "y")
         _stack(row, strip.cx, y0 + OUTPUT_ACCESS_Y, li=True)
         row.paint("m3", Box(strip.cx - LEAD / 2, outer.y0, strip.cx + LEAD / 2, y0 + OUTPUT_ACCESS_Y))
@@ -288,11 +300,11 @@ def logic_layout(name, layouts, origin, ring_inner, top):
         if net in ("vss", "vddd"):
             level = y0 + logic.RAIL / 2 if net == "vss" else y0 + logic.ROW_HEIGHT - logic.RAIL / 2
             _via1(row, pad.cx, level)
-            row.paint("m2", Box(pad.cx - half, min(level, pad.cy) - half, pad.cx + half, max(level, pad.cy) + half))
+            _lane(row, [(pad.cx, pad.cy), (pad.cx, level)])
             continue
         lead = (snap(pad.cx + offsets[port]), pad.cy)
         _via2(row, *lead)
-        row.paint("m2", Box(min(lead[0], pad.cx) - half, pad.cy - half, max(lead[0], pad.cx) + half, pad.cy + half))
+        _lane(row, [(pad.cx, pad.cy), lead])
         leads[net] = lead
 
     for point in leads.values():
