@@ -212,3 +212,31 @@ def test_garbled_log_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(study, "run_log", lambda config, corner: log)
     with pytest.raises(FigureError, match="run.log"):
         study.bench_figures(corners=["tt_27"])
+
+
+# the latch written while clk is high
+
+@pytest.mark.parametrize("config, corner", [("signoff/dac10_ci.toml", "ff_m40"),
+                                            ("signoff/dac10_crossings.toml", "sf_27")])
+def test_open_latches_follow_their_input(couplings, tmp_path, config, corner):
+    assert study.write_faults(config, corner, switch.NAMES, tmp_path) == []
+
+
+def latch_deck(header, drivers):
+    """The extracted latch, open, with d driven by drivers unit inverters in parallel from a step."""
+    lines = ["* latch written while open", header.rstrip(),
+             f".include {study.EXTRACTED / 'latch.spice'}", f".include {study.EXTRACTED / 'inverter.spice'}",
+             "Vsupply vddd 0 1.8", "Vstep step 0 pwl(0 1.8 2n 1.8 2.1n 0)",
+             "Xlatch d vddd q qn vddd 0 latch"]
+    lines += [f"Xdrive{index} step d vddd 0 inverter" for index in range(drivers)]
+    lines += [".meas tran q_end find v(q) at=4.9n", ".tran 10p 5n", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("drivers, written", [(switch.DATA_DRIVERS, True), (1, False)])
+def test_one_unit_inverter_cannot_write_the_open_latch_at_ff_m40(tmp_path, drivers, written):
+    from veegrid.analysis import logic
+    logic.extract(["latch", "inverter"])
+    header = logic.signoff_header(logic.CONFIG, "ff_m40")
+    q = logic.run(latch_deck(header, drivers), ["q_end"], tmp_path)["q_end"]
+    assert (not logic.off_level(q, 1)) is written

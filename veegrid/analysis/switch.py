@@ -1,16 +1,18 @@
-"""The switch cells' drive coupling into vb2, read from their extracted netlists, and switch_msb
-on 16 unit sources at the corners of the CI form."""
+"""The switch cells' drive coupling into vb2, read from their extracted netlists, their latches
+written while transparent, and switch_msb on 16 unit sources at the corners of the CI form."""
 
 import argparse
 import json
 import sys
+import tempfile
 from pathlib import Path
 
 from .. import design as design_file
 from ..blocks.switch import NAMES
 from .coupling import CouplingError, drive_coupling, drive_faults
 from .figures import FigureError, agreement, read_printed
-from .logic import CONFIG, EXTRACTED, ROOT, _signoff
+from .logic import (CONFIG, CORNERS as LOGIC_CORNERS, EXTRACTED, ROOT, SUPPLY_V, _signoff, off_level, ports_of, run,
+                    signoff_header)
 
 BENCH = "switch_rout"
 CORNERS = ["tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125"]
@@ -59,6 +61,52 @@ def bench_faults(corner, values, source_min_mv):
     return faults
 
 
+WRITE_LEVELS = (0, 1, 0, 1)
+STEP_NS = 2.5
+EDGE_NS = 0.1
+
+
+def write_deck(header, netlists):
+    """Each cell with clk, vb2 and its outputs held high and its input stepped through WRITE_LEVELS
+    halfway through each step, so that every level is written into the open latch through its pass
+    gates; inp is read at the end of each step."""
+    lines = ["* switch cells written while transparent", header.rstrip()]
+    lines += [f".include {Path(path).resolve()}" for path in netlists.values()]
+    lines.append(f"Vsupply vddd 0 {SUPPLY_V:g}")
+    held = {"clk": "vddd", "outp": "vddd", "outn": "vddd", "vb2": "vddd", "src": "0", "previous_row": "0",
+            "column": "0", "vddd": "vddd", "vss": "0"}
+    names = []
+    for cell, path in netlists.items():
+        points = [f"0 {WRITE_LEVELS[0] * SUPPLY_V:g}"]
+        for step, (before, after) in enumerate(zip(WRITE_LEVELS, WRITE_LEVELS[1:])):
+            edge = (step + 1.5) * STEP_NS
+            points += [f"{edge:g}n {before * SUPPLY_V:g}", f"{edge + EDGE_NS:g}n {after * SUPPLY_V:g}"]
+        drive = f"{cell}_in"
+        lines.append(f"V{drive} {drive} 0 pwl({' '.join(points)})")
+        pins = [held.get(port, drive) for port in ports_of(path, cell)]
+        lines.append(f"X{cell} {' '.join(pins)} {cell}")
+        for step in range(len(WRITE_LEVELS)):
+            names.append(f"{cell}_inp_{step}")
+            lines.append(f".meas tran {names[-1]} find v(x{cell}.inp) at={(step + 1) * STEP_NS - EDGE_NS:g}n")
+    lines += [".option method=gear", f".tran 10p {len(WRITE_LEVELS) * STEP_NS:g}n", ".end", ""]
+    return "\n".join(lines), names
+
+
+def write_faults(config, corner, cells, folder):
+    """Steps at which an extracted cell's inp misses its input at corner, from the netlists that
+    `signoff extract` wrote."""
+    netlists = {cell: EXTRACTED / f"{cell}.spice" for cell in cells}
+    deck, names = write_deck(signoff_header(config, corner), netlists)
+    values = run(deck, names, folder)
+    faults = []
+    for cell in cells:
+        for step, level in enumerate(WRITE_LEVELS):
+            volts = values[f"{cell}_inp_{step}"]
+            if off_level(volts, level):
+                faults.append(f"{corner}: {cell} step {step}: inp is {volts:.3f} V, not level {level}")
+    return faults
+
+
 def coupling(cells=NAMES, folder=EXTRACTED):
     """inp and inn to vb2 of each cell, in fF, from the netlists that `signoff extract` wrote."""
     for cell in cells:
@@ -73,6 +121,12 @@ def study(out, design_path):
     faults = [fault for cell, values in couplings.items() for fault in drive_faults(cell, values)]
     for cell, values in couplings.items():
         print(f"{cell}: inp to vb2 {values['inp']:.4g} fF, inn to vb2 {values['inn']:.4g} fF")
+    with tempfile.TemporaryDirectory() as scratch:
+        for config, corners in LOGIC_CORNERS.items():
+            for corner in corners:
+                found = write_faults(config, corner, NAMES, Path(scratch) / corner)
+                print(f"{corner}: the open latches of {len(NAMES)} cells written " + ("with faults" if found else "clean"))
+                faults += found
     figures = bench_figures()
     for corner, values in figures.items():
         faults += bench_faults(corner, values, design["overdrive.source_margin_min_mv"])

@@ -31,6 +31,10 @@ TRACK_END = 0.3
 CORE_MARGIN = 0.3
 ROUTE_LENGTH = 2.0
 
+# unit inverters in parallel on the latch's d: with clk high the latch is written through its pass
+# gate against the keeper's nfet, and one unit inverter loses that fight at ff_m40 and sf_27
+DATA_DRIVERS = 2
+
 # metal round a via, long enough along y for the one-sided enclosure (via.5a, m2.5, via2.4a) and
 # wide enough in met3 for met3.4
 VIA1_LONG = 0.33
@@ -103,7 +107,8 @@ def logic_instances(name):
         inputs = {"a1": "previous_row", "a2": "column", "b": "row"}
     else:
         inputs = {"a1": "data", "a2": "vddd", "b": "vss"}
-    return [("gate", GATE, {**inputs, "y": "off"}), ("invert", "inverter", {"a": "off", "y": "on"})] + driver()
+    inverters = [(f"invert_{index}", "inverter", {"a": "off", "y": "on"}) for index in range(DATA_DRIVERS)]
+    return [("gate", GATE, {**inputs, "y": "off"})] + inverters + driver()
 
 
 def driver():
@@ -253,18 +258,25 @@ def logic_layout(name, layouts, origin, ring_inner, top):
     row.paint("m1", Box(rail.x0, rail.y0, x0, rail.y1))
     row.paint("m1", Box(x0 + width, rail.y0, rail.x1, rail.y1))
 
-    # off from the gate's y track under to the inverter, and on from the inverter's output over to
-    # the latch's d track, so that the two lanes never meet
+    # off from the gate's y track under to the inverters, and on from their outputs over to the
+    # latch's d track, so that the two lanes never meet
     half = VIA1_DRAWN / 2
-    out, pad, strip, data = at("gate", "y"), at("invert", "a"), at("invert", "y"), at("latch", "d")
+    inverters = [f"invert_{index}" for index in range(DATA_DRIVERS)]
+    out, data = at("gate", "y"), at("latch", "d")
     start, low = (snap(out.x1 - 0.145), out.cy), y0 + OFF_LANE_Y
     _via1(row, *start)
-    _stack(row, pad.cx, pad.cy, li=True, up=False)
-    _lane(row, [start, (start[0], low), (pad.cx, low), (pad.cx, pad.cy)])
-    start, end = (strip.cx, y0 + ON_ACCESS_Y), (snap(data.x0 + 0.145), data.cy)
-    _stack(row, *start, li=True, up=False)
+    _lane(row, [start, (start[0], low)])
+    for inverter in inverters:
+        pad = at(inverter, "a")
+        _stack(row, pad.cx, pad.cy, li=True, up=False)
+        _lane(row, [(start[0], low), (pad.cx, low), (pad.cx, pad.cy)])
+    high, end = y0 + ON_ACCESS_Y, (snap(data.x0 + 0.145), data.cy)
+    for inverter in inverters:
+        strip = at(inverter, "y")
+        _stack(row, strip.cx, high, li=True, up=False)
+        _lane(row, [(strip.cx, high), (end[0], high)])
     _via1(row, *end)
-    _lane(row, [start, (end[0], start[1]), end])
+    _lane(row, [(end[0], high), end])
 
     # clk up to the top edge
     leads = {}
