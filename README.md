@@ -23,7 +23,7 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make shield-study` | coupling from a met2 wire beside bias_route to Vb, with and without the shield (doc/primitives.md) |
 | `make reference-probe` | ref80u's core at the nine corners for the trim hand design (doc/reference.md); rewrites doc/reference_probe.json |
 | `make logic-study` | levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md) |
-| `make switch-study` | drive coupling into vb2 of the extracted switch cells, and switch_msb's margins and output resistance at the five corners of the CI form (doc/switch_matrix.md); rewrites doc/switch_run.json |
+| `make switch-study` | drive coupling into vb2 of the extracted switch cells, their open latches written at seven corners, and switch_msb's margins and output resistance at the five corners of the CI form (doc/switch_matrix.md); rewrites doc/switch_run.json |
 
 `make check` also runs the structure check, `python3 -m veegrid.checks.structure`, which
 requires a closed, contacted p-tap guard ring, tied to vss, round every device of each cell

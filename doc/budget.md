@@ -23,9 +23,9 @@ and 7 (build, array check, extraction, count of units and signoff's drc and lvs 
 about 1.5 minutes a variant; on 2 cores that is near 3 minutes a variant. The logic cells of
 issue 12 add about 4 s of signoff and 5 s of pytest (measured on their branch, not in a
 clean-clone run). The switch cells and aoi21 add about 4 s of DRC a cell and under 1 s each of
-LVS, extraction and LEF, run one cell at a time on one core, and tests/test_switch.py about 5 s of
-pytest (measured on their branch, not in a clean-clone run). `make switch-study` is not part of CI
-and took 40 s, its build included.
+LVS, extraction and LEF, run one cell at a time on one core, and tests/test_switch.py about 16 s
+of pytest (measured on their branch, not in a clean-clone run). `make switch-study` is not part of
+CI and took 58 s, its build included.
 
 Every part that exists is far inside its line. The lines for the benches that do not exist
 yet stay estimates until their issues measure them. The sizing and mirror studies (`make

@@ -171,25 +171,32 @@ the sizing file's.
 
 | cell | units | M2, W / L (um), fingers | M3 and M4, W / L (um), fingers | size (um) | area (um2) |
 |---|---|---|---|---|---|
-| switch_msb | 16 | 16 / 1.0, 4 | 32 / 0.15, 8 | 16.68 x 17.56 | 292.90 |
-| switch_bit0 | 1 | 1 / 1.0, 1 | 2 / 0.15, 2 | 11.815 x 14.56 | 172.03 |
-| switch_bit1 | 2 | 2 / 1.0, 1 | 4 / 0.15, 2 | 11.815 x 15.56 | 183.84 |
-| switch_bit2 | 4 | 4 / 1.0, 1 | 8 / 0.15, 2 | 11.815 x 17.56 | 207.47 |
-| switch_bit3 | 8 | 8 / 1.0, 2 | 16 / 0.15, 4 | 13.34 x 17.56 | 234.25 |
+| switch_msb | 16 | 16 / 1.0, 4 | 32 / 0.15, 8 | 18.75 x 17.56 | 329.25 |
+| switch_bit0 | 1 | 1 / 1.0, 1 | 2 / 0.15, 2 | 14.175 x 14.56 | 206.39 |
+| switch_bit1 | 2 | 2 / 1.0, 1 | 4 / 0.15, 2 | 14.175 x 15.56 | 220.56 |
+| switch_bit2 | 4 | 4 / 1.0, 1 | 8 / 0.15, 2 | 14.175 x 17.56 | 248.91 |
+| switch_bit3 | 8 | 8 / 1.0, 2 | 16 / 0.15, 4 | 15.7 x 17.56 | 275.69 |
 
 The areas are the figures of `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt`
-at commit 52cca88, in which the five cells and aoi21 passed DRC, LVS, extraction, LEF and the
+at commit e409dff, in which the five cells and aoi21 passed DRC, LVS, extraction, LEF and the
 comparison of their committed views.
 
 ### Logic
 
 An MSB cell in row i is on when row or (previous_row and column) is high, where row is row i's
-line of the row decoder and previous_row is row i-1's. The cell forms the complement, off, in one gate, aoi21, with row on b,
-previous_row on a1 and column on a2. The latch takes off while clk is high. drive_p inverts q
-(off) into inp, the gate of M3, and drive_n inverts qn (on) into inn, the gate of M4. A binary
-cell places the same gate with a2 tied to vddd, b tied to vss and its bit on a1, the pin that
-previous_row takes in the MSB cell. The bit therefore meets the same gate, pin and load as the
+line of the row decoder and previous_row is row i-1's. The cell forms the complement, off, in
+one gate, aoi21, with row on b, previous_row on a1 and column on a2, and two unit inverters in
+parallel, invert_0 and invert_1, turn off into on. The latch takes on while clk is high. drive_p inverts qn into inp, the gate of
+M3, and drive_n inverts q into inn, the gate of M4, so inp follows on. A binary cell places the
+same gate and inverters with a2 tied to vddd, b tied to vss and its bit on a1, the pin that
+previous_row takes in the MSB cell. The bit therefore meets the same gates, pin and loads as the
 decoded MSB data, and the same delay.
+
+While clk is high the latch is written through its pass gate, and the inverters on d must pull d
+high against the keeper's nfet on the other side of that pass gate. A single unit inverter loses
+that fight at ff_m40 and sf_27. There d stops near 0.78 V, the latch's input inverter does not
+switch, and q stays at 0.26 V. Two unit inverters in parallel write the open latch at all seven
+corners of the logic study.
 
 | port | cells | direction | function |
 |---|---|---|---|
@@ -221,12 +228,23 @@ inp high and inn low for exactly the five of eight input codes in which row or (
 column) is high, and each binary cell drives inp to its bit. A table that swaps the rule for row or
 column fails.
 
+The open latch is checked in ngspice. `make switch-study` holds clk high on every extracted cell,
+steps its row or data input through 0, 1, 0 and 1, 2.5 ns a step, and requires inp within 10 % of
+the supply from the rail of its level at the end of each step. It passes at the seven corners of
+the logic study at commit e409dff, and tests/test_switch.py runs it at ff_m40 and sf_27. Run on
+switch_bit1 and switch_bit2 as built at commit 123eb3e, with one inverter on d, the same check
+(`write_faults` of veegrid.analysis.switch) failed: both stayed low after each step to 1 at ff_m40
+and at sf_27. The other cells were not run in that state, but at that commit the DC bench below
+found switch_msb off at ff_m40, with d at 0.78 V. The test also drives the extracted latch from one and
+from two unit inverters at ff_m40, and only two write it.
+
 ### Driver place
 
-The latch, drive_n and drive_p stand in the logic row where the synchronized driver goes, from the
-latch's left edge to the row's right end. The driver's nets there are off in, clk, and inp and inn
-out to the switches, and the driver cell takes that place and those nets when it lands. The two
-output inverters are the unit inverter for now. In switch_msb each of them drives 32 um by
+The latch, drive_p and drive_n stand in the logic row where the synchronized driver goes, from the
+latch's left edge to the row's right end. Their nets there are the driver's ports: on to d, clk,
+and inp and inn out to the switches, with inp following d. The driver cell takes that place and
+those nets when it lands. The driver's front end is the same latch, so the two inverters on d
+serve it as well. The two output inverters are the unit inverter for now. In switch_msb each of them drives 32 um by
 0.15 um of switch gate, and the edges that gives are not measured here. The output inverters are
 sized with the driver.
 
@@ -236,17 +254,21 @@ sized with the driver.
 
 ![switch_msb schematic](pictures/switch_msb_schematic.png)
 
-![switch_bit0 layout](pictures/switch_bit0_layout.png) ![aoi21 layout](pictures/aoi21_layout.png)
+![switch_bit0 layout](pictures/switch_bit0_layout.png)
+
+![switch_bit0 schematic](pictures/switch_bit0_schematic.png)
+
+![aoi21 layout](pictures/aoi21_layout.png) ![aoi21 schematic](pictures/aoi21_schematic.png)
 
 The pictures are from `python3 -m veegrid.pictures switch_msb switch_bit0 aoi21` at commit
-52cca88.
+e409dff.
 
-The core places M4, M2 and M3 in one row in that order. Sources and drains join on met2 tracks
+The core places M3, M2 and M4 in one row in that order. Sources and drains join on met2 tracks
 above the row (outp, outn, src and tail, upwards), and each gate bar below the row takes one via
 at its device's centre. A p-tap guard ring surrounds the core, and a second one the logic row
 above it. The two rings stand 0.3 um apart, more than difftap.3, so that neither is drawn over the
-other's contacts, and met1 bridges the gap. The logic row abuts aoi21, the latch, drive_n and
-drive_p on shared rails. Its vss rail runs out to its ring at both ends, vddd leaves over the ring
+other's contacts, and met1 bridges the gap. The logic row abuts aoi21, invert_0, invert_1, the
+latch, drive_p and drive_n on shared rails. Its vss rail runs out to its ring at both ends, vddd leaves over the ring
 in met2, and its nets run on short met2 lanes over the cells.
 
 vb2 enters at the bottom edge in the shielded route of veegrid.layout.route, with the sizes of the
@@ -278,7 +300,7 @@ within 5 % of the larger.
 | switch_bit2 | 0.08674 | 0.08674 |
 | switch_bit3 | 0.12769 | 0.12769 |
 
-The figures are from `make switch-study` at commit 52cca88 and are kept in doc/switch_run.json,
+The figures are from `make switch-study` at commit e409dff and are kept in doc/switch_run.json,
 which that command writes. `python3 -m veegrid.analysis.switch` reads them with
 veegrid.analysis.coupling.drive_coupling from the netlists of
 `signoff extract signoff/dac10_ci.toml CELL`, which keep Magic's coupling capacitors, and exits 1
@@ -307,7 +329,7 @@ The hand value is (gm3 + gmbs3) ro3 (gm2 + gmbs2) ro2 ro1, with ro1 one unit's o
 | ff_m40 | 61.04 | 54.48 | 1.12 | 375 | 234 | 273 | 157.7 |
 | ff_125 | 27.84 | 23.90 | 1.16 | 137 | 322 | 175 | 156.3 |
 
-The figures are from `make switch-study` at commit 52cca88, kept in doc/switch_run.json. The two
+The figures are from `make switch-study` at commit e409dff, kept in doc/switch_run.json. The two
 ways of taking Rout agree within 0.01 % at every corner. The margins follow unit_cell's, as the
 sizing intends. M1 has its least margin at ff_125 (137 mV, against 134 mV in unit_cell), and M2
 at ss_m40 (106 mV, against 99 mV). The specification's rout row holds for unit_cell alone, and
@@ -325,7 +347,7 @@ specification reads it. It runs through `signoff sim` instead, in `make switch-s
 test.
 
 The bench was also run once outside CI at the crossings of signoff/dac10_crossings.toml
-(`signoff sim signoff/dac10_crossings.toml switch_rout` at commit 52cca88). The crossings repeat
+(`signoff sim signoff/dac10_crossings.toml switch_rout` at commit e409dff). The crossings repeat
 the figures of ss_m40 and ff_125, and sf and fs lie between them.
 
 | corner | Rout (MOhm) | hand (MOhm) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |
