@@ -58,7 +58,7 @@ def test_unreadable_gds_fails(tmp_path, content, reason):
 
 def test_gds_without_the_cell_fails(tmp_path):
     write_gds(tmp_path, cell="other")
-    fails(pictures.draw_layout, "small", tmp_path, "holds no cell small")
+    fails(pictures.draw_layout, "small", tmp_path, "has no cell named small")
 
 
 @pytest.mark.parametrize("content, reason", [

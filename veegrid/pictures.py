@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 from . import build
-from .checks.structure import StructureError, read_gds
+from .checks.structure import StructureError, read_top
 from .schematic.xschem import kit_folder
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,12 +114,9 @@ def _save(write, out):
 def draw_layout(name, gds_dir, out):
     """PNG of cell name from gds_dir/name.gds in the kit's layer colours; returns its size."""
     try:
-        layout, path = read_gds(gds_dir, name)
+        layout, cell = read_top(gds_dir, name)
     except StructureError as error:
         raise PictureError(str(error)) from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise PictureError(f"{path} holds no cell {name}")
     box = cell.dbbox()
     if box.empty() or box.width() == 0 or box.height() == 0:
         raise PictureError(f"cell {name} in {path} has no shapes")

@@ -3,7 +3,6 @@ delays at the product's clock."""
 
 import argparse
 import json
-import re
 import subprocess
 import sys
 import tempfile
@@ -12,6 +11,7 @@ from pathlib import Path
 from ..blocks.logic import NAMES
 from ..checks.logic import TABLES
 from .figures import FigureError, read_printed
+from . import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -138,22 +138,12 @@ def level_deck(header, netlists, tables):
 
 def run(deck, names, folder):
     """Runs deck in folder and returns the figures that it printed under names."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_TIMEOUT)
-    except FileNotFoundError:
-        raise FigureError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise FigureError(f"{folder}: ngspice did not finish in {RUN_TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    (folder / "run.out").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
-        raise FigureError(f"{folder}: ngspice failed; see run.out")
+        stdout = ngspice.batch(folder, deck, RUN_TIMEOUT)
+    except ngspice.NgspiceError as error:
+        raise FigureError(str(error)) from None
     try:
-        return read_printed(result.stdout, names)
+        return read_printed(stdout, names)
     except FigureError as error:
         raise FigureError(f"{folder}: {error}") from None
 

@@ -4,10 +4,11 @@ import math
 import os
 import re
 import statistics
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import ngspice
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -36,21 +37,12 @@ def run_deck(folder, deck, seed, names):
     The seed goes in as .option seed, because set rndseed in .spiceinit was seen to give a new
     draw on every run.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     title, _, body = deck.partition("\n")
-    (folder / "run.sp").write_text(f"{title}\n.option seed={int(seed)}\n{body}")
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MismatchError(f"{folder}: ngspice did not finish in {RUN_TIMEOUT} s") from None
-    except FileNotFoundError:
-        raise MismatchError("ngspice is not on PATH") from None
-    (folder / "run.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.M | re.I):
-        raise MismatchError(f"{folder}: ngspice failed; see run.out")
-    return parse_vectors(result.stdout, names, folder)
+        stdout = ngspice.batch(folder, f"{title}\n.option seed={int(seed)}\n{body}", RUN_TIMEOUT)
+    except ngspice.NgspiceError as error:
+        raise MismatchError(str(error)) from None
+    return parse_vectors(stdout, names, folder)
 
 
 def parse_vectors(text, names, where="output"):

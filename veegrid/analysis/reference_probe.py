@@ -13,13 +13,13 @@ import math
 import re
 import shutil
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import design as design_file
+from . import ngspice
 from ..blocks import trim_ladder
 from . import corners
 from .figures import FigureError, read_printed
@@ -265,23 +265,12 @@ def run(folder, deck, names):
     """One ngspice run in its own folder; returns the printed values."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise ProbeError(f"{folder}: ngspice did not finish in {RUN_TIMEOUT} s") from None
-    except FileNotFoundError:
-        raise ProbeError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    (folder / "run.out").write_text(output)
-    errors = [line for line in output.splitlines()
-              if line.lower().lstrip().startswith("error") and not OVERFLOW.match(line.strip())]
-    if result.returncode != 0 or errors:
-        raise ProbeError(f"{folder}: ngspice failed; see run.out")
+        stdout = ngspice.batch(folder, deck, RUN_TIMEOUT, OVERFLOW)
+    except ngspice.NgspiceError as error:
+        raise ProbeError(str(error)) from None
     try:
-        values = read_printed(result.stdout, names)
+        values = read_printed(stdout, names)
     except FigureError as error:
         raise ProbeError(f"{folder}: {error}") from None
     if "converged" in values:

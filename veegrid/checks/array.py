@@ -10,7 +10,7 @@ import klayout.db as db
 from .. import build
 from .. import design as design_file
 from ..blocks import cs_array, tiler
-from .structure import LABELS, LAYERS, StructureError, flat, read_gds
+from .structure import LABELS, LAYERS, StructureError, flat, read_top, stack_extractor
 
 DEFAULT_GDS_DIR = Path("build/gds")
 
@@ -47,13 +47,8 @@ def placed_units(layout, top, unit_cell):
 
 def drain_nets(layout, top, points):
     """Texts of the top-level labels on the met1 to met3 net under each point (in nm, on met1)."""
-    extractor = db.LayoutToNetlist(top.name, layout.dbu)
     conductors = {name: flat(layout, top, LAYERS[name]) for name in STACK}
-    for name in STACK:
-        extractor.register(conductors[name], name)
-        extractor.connect(conductors[name])
-    for lower, upper in zip(STACK, STACK[1:]):
-        extractor.connect(conductors[lower], conductors[upper])
+    extractor = stack_extractor(layout, top, conductors, STACK)
     texts = {}
     for name in ("met1", "met2", "met3"):
         index = layout.find_layer(*LABELS[name])
@@ -91,12 +86,9 @@ def label_counts(layout, top):
 def faults(gds_dir, design, seg, cell=cs_array.NAME):
     """What the array in gds_dir gets wrong against the tiler at seg: places, owners and drain ports."""
     try:
-        layout, path = read_gds(gds_dir, cell)
+        layout, top = read_top(gds_dir, cell)
     except StructureError as error:
         raise ArrayError(str(error)) from None
-    top = layout.cell(cell)
-    if top is None:
-        raise ArrayError(f"{path} has no cell named {cell}")
     grid = cs_array.pitch(design)
     expected = {unit.name: unit for unit in tiler.placement(seg, grid.x, grid.y)}
     units = placed_units(layout, top, cs_array.UNIT)

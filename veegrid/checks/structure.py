@@ -131,6 +131,15 @@ def read_gds(gds_dir, cell):
     return layout, path
 
 
+def read_top(gds_dir, cell):
+    """The layout of gds_dir/cell.gds and its cell of that name."""
+    layout, path = read_gds(gds_dir, cell)
+    top = layout.cell(cell)
+    if top is None:
+        raise StructureError(f"{path} has no cell named {cell}")
+    return layout, top
+
+
 def core_boxes(layout, top, core):
     """The box of every placement of the core cell anywhere below top, in top's coordinates."""
     target = layout.cell(core)
@@ -238,17 +247,23 @@ def pin_texts(layout, top, net):
     return found
 
 
+def stack_extractor(layout, top, conductors, stack=STACK):
+    """A netlist extractor of top with each layer of stack joined to the next."""
+    extractor = db.LayoutToNetlist(top.name, layout.dbu)
+    for name in stack:
+        extractor.register(conductors[name], name)
+        extractor.connect(conductors[name])
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(conductors[lower], conductors[upper])
+    return extractor
+
+
 def labelled_nets(layout, top, conductors, names):
     """The drawn nets that carry a top-level pin of each name, and how many such pins there are.
 
     Returns the extractor, for the shapes of each net, and {name: (nets, pins)}.
     """
-    extractor = db.LayoutToNetlist(top.name, layout.dbu)
-    for name in STACK:
-        extractor.register(conductors[name], name)
-        extractor.connect(conductors[name])
-    for lower, upper in zip(STACK, STACK[1:]):
-        extractor.connect(conductors[lower], conductors[upper])
+    extractor = stack_extractor(layout, top, conductors)
     pins = {}
     for index, text in enumerate(names):
         pins[text] = pin_texts(layout, top, text)
@@ -465,10 +480,7 @@ def check(config_path, gds_dir, cells=None):
     for kind, entry in jobs:
         cell = entry["cell"]
         if cell not in read:
-            layout, path = read_gds(gds_dir, cell)
-            if layout.cell(cell) is None:
-                raise StructureError(f"{path} has no cell named {cell}")
-            read[cell] = layout
+            read[cell], _ = read_top(gds_dir, cell)
         layout = read[cell]
         top = layout.cell(cell)
         if kind == "ring":
