@@ -105,6 +105,7 @@ CELLS = {
     "abut_cs_array": (_abut_cs_array, ["cs_array"]),
     **{name: (_logic(name), []) for name in logic.NAMES},
     "abut_logic": (_abut_logic, list(logic.NAMES)),
+    logic.DRIVER: (_logic(logic.DRIVER), []),
 }
 
 

@@ -74,6 +74,12 @@ SCHEMA = {
         "pass_w_um": float,
         "keeper_w_um": float,
     },
+    "driver": {
+        "output_nfet_w_um": float,
+        "output_nfet_fingers": int,
+        "output_pfet_w_um": float,
+        "output_pfet_fingers": int,
+    },
 }
 
 # res_xhigh_po comes in these drawn widths only, each with a model and a device generator of its own
@@ -81,6 +87,7 @@ RESISTOR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 RESISTOR_MIN_L_UM = 0.5
 SWITCH_MIN_FINGER_UM = 0.42
 SWITCH_MIN_L_UM = 0.15
+TRANSISTOR_MIN_W_UM = 0.42
 MAX_SEGMENTS = 8
 
 
@@ -167,6 +174,15 @@ def load(path=DEFAULT_PATH, pdk_root=None):
                           f"{SWITCH_MIN_FINGER_UM} um")
     if trim["switch_l_um"] < SWITCH_MIN_L_UM:
         raise DesignError(f"{path}: trim.switch_l_um is below the {SWITCH_MIN_L_UM} um of nfet_01v8")
+
+    driver = values["driver"]
+    for kind in ("nfet", "pfet"):
+        if driver[f"output_{kind}_w_um"] / driver[f"output_{kind}_fingers"] < TRANSISTOR_MIN_W_UM:
+            raise DesignError(f"{path}: driver.output_{kind}_w_um over driver.output_{kind}_fingers gives "
+                              f"fingers below {TRANSISTOR_MIN_W_UM} um")
+    if driver["output_nfet_fingers"] > driver["output_pfet_fingers"]:
+        raise DesignError(f"{path}: driver.output_nfet_fingers is above driver.output_pfet_fingers; the "
+                          "nfets stand under the pfets' gates")
 
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "")
     pdk = values["process"]["pdk"]

@@ -1,5 +1,5 @@
-"""The logic cells of the switch matrix: inverter, nand2, nor2 and the clocked latch of the driver,
-and the row that abuts them."""
+"""The logic cells of the switch matrix: inverter, nand2, nor2, the clocked latch and the
+synchronized driver built on it, and the row that abuts the first four."""
 
 from ..layout import logic
 from ..layout.rules import RULE, VIA1_DRAWN
@@ -7,6 +7,7 @@ from ..layout.tcl import Box, Layout
 from ..netlist import NFET, PFET, Cell, Device, Instance, Port
 
 NAMES = ("inverter", "nand2", "nor2", "latch")
+DRIVER = "driver"
 RAILS = [Port("vddd", "inout"), Port("vss", "inout")]
 STRAP = 0.30
 
@@ -23,9 +24,62 @@ PLANS = {
 }
 
 
+# output inverters of the driver: the one on qn drives inp, the one on q drives inn
+OUTPUTS = (("5", "qn", "inp"), ("6", "q", "inn"))
+
+
 def _pair(name, output, gate, width, length, nfet_source="vss", pfet_source="vddd"):
     return [Device(f"MN{name}", NFET, width[0], length, d=output, g=gate, s=nfet_source, b="vss"),
             Device(f"MP{name}", PFET, width[1], length, d=output, g=gate, s=pfet_source, b="vddd")]
+
+
+def _latch_devices(size, unit, length):
+    keeper = (unit[0], size["keeper_w_um"])
+    return (_pair("0", "dn", "d", unit, length)
+            + [Device("MN1", NFET, size["pass_w_um"], length, d="q", g="clk", s="d", b="vss"),
+               Device("MN2", NFET, size["pass_w_um"], length, d="qn", g="clk", s="dn", b="vss")]
+            + _pair("3", "q", "qn", keeper, length)
+            + _pair("4", "qn", "q", keeper, length))
+
+
+def _fingers(prefix, model, total, count, length, output, gate, rail):
+    """count parallel devices of total / count um each, lettered a, b, c on."""
+    width = round(total / count, 3)
+    return [Device(f"{prefix}{chr(ord('a') + index)}", model, width, length, d=output, g=gate, s=rail, b=rail)
+            for index in range(count)]
+
+
+def _output_devices(sizes, length):
+    devices = []
+    for name, gate, output in OUTPUTS:
+        devices += _fingers(f"MN{name}", NFET, sizes["output_nfet_w_um"], sizes["output_nfet_fingers"], length,
+                            output, gate, "vss")
+        devices += _fingers(f"MP{name}", PFET, sizes["output_pfet_w_um"], sizes["output_pfet_fingers"], length,
+                            output, gate, "vddd")
+    return devices
+
+
+def driver_plan(sizes):
+    """The latch's plan, a gap, then each output inverter with its pfet fingers in one run and its
+    nfet fingers under the first of them. The second inverter shares the last vddd contact of the
+    first when the first ends on one."""
+    latch = PLANS["latch"]
+    n, p = list(latch.n), list(latch.p)
+    tracks = dict(latch.tracks)
+    pfets, nfets = sizes["output_pfet_fingers"], sizes["output_nfet_fingers"]
+    for _, gate, output in OUTPUTS:
+        if p[-1] == "vddd" and n[-1] in (None, "vss"):
+            n[-1] = "vss"
+        else:
+            n += [None, None, None, "vss"]
+            p += [None, None, None, "vddd"]
+        for finger in range(pfets):
+            contact = output if finger % 2 == 0 else "vddd"
+            p += [gate, contact]
+            n += [gate, contact.replace("vddd", "vss")] if finger < nfets else [None, None]
+        # the output pieces meet on a track over the pfets
+        tracks[output] = round(logic.PFET_TOP - sizes["output_pfet_w_um"] / pfets / 2, 3)
+    return logic.Plan(n=n, p=p, tracks=tracks)
 
 
 def describe(name, design):
@@ -55,12 +109,10 @@ def describe(name, design):
         ]
     elif name == "latch":
         ports = [Port("d", "in"), Port("clk", "in"), Port("q", "out"), Port("qn", "out")]
-        keeper = (unit[0], size["keeper_w_um"])
-        devices = (_pair("0", "dn", "d", unit, length)
-                   + [Device("MN1", NFET, size["pass_w_um"], length, d="q", g="clk", s="d", b="vss"),
-                      Device("MN2", NFET, size["pass_w_um"], length, d="qn", g="clk", s="dn", b="vss")]
-                   + _pair("3", "q", "qn", keeper, length)
-                   + _pair("4", "qn", "q", keeper, length))
+        devices = _latch_devices(size, unit, length)
+    elif name == DRIVER:
+        ports = [Port("d", "in"), Port("clk", "in"), Port("inp", "out"), Port("inn", "out")]
+        devices = _latch_devices(size, unit, length) + _output_devices(design.values["driver"], length)
     else:
         raise ValueError(f"no logic cell {name}")
     return Cell(name, ports + list(RAILS), devices)
@@ -68,7 +120,8 @@ def describe(name, design):
 
 def layout(name, design):
     cell = describe(name, design)
-    return cell, logic.draw(cell, PLANS[name])
+    plan = driver_plan(design.values["driver"]) if name == DRIVER else PLANS[name]
+    return cell, logic.draw(cell, plan)
 
 
 # the abutment row

@@ -5,7 +5,8 @@ vertical gates between them."""
 from dataclasses import dataclass, field
 
 from ..netlist import NFET, PFET
-from .devices import CONTACT, CONTACT_INSET, M1_END, M1_SIDE, contact_strip, diffusion, gate_pad, mcon, tap_strip
+from .devices import (CONTACT, CONTACT_INSET, M1_END, M1_SIDE, PAD_ENCLOSURE, PAD_SIDE, contact_strip, diffusion,
+                      gate_pad, mcon, tap_strip)
 from .rules import RULE, snap
 from .tcl import Box, Layout
 
@@ -38,6 +39,8 @@ PAD_SHIFT = 0.06
 HALF = CONTACT / 2
 PAD_CLEARANCE = snap(RULE["li.5"] - CONTACT_INSET + RULE["li.3"] + HALF + RULE["li.5"])
 TRACK_HALF = HALF + M1_SIDE
+PAD_WIDTH = CONTACT + 2 * PAD_SIDE
+PAD_HEIGHT = CONTACT + 2 * PAD_ENCLOSURE
 TRACK_END = HALF + M1_END
 
 
@@ -116,6 +119,16 @@ def draw(cell, plan):
     crossing = {index for index in range(0, slots, 2)
                 if plan.n[index] is not None and plan.n[index] == plan.p[index]}
 
+    widths = {side: [device.w for device in devices.values()] for side, devices in sides.items()}
+    n_top = NFET_BOTTOM + max(widths["n"], default=0)
+    p_bottom = PFET_TOP - max(widths["p"], default=0)
+    pad_low, pad_high = snap(n_top + PAD_CLEARANCE), snap(p_bottom - PAD_CLEARANCE)
+    if pad_high < pad_low:
+        raise ValueError(f"{cell.name}: no room for the gate pads between the nfets and the pfets")
+    tier = snap((n_top + p_bottom) / 2)
+    levels = {index: min(max(plan.tracks.get(plan.n[index] or plan.p[index], tier), pad_low), pad_high)
+              for index in range(1, slots, 2) if (plan.n[index] or plan.p[index]) is not None}
+
     # x of every column and gate, and the shift of each gate's pad
     x = [EDGE]
     shifts = {}
@@ -126,17 +139,19 @@ def draw(cell, plan):
         else:
             steps = (CROSSING_STEP if left else GATE_STEP, CROSSING_STEP if right else GATE_STEP)
             shifts[index] = PAD_SHIFT if left else -PAD_SHIFT if right else 0.0
-        x.append(snap(x[-1] + steps[0]))
+        gate = snap(x[-1] + steps[0])
+
+        # a pad pushed toward the pad before it at the same height moves its gate on by the shortfall
+        before = index - 2
+        if index in levels and before in levels and abs(levels[index] - levels[before]) < PAD_HEIGHT + RULE["poly.2"]:
+            shortfall = (x[before] + shifts[before]) + PAD_WIDTH + RULE["poly.2"] - (gate + shifts[index])
+            if shortfall > 0:
+                gate = snap(gate + shortfall)
+        x.append(gate)
         x.append(snap(x[-1] + steps[1]))
     width = snap(x[-1] + EDGE)
 
     layout = Layout(cell.name)
-    widths = {side: [device.w for device in devices.values()] for side, devices in sides.items()}
-    n_top = NFET_BOTTOM + max(widths["n"], default=0)
-    p_bottom = PFET_TOP - max(widths["p"], default=0)
-    pad_low, pad_high = snap(n_top + PAD_CLEARANCE), snap(p_bottom - PAD_CLEARANCE)
-    if pad_high < pad_low:
-        raise ValueError(f"{cell.name}: no room for the gate pads between the nfets and the pfets")
 
     # diffusion and contacts
     terminals = {}
@@ -182,13 +197,12 @@ def draw(cell, plan):
             islands.setdefault(net, []).append(Island(x[index], li.y0 + HALF, li.y1 - HALF, li))
 
     # gates, each with its pad between the sides
-    tier = snap((n_top + p_bottom) / 2)
     for index in range(1, slots, 2):
         net = plan.n[index] or plan.p[index]
         if net is None:
             continue
         cx = x[index]
-        cy = min(max(plan.tracks.get(net, tier), pad_low), pad_high)
+        cy = levels[index]
         pad, li = gate_pad(layout, snap(cx + shifts[index]), cy)
         bottom = NFET_BOTTOM - RULE["poly.8"] if index in sides["n"] else pad.y0
         top = PFET_TOP + RULE["poly.8"] if index in sides["p"] else pad.y1
@@ -198,6 +212,7 @@ def draw(cell, plan):
 
     # met1 tracks for nets whose pieces the li leaves apart
     tracks = {}
+    metal = []
     for net, pieces in islands.items():
         if len(pieces) > 1 and net not in plan.tracks:
             raise ValueError(f"{cell.name}: {net} is in {len(pieces)} pieces and has no track")
@@ -208,10 +223,13 @@ def draw(cell, plan):
             landing = snap(min(max(y, piece.low), piece.high))
             mcon(layout, piece.x, landing)
             if landing != y:
-                layout.paint("m1", Box(piece.x - TRACK_HALF, min(landing, y) - TRACK_HALF,
-                                       piece.x + TRACK_HALF, max(landing, y) + TRACK_HALF))
+                jog = layout.paint("m1", Box(piece.x - TRACK_HALF, min(landing, y) - TRACK_HALF,
+                                             piece.x + TRACK_HALF, max(landing, y) + TRACK_HALF))
+                metal.append((net, jog))
         xs = [piece.x for piece in pieces]
         tracks[net] = layout.paint("m1", Box(min(xs) - TRACK_END, y - TRACK_HALF, max(xs) + TRACK_END, y + TRACK_HALF))
+        metal.append((net, tracks[net]))
+    _check_tracks(cell, metal)
 
     # taps, rails and the well
     tap_strip(layout, "p", p_tap)
@@ -240,6 +258,17 @@ def draw(cell, plan):
 
     layout.boundary = Box(0, 0, width, ROW_HEIGHT)
     return layout
+
+
+def _check_tracks(cell, metal):
+    """Refuses a track or jog of one net that comes within m1.2 of another net's."""
+    space = RULE["m1.2"]
+    for index, (net, box) in enumerate(metal):
+        for other, near in metal[index + 1:]:
+            apart = (box.x0 >= near.x1 + space or near.x0 >= box.x1 + space
+                     or box.y0 >= near.y1 + space or near.y0 >= box.y1 + space)
+            if other != net and not apart:
+                raise ValueError(f"{cell.name}: the met1 of {net} and {other} meet near x {max(box.x0, near.x0):.3f}")
 
 
 def _length(sides, index):
