@@ -4,7 +4,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants logic-study clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants logic-study driver-bench clean
 
 all: views
 
@@ -84,6 +84,10 @@ seg-variants:
 # levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md)
 logic-study: views
 	$(PYTHON) -m veegrid.analysis.logic --json doc/logic_run.json
+
+# crossing point, delay and skew of the extracted driver under an MSB switch pair (doc/switch_matrix.md)
+driver-bench: views
+	$(PYTHON) -m veegrid.analysis.driver --design $(DESIGN) --workers $(WORKERS) --json doc/driver_run.json
 
 clean:
 	rm -rf build

@@ -86,7 +86,7 @@ def ports_of(path, cell):
     raise FigureError(f"{path} has no .subckt {cell}")
 
 
-def _instance(name, cell, ports, pins):
+def instance(name, cell, ports, pins):
     missing = [port for port in ports if port not in pins]
     if missing:
         raise FigureError(f"{cell} has ports {' '.join(ports)}; the bench does not drive {' '.join(missing)}")
@@ -125,7 +125,7 @@ def level_deck(header, netlists, tables):
                 pins[port] = node
             for port in ports:
                 pins.setdefault(port, f"{name}_{port}")
-            lines.append(_instance(name, cell, ports, pins))
+            lines.append(instance(name, cell, ports, pins))
             for step, (inputs, expected) in enumerate(row):
                 for port, level in expected.items():
                     at = (step + 1) * HALF_PERIOD_NS - EDGE_NS
@@ -190,7 +190,7 @@ def delay_deck(header, netlists):
     lines.append(_pwl("data", "data", [0, 1, 1, 0, 0], DATA_OFFSET_NS))
 
     def inverter(name, source, sink):
-        return _instance(name, "inverter", ports["inverter"], {"a": source, "y": sink, "vddd": "vddd", "vss": "0"})
+        return instance(name, "inverter", ports["inverter"], {"a": source, "y": sink, "vddd": "vddd", "vss": "0"})
 
     def loads(node):
         return [inverter(f"load_{node}_{index}", node, f"{node}_load_{index}") for index in range(FANOUT)]
@@ -200,14 +200,14 @@ def delay_deck(header, netlists):
     for cell in ("inverter", "nand2", "nor2"):
         pins = {"a": f"{cell}_a", "b": held.get(cell, ""), "y": f"{cell}_y", "vddd": "vddd", "vss": "0"}
         pins = {port: pins[port] for port in ports[cell]}
-        lines += [inverter(f"drive_{cell}", "step", f"{cell}_a"), _instance(cell, cell, ports[cell], pins)]
+        lines += [inverter(f"drive_{cell}", "step", f"{cell}_a"), instance(cell, cell, ports[cell], pins)]
         lines += loads(f"{cell}_y")
         measures += [(f"{cell}_fall_ps", f"{cell}_a", "rise", f"{cell}_y", "fall"),
                      (f"{cell}_rise_ps", f"{cell}_a", "fall", f"{cell}_y", "rise")]
     pins = {"d": "latch_d", "clk": "latch_clk", "q": "latch_q", "qn": "latch_qn", "vddd": "vddd", "vss": "0"}
     lines += [inverter("drive_d", "data", "latch_dn"), inverter("drive_dn", "latch_dn", "latch_d"),
               inverter("drive_clk", "clock", "latch_clkn"), inverter("drive_clkn", "latch_clkn", "latch_clk"),
-              _instance("latch", "latch", ports["latch"], pins)]
+              instance("latch", "latch", ports["latch"], pins)]
     lines += loads("latch_q") + loads("latch_qn")
     measures += [("latch_q_rise_ps", "latch_clk", "rise", "latch_q", "rise"),
                  ("latch_qn_fall_ps", "latch_clk", "rise", "latch_qn", "fall"),

@@ -23,6 +23,7 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make shield-study` | coupling from a met2 wire beside bias_route to Vb, with and without the shield (doc/primitives.md) |
 | `make reference-probe` | ref80u's core at the nine corners for the trim hand design (doc/reference.md); rewrites doc/reference_probe.json |
 | `make logic-study` | levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md) |
+| `make driver-bench` | crossing point, delay and skew of the extracted driver under an MSB switch pair at three corners (doc/switch_matrix.md); rewrites doc/driver_run.json |
 
 `make check` also runs the structure check, `python3 -m veegrid.checks.structure`, which
 requires a closed, contacted p-tap guard ring, tied to vss, round every device of each cell
