@@ -17,7 +17,7 @@ from .schematic.xschem import kit_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 PICTURES = ROOT / "doc" / "pictures"
-PRIMITIVES = ["unit_cell", "cc_mirror", "guard_ring", "dummy_ring", "inverter", "nand2", "nor2", "latch"]
+PRIMITIVES = ["unit_cell", "cc_mirror", "guard_ring", "dummy_ring", "inverter", "nand2", "nor2", "latch", "driver"]
 PICTURE_LIMIT = 300_000      # bytes
 
 LAYOUT_SCALE = 100           # pixels per um

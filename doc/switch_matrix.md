@@ -4,8 +4,8 @@ The switch matrix turns the data word into the gate drive of the switch pairs. E
 cell holds its own row-column logic and the synchronized driver of its switch pair, and the
 binary bits pass through logic of the same depth. The logic is built from four cells of
 veegrid's own, an inverter, a nand2, a nor2 and a latch, drawn on nfet_01v8 and pfet_01v8 by the
-library's device code. No standard cell is copied. The switch cells, drivers and decoders that
-place them are not built yet.
+library's device code. No standard cell is copied. The synchronized driver is built on the
+latch, and the switch cells and decoders that place it are not built yet.
 
 ## Logic cells
 
@@ -92,10 +92,10 @@ d, and two clocked nfet pass gates drive q from d and qn from dn into a cross-co
 pair, which holds both while clk is low. With clk held high, q follows d and qn its complement,
 so the static bench can hold clk high and set each code through d.
 
-The latch is the front half of the thesis's synchronized driver. The driver is built next to it,
-as the latch followed by two inverters on q and qn in the same row on the shared rails. Those
-output inverters set the crossing point of the switch drive and are sized with the switch cells,
-and the latch does not change with them.
+The latch is the front half of the thesis's synchronized driver. The driver is the latch followed
+by two inverters on q and qn in the same row on the shared rails (Synchronized driver). Those
+output inverters set the crossing point of the switch drive, and the latch does not change with
+them.
 
 Data must not change on the edge that closes the latch. The study moves d a quarter period after
 clk falls, as the decoders' own delay would. The switch matrix must keep the path from the data
@@ -147,3 +147,154 @@ either value, and loads d again. The extracted cells then run in one ngspice dec
 the model lines of signoff's deck, and every output must lie within 10 % of the supply from its
 rail. A wrong table, an undecided net, a missing or garbled netlist or deck, and a delay outside
 the half period each fail.
+
+## Synchronized driver
+
+The driver is the synchronized driver of the thesis, section 3.2, drawn whole as one cell on the
+logic row. Its front half is the latch, with the input inverter, the two clocked nfet pass gates
+and the cross-coupled pair. Two output inverters follow, one on qn that drives inp and one on q
+that drives inn, and these set the crossing point of the switch drive. inp and inn drive the
+gates of M3 and M4 with the full 1.8 V swing, so inp is high after clk rises with d high and the
+current goes to outp. The switches are nfets, so the crossing point is raised and one switch is
+always on, where the thesis lowered it for its pfet switches.
+
+| port | direction | function |
+|---|---|---|
+| d | in | data, sampled while clk is high and held while it is low |
+| clk | in | clock |
+| inp | out | gate of M3, equal to the stored d |
+| inn | out | gate of M4, the complement of inp |
+| vddd | inout | digital supply, the top rail, n-well and n-tap |
+| vss | inout | ground, the bottom rail, p-tap |
+
+### Sizes and layout
+
+The latch keeps the devices and sizes of the latch cell. Each output inverter has one nfet finger
+of 0.42 um and eight pfet fingers of 0.84 um, 6.72 um in all, every device at 0.15 um long. The
+strong pull-up and the weak pull-down make each output rise quickly and fall slowly. The latch
+adds to this, because its falling node is pulled down through a pass gate and leads its rising
+node, which only the minimum keeper pfet pulls up. The sizes are in the [driver] table of
+design/dac10.toml. The sizing file refuses a finger below 0.42 um and more nfet fingers than pfet
+fingers, since the nfets stand under the first pfet gates.
+
+| devices | role | W / L in um |
+|---|---|---|
+| MN0, MP0 | input inverter | 0.42, 0.84 / 0.15 |
+| MN1, MN2 | pass gates | 0.42 / 0.15 |
+| MN3, MP3, MN4, MP4 | cross-coupled pair | 0.42 / 0.15 |
+| MN5a, MP5a to MP5h | output inverter on qn, drives inp | 0.42, 8 x 0.84 / 0.15 |
+| MN6a, MP6a to MP6h | output inverter on q, drives inn | 0.42, 8 x 0.84 / 0.15 |
+
+The cell is 12.34 um by 4.80 um, or 59.232 um2. The pfet fingers of the two inverters share one
+diffusion and the vddd contact between them. The fingers stay at 0.84 um, the width of the
+latch's input pfet, because a wider pfet pushes the gate pads below the met1 tracks of q and qn,
+and a pad's jog up to the q track would then cross the qn track. The drawing code refuses
+met1 of two nets that come within m1.2 of each other, and it moves a gate on where its pad,
+shifted off a crossing column, would come within poly.2 of the pad before it at the same height.
+The pieces of inp and inn each join on a met1 track over the pfets, which carries the pin.
+
+![driver layout](pictures/driver_layout.png)
+
+![driver schematic](pictures/driver_schematic.png)
+
+The pictures are from `python3 -m veegrid.pictures driver` at commit d2708cb. The cell passes DRC,
+LVS (26 devices and 6 ports), extraction (14.77 fF of wiring) and the LEF check in
+`signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt` at the same commit.
+
+### Crossing point
+
+At the crossing each switch carries half of the cell's current, so the tail sits at the crossing
+voltage less the gate-source voltage at half the current, instead of 1.8 V less that at the whole
+current. The driver is designed for a crossing at which the tail falls by no more than 100 mV,
+the cascode's saturation margin, even if both gates rested at the crossing. The designed crossing
+is therefore 1.8 V less 100 mV less the fall of the switch's gate-source voltage from the whole
+current to half of it. The bench takes that fall from two static copies of the switch pair, one
+with one gate high and one with both, at each corner. It is 35 mV at tt_27, 31 mV at ss_m40 and
+41 mV at ff_125, a little more than the 23 mV that the square law gives at the sizing file's
+0.08 V switch overdrive, because the switch runs near weak inversion.
+
+### Bench
+
+`make driver-bench` extracts the driver and the unit inverter with `signoff extract
+signoff/dac10_ci.toml`, takes the model lines of each corner from veegrid.analysis.corners, and
+runs ngspice once a corner, each in its own folder under build/driver_bench with one thread.
+clk and d each come from a source with 100 ps edges through two unit inverters. clk starts high,
+and d changes on each falling edge of clk and is held while clk is high, as review item R15 requires. The
+first rising edge after d rises and the next one after d falls give the two transitions.
+
+The load is the MSB switch pair, two nfet_01v8 of unit_cell's M3 scaled to the MSB's 16 units,
+W = 16 x 2.0 um = 32 um in 16 fingers of 2.0 um at L = 0.15 um, so each finger runs at the unit
+switch's current density and overdrive. Their drains sit at the lowest output voltage of
+1.2885 V and their tail draws 160 uA from an ideal source, so a moment with both switches off
+shows at once as a fall of the tail.
+
+The crossing is where the rising output meets the falling one after the 50 % point of clk at
+the driver's pin. The delay runs from that point of clk to the crossing, and the skew from the
+rising output's 50 % point to the falling output's, positive when the rising output leads. The
+tail's fall is taken from where it stood just before the clk edge. Each output must sit within
+10 % of the supply from its old rail just before the edge and from its new rail at the end of the
+high half, and ngspice's own crossing time must agree with the interpolated one within 2 ps.
+
+### Results
+
+The figures are from `make driver-bench` at commit e1c6604 and are kept in doc/driver_run.json.
+
+| corner | designed crossing (V) | crossing, d rises / d falls (V) | clk to crossing (ps) | skew (ps) | tail fall (mV) |
+|---|---|---|---|---|---|
+| tt_27 | 1.665 | 1.755 / 1.760 | 477 / 376 | 365 / 375 | 13 / 14 |
+| ss_m40 | 1.669 | 1.782 / 1.785 | 618 / 475 | 441 / 455 | 11 / 11 |
+| ff_125 | 1.659 | 1.742 / 1.743 | 419 / 325 | 342 / 341 | 17 / 18 |
+
+Every crossing lies at least 83 mV above the designed one, and the tail falls by at most 18 mV.
+The crossing is lowest at ff_125 and the delay longest at ss_m40, where the crossing comes 618 ps
+after clk, a quarter of the high half. The transition with d rising is the slower one, since qn
+falls through the pass gate from dn, one inverter behind d.
+
+Eight fingers were chosen from the same bench run with the pfets at four and six fingers of
+0.84 um (`make views` and `python3 -m veegrid.analysis.driver` with a copy of the sizing file, at
+commit e1c6604). Four fingers cross at 1.598 V at ff_125 and 1.617 V at tt_27, below the designed
+crossing at all three corners, and the tail falls by up to 109 mV. Six fingers cross at 1.698 V at
+ff_125, 39 mV above the designed crossing. Eight keep more margin for the corners and the mismatch
+that this bench does not run, for up to 56 ps more delay at tt_27.
+
+### Hand check
+
+The delay from clk to the rising output's 50 % point is held against a hand value built from the
+logic study at the same corner. The latch's leading edge, qn falling when d rises and q falling
+when d falls, is scaled by the output inverter's input width over that of four unit inverters,
+(0.42 + 6.72) / (4 x 1.26) = 1.42. The unit inverter's rising delay at a fan-out of four is scaled
+by the output inverter's electrical effort against that of the fan-out, (32 / 6.72) / (4 x 1.26 /
+0.84) = 0.79. Each stage's delay is taken as proportional to its load, and the stages' own
+parasitic delay is left out.
+
+| corner | transition | measured (ps) | hand (ps) | measured / hand |
+|---|---|---|---|---|
+| tt_27 | d rises | 367 | 359 | 1.02 |
+| tt_27 | d falls | 260 | 258 | 1.01 |
+| ss_m40 | d rises | 464 | 416 | 1.12 |
+| ss_m40 | d falls | 307 | 282 | 1.09 |
+| ff_125 | d rises | 313 | 353 | 0.89 |
+| ff_125 | d falls | 219 | 256 | 0.86 |
+
+The bench fails a ratio outside 1 +- 0.25. A factor of 2 in the load or the delay, a delay taken
+from the falling edge of clk, or the falling output taken for the rising one would each fall
+outside it.
+The runs with four and six fingers stay within 0.93 to 1.11 of the same hand value.
+
+### Tests
+
+tests/test_driver.py holds the measurement code to synthetic waveforms. One has a known crossing
+of 1.5 V with 200 ps of skew and the rising output ahead, the other the falling output ahead with
+a crossing of 0.45 V and -100 ps of skew. Outputs that never cross, a crossing after the half
+period, an output that moves before the clk edge, an ngspice crossing time that disagrees, and a
+missing or garbled waveform file or printed output each fail. The hand check fails a delay twice
+or half its hand value, and one taken a half period late. The driver's netlist follows the
+latch's table on inp and inn and fails it with the outputs swapped, and the extracted driver at
+tt_27 crosses above its designed point with the rising output ahead.
+
+### Open points
+
+The bench runs the three corners of the short form's transient rows, without mismatch. The
+crossing corners and ss_125 and ff_m40 have not been run. The latch's hold time is still not
+measured (P2). In the bench d and clk reach the driver through matched inverters, and the latch
+held at all three corners, which says nothing of a data path faster than the clock's.
