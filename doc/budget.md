@@ -2,27 +2,27 @@
 
 CI must finish within 60 minutes on 2 cores, or 120 core-minutes. The plan's budget line for
 each part is set against the wall time that the CI log shows. The times below are from
-`.ci/run` on a clean clone of commit 48cae30 (this machine, 8 cores, HOME empty). The log prints
+`.ci/run` on a clean clone of commit 8479a7b (this machine, 8 cores, HOME empty). The log prints
 the install time and the time of `make check`, pytest prints its own time, and signoff prints
 the seconds of each check, which run side by side. The build's time is what remains of
 `make check`.
 
 | part | plan's line (core-minutes) | measured in this run | notes |
 |---|---|---|---|
-| install and pytest | 8 | install 1 s, pytest 35 s | packages were already present; the extracted-netlist tests of bias_decap and trim_ladder take about 25 s of it |
-| build (`make`) | not in the plan's table | about 25 s | Magic and xschem for 16 cells and the core cells they place, cs_array's 1,156 devices among them |
-| drc, lvs, pex and lef | 20 | drc 47 s, lvs 23 s, pex 29 s, lef 6 s | 16 of the planned 25 cells; cs_array alone takes drc 12 s, lvs 19 s and pex 36 s |
+| install and pytest | 8 | install 2 s, pytest 43 s | packages were already present; the extracted-netlist tests of bias_decap, trim_ladder and the driver take about 30 s of it |
+| build (`make`) | not in the plan's table | about 25 s | Magic and xschem for 22 cells and the core cells they place, cs_array's 1,156 devices among them |
+| drc, lvs, pex and lef | 20 | drc 49 s, lvs 24 s, pex 30 s, lef 6 s | 22 of the planned 25 cells; cs_array alone takes drc 12 s, lvs 19 s and pex 36 s |
 | structure check | in the line of the faults | under 3 s | 12 ringed cells and 2 shielded ones |
 | startup and rout | 5 | spec check 6 s for 5 rout runs | no startup bench yet |
 | static, spectrum, carry, gradient, macromodel, coupling | 43 | not run | benches not built |
-| faults | 22 | 23 s for guard_removed, shield_removed and guard_removed_array | msb_shrunk, raster_order and trim_segment are not built |
-| whole `make check` | | 133 s | |
+| faults | 22 | 18 s for guard_removed, shield_removed and guard_removed_array | msb_shrunk, raster_order and trim_segment are not built |
+| whole `make check` | | 138 s | |
 
 The SEG variants are not in CI. `make seg-variants` took 4 min 25 s on this machine for SEG 4, 5
 and 7 (build, array check, extraction, count of units and signoff's drc and lvs of every cell),
-about 1.5 minutes a variant; on 2 cores that is near 3 minutes a variant. The logic cells of
-issue 12 add about 4 s of signoff and 5 s of pytest (measured on their branch, not in a
-clean-clone run).
+about 1.5 minutes a variant. The study targets (`make driver-bench`, `make logic-study`,
+`make vss-drop`, `make reference-probe`) are not in CI either, and CI checks their committed
+results.
 
 Every part that exists is far inside its line. The lines for the benches that do not exist
 yet stay estimates until their issues measure them. The sizing and mirror studies (`make
