@@ -74,6 +74,12 @@ SCHEMA = {
         "pass_w_um": float,
         "keeper_w_um": float,
     },
+    "driver": {
+        "output_nfet_w_um": float,
+        "output_nfet_fingers": int,
+        "output_pfet_w_um": float,
+        "output_pfet_fingers": int,
+    },
     "aoi21": {"nfet_w_um": float, "pfet_w_um": float},
 }
 
@@ -88,14 +94,13 @@ SWITCH_KEYS = {
     "switch_fingers": int,
 }
 SCHEMA.update({name: dict(SWITCH_KEYS) for name in SWITCH_CELLS})
-MIN_FINGER_W_UM = 0.42
-MIN_L_UM = 0.15
 
 # res_xhigh_po comes in these drawn widths only, each with a model and a device generator of its own
 RESISTOR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 RESISTOR_MIN_L_UM = 0.5
 SWITCH_MIN_FINGER_UM = 0.42
 SWITCH_MIN_L_UM = 0.15
+TRANSISTOR_MIN_W_UM = 0.42
 MAX_SEGMENTS = 8
 
 
@@ -183,15 +188,24 @@ def load(path=DEFAULT_PATH, pdk_root=None):
     if trim["switch_l_um"] < SWITCH_MIN_L_UM:
         raise DesignError(f"{path}: trim.switch_l_um is below the {SWITCH_MIN_L_UM} um of nfet_01v8")
 
+    driver = values["driver"]
+    for kind in ("nfet", "pfet"):
+        if driver[f"output_{kind}_w_um"] / driver[f"output_{kind}_fingers"] < TRANSISTOR_MIN_W_UM:
+            raise DesignError(f"{path}: driver.output_{kind}_w_um over driver.output_{kind}_fingers gives "
+                              f"fingers below {TRANSISTOR_MIN_W_UM} um")
+    if driver["output_nfet_fingers"] > driver["output_pfet_fingers"]:
+        raise DesignError(f"{path}: driver.output_nfet_fingers is above driver.output_pfet_fingers; the "
+                          "nfets stand under the pfets' gates")
+
     for name in SWITCH_CELLS:
         size = values[name]
         for device in ("cascode", "switch"):
             where = f"{path}: {name}.{device}"
-            if size[f"{device}_w_um"] / size[f"{device}_fingers"] < MIN_FINGER_W_UM:
+            if size[f"{device}_w_um"] / size[f"{device}_fingers"] < TRANSISTOR_MIN_W_UM:
                 raise DesignError(f"{where}_w_um over {name}.{device}_fingers gives fingers below "
-                                  f"{MIN_FINGER_W_UM} um")
-            if size[f"{device}_l_um"] < MIN_L_UM:
-                raise DesignError(f"{where}_l_um is below the {MIN_L_UM} um of nfet_01v8")
+                                  f"{TRANSISTOR_MIN_W_UM} um")
+            if size[f"{device}_l_um"] < SWITCH_MIN_L_UM:
+                raise DesignError(f"{where}_l_um is below the {SWITCH_MIN_L_UM} um of nfet_01v8")
         # both ends of an even switch are its source, so M3 and M4 stand mirrored about the cascode
         if size["switch_fingers"] % 2:
             raise DesignError(f"{path}: {name}.switch_fingers is {size['switch_fingers']}, not an even number")
