@@ -98,7 +98,7 @@ def _switch(name):
     return builder
 
 
-SWITCH_PARTS = ["inverter", "latch", switch.GATE]
+SWITCH_PARTS = ["inverter", logic.DRIVER, switch.GATE]
 
 # cell name, builder, cells it places
 CELLS = {

@@ -1,5 +1,5 @@
 v {xschem version=3.4.5 file_version=1.2}
-T {written by veegrid.schematic.xschem from the cell description; do not edit} -160 960.0 0 0 0.3 0.3 {}
+T {written by veegrid.schematic.xschem from the cell description; do not edit} -160 660.0 0 0 0.3 0.3 {}
 G {}
 K {}
 V {}
@@ -42,23 +42,13 @@ C {lab_pin.sym} 640 300 0 0 {name=l18 lab=off}
 C {lab_pin.sym} 800 300 0 1 {name=l19 lab=on}
 C {lab_pin.sym} 720 250 1 0 {name=l20 lab=vddd}
 C {lab_pin.sym} 720 350 3 0 {name=l21 lab=vss}
-C {latch.sym} 1120 300 0 0 {name=Xlatch}
+C {driver.sym} 1120 300 0 0 {name=Xdriver}
 C {lab_pin.sym} 1040 290 0 0 {name=l22 lab=on}
 C {lab_pin.sym} 1040 310 0 0 {name=l23 lab=clk}
-C {lab_pin.sym} 1200 290 0 1 {name=l24 lab=q}
-C {lab_pin.sym} 1200 310 0 1 {name=l25 lab=qn}
+C {lab_pin.sym} 1200 290 0 1 {name=l24 lab=inp}
+C {lab_pin.sym} 1200 310 0 1 {name=l25 lab=inn}
 C {lab_pin.sym} 1120 240 1 0 {name=l26 lab=vddd}
 C {lab_pin.sym} 1120 360 3 0 {name=l27 lab=vss}
-C {inverter.sym} 720 600 0 0 {name=Xdrive_p}
-C {lab_pin.sym} 640 600 0 0 {name=l28 lab=qn}
-C {lab_pin.sym} 800 600 0 1 {name=l29 lab=inp}
-C {lab_pin.sym} 720 550 1 0 {name=l30 lab=vddd}
-C {lab_pin.sym} 720 650 3 0 {name=l31 lab=vss}
-C {inverter.sym} 1120 600 0 0 {name=Xdrive_n}
-C {lab_pin.sym} 1040 600 0 0 {name=l32 lab=q}
-C {lab_pin.sym} 1200 600 0 1 {name=l33 lab=inn}
-C {lab_pin.sym} 1120 550 1 0 {name=l34 lab=vddd}
-C {lab_pin.sym} 1120 650 3 0 {name=l35 lab=vss}
 C {opin.sym} 1360 -140 0 0 {name=p1 lab=outp}
 C {opin.sym} 1360 -100 0 0 {name=p2 lab=outn}
 C {iopin.sym} 1360 -60 0 0 {name=p3 lab=src}

@@ -1,5 +1,5 @@
 """Switch cells: the cascode and switch pair of one MSB cell or one binary bit, with the row-column
-gate, latch and driver that steer it."""
+gate and the synchronized driver that steer it."""
 
 from ..design import SWITCH_CELLS
 from ..layout import logic, route
@@ -9,7 +9,7 @@ from ..layout.row import CELL_MARGIN, DEVICE_GAP, RING_CLEARANCE, RING_WIDTH, TR
 from ..layout.rules import RULE, VIA1_DRAWN, VIA2_DRAWN, snap
 from ..layout.tcl import Box, Layout
 from ..netlist import NFET, PFET, Cell, Device, Instance, Port
-from .logic import RAILS
+from .logic import DRIVER, RAILS
 
 GATE = "aoi21"
 MSB = "switch_msb"
@@ -31,7 +31,7 @@ TRACK_END = 0.3
 CORE_MARGIN = 0.3
 ROUTE_LENGTH = 2.0
 
-# unit inverters in parallel on the latch's d: with clk high the latch is written through its pass
+# unit inverters in parallel on the driver's d: with clk high its latch is written through a pass
 # gate against the keeper's nfet, and one unit inverter loses that fight at ff_m40 and sf_27
 DATA_DRIVERS = 2
 
@@ -41,7 +41,6 @@ VIA1_LONG = 0.33
 VIA2_LONG = 0.37
 LEAD = VIA2_DRAWN + 2 * (RULE["m3.4"] - RULE["via2.4"])
 LEAD_STEP = 0.25
-OUTPUT_ACCESS_Y = 1.45
 ON_ACCESS_Y = 2.87
 OFF_LANE_Y = 0.8
 
@@ -112,11 +111,7 @@ def logic_instances(name):
 
 
 def driver():
-    """The synchronized driver's place in the row, with the driver's nets: d, clk, inp and inn. The
-    latch and two output inverters stand in for it, the one on qn driving inp as in the driver."""
-    return [("latch", "latch", {"d": "on", "clk": "clk", "q": "q", "qn": "qn"}),
-            ("drive_p", "inverter", {"a": "qn", "y": "inp"}),
-            ("drive_n", "inverter", {"a": "q", "y": "inn"})]
+    return [("driver", DRIVER, {"d": "on", "clk": "clk", "inp": "inp", "inn": "inn"})]
 
 
 def ports(name):
@@ -259,10 +254,10 @@ def logic_layout(name, layouts, origin, ring_inner, top):
     row.paint("m1", Box(x0 + width, rail.y0, rail.x1, rail.y1))
 
     # off from the gate's y track under to the inverters, and on from their outputs over to the
-    # latch's d track, so that the two lanes never meet
+    # driver's d track, so that the two lanes never meet
     half = VIA1_DRAWN / 2
     inverters = [f"invert_{index}" for index in range(DATA_DRIVERS)]
-    out, data = at("gate", "y"), at("latch", "d")
+    out, data = at("gate", "y"), at("driver", "d")
     start, low = (snap(out.x1 - 0.145), out.cy), y0 + OFF_LANE_Y
     _via1(row, *start)
     _lane(row, [start, (start[0], low)])
@@ -280,27 +275,20 @@ def logic_layout(name, layouts, origin, ring_inner, top):
 
     # clk up to the top edge
     leads = {}
-    clock = at("latch", "clk")
+    clock = at("driver", "clk")
     point = (snap(clock.x1 - 0.155), clock.cy)
     _stack(row, *point)
     leads["clk"] = point
 
-    # q and qn to the output inverters, on met2 lanes at the heights of their tracks
-    for source, inverter in (("qn", "drive_p"), ("q", "drive_n")):
-        track, pad = at("latch", source), at(inverter, "a")
-        start = (snap(track.x1 - 0.13), track.cy)
-        _via1(row, *start)
-        _stack(row, pad.cx, pad.cy, li=True, up=False)
-        _lane(row, [start, (pad.cx, track.cy), (pad.cx, pad.cy)])
-
-    # driver outputs down to met3 and out at the row's lower edge
+    # driver outputs from the middle of their tracks down in met3 and out at the row's lower edge
     outputs = {}
     outer = ring_inner.grow(RING_WIDTH)
-    for inverter, net in (("drive_p", "inp"), ("drive_n", "inn")):
-        strip = at(inverter, "y")
-        _stack(row, strip.cx, y0 + OUTPUT_ACCESS_Y, li=True)
-        row.paint("m3", Box(strip.cx - LEAD / 2, outer.y0, strip.cx + LEAD / 2, y0 + OUTPUT_ACCESS_Y))
-        outputs[net] = strip.cx
+    for net in ("inp", "inn"):
+        track = at("driver", net)
+        x = snap(track.cx)
+        _stack(row, x, track.cy)
+        row.paint("m3", Box(x - LEAD / 2, outer.y0, x + LEAD / 2, track.cy))
+        outputs[net] = x
 
     # the gate's inputs: leads spread apart in met2 and up in met3, or tied to the rails
     pads = {port: at("gate", port) for port in ("a1", "a2", "b")}
@@ -322,9 +310,8 @@ def logic_layout(name, layouts, origin, ring_inner, top):
     for point in leads.values():
         row.paint("m3", Box(point[0] - LEAD / 2, point[1] - VIA2_DRAWN / 2, point[0] + LEAD / 2, top))
 
-    # vddd up to the top edge in met2, over the latch
-    latch_x, latch = placed["latch"]
-    cx = snap(latch_x + latch.boundary.width / 2)
+    # vddd up to the top edge in met2, over the driver's latch
+    cx = snap(clock.cx)
     level = y0 + logic.ROW_HEIGHT - logic.RAIL / 2
     _via1(row, cx, level)
     strap = row.paint("m2", Box(cx - TRACK_WIDTH / 2, level - half, cx + TRACK_WIDTH / 2, top))
@@ -338,12 +325,13 @@ def row_width(name, layouts):
 
 
 def output_offsets(name, layouts):
-    """x of the inn and inp output strips from the row's left end."""
+    """x of the driver's inp and inn pins from the row's left end, where their leads go down."""
     found = {}
     x = 0.0
     for instance, cell, pins in logic_instances(name):
-        if cell == "inverter" and pins["y"] in ("inp", "inn"):
-            found[pins["y"]] = snap(x + _label(layouts[cell], "y").cx)
+        for port, net in pins.items():
+            if net in ("inp", "inn"):
+                found[net] = snap(x + snap(_label(layouts[cell], port).cx))
         x += layouts[cell].boundary.width
     return found
 
