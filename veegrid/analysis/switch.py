@@ -61,8 +61,10 @@ def bench_faults(corner, values, source_min_mv):
     return faults
 
 
+# the steps are long, so that the check holds the level that the open latch takes, and the
+# driver's deliberately slow falling output, which its own bench times, does not count against it
 WRITE_LEVELS = (0, 1, 0, 1)
-STEP_NS = 2.5
+STEP_NS = 10.0
 EDGE_NS = 0.1
 
 
@@ -88,7 +90,7 @@ def write_deck(header, netlists):
         for step in range(len(WRITE_LEVELS)):
             names.append(f"{cell}_inp_{step}")
             lines.append(f".meas tran {names[-1]} find v(x{cell}.inp) at={(step + 1) * STEP_NS - EDGE_NS:g}n")
-    lines += [".option method=gear", f".tran 10p {len(WRITE_LEVELS) * STEP_NS:g}n", ".end", ""]
+    lines += [".option method=gear", f".tran 50p {len(WRITE_LEVELS) * STEP_NS:g}n", ".end", ""]
     return "\n".join(lines), names
 
 
