@@ -25,7 +25,7 @@ about 1.5 minutes a variant. The study targets (`make driver-bench`, `make logic
 results. The switch cells and aoi21 add about 4 s of
 DRC a cell and under 1 s each of LVS, extraction and LEF, run one cell at a time on one core, and
 tests/test_switch.py about 16 s of pytest (measured on their branch, not in a clean-clone run).
-`make switch-study` is not in CI and took 58 s, its build included.
+`make switch-study` is not in CI and took 59 s, its build included.
 
 Every part that exists is far inside its line. The lines for the benches that do not exist
 yet stay estimates until their issues measure them. The sizing and mirror studies (`make

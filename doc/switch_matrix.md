@@ -5,9 +5,8 @@ cell holds its own row-column logic and the synchronized driver of its switch pa
 binary bits pass through logic of the same depth. The logic is built from four cells of
 veegrid's own, an inverter, a nand2, a nor2 and a latch, drawn on nfet_01v8 and pfet_01v8 by the
 library's device code. No standard cell is copied. The synchronized driver is built on the
-latch. The MSB and binary switch cells are built, with the latch and two inverters in the
-driver's place. The row and column decoders and the matrix that places the switch cells are not
-built yet.
+latch, and the MSB and binary switch cells place it. The row and column decoders and the matrix
+that places the switch cells are not built yet.
 
 ## Logic cells
 
@@ -92,7 +91,8 @@ including fs_27, where fast pfets fight the latch's slow pass gates.
 The latch is level-sensitive and transparent while clk is high. An input inverter makes dn from
 d, and two clocked nfet pass gates drive q from d and qn from dn into a cross-coupled inverter
 pair, which holds both while clk is low. With clk held high, q follows d and qn its complement,
-so the static bench can hold clk high and set each code through d.
+so the static bench can hold clk high and set each code through d. A 1 reaches q only if d is driven harder
+than one unit inverter drives it at ff_m40 and sf_27 (Switch cells, Logic).
 
 The latch is the front half of the thesis's synchronized driver. The driver is the latch followed
 by two inverters on q and qn in the same row on the shared rails (Synchronized driver). Those
@@ -323,29 +323,31 @@ the sizing file's.
 
 | cell | units | M2, W / L (um), fingers | M3 and M4, W / L (um), fingers | size (um) | area (um2) |
 |---|---|---|---|---|---|
-| switch_msb | 16 | 16 / 1.0, 4 | 32 / 0.15, 8 | 18.75 x 17.56 | 329.25 |
-| switch_bit0 | 1 | 1 / 1.0, 1 | 2 / 0.15, 2 | 14.175 x 14.56 | 206.39 |
-| switch_bit1 | 2 | 2 / 1.0, 1 | 4 / 0.15, 2 | 14.175 x 15.56 | 220.56 |
-| switch_bit2 | 4 | 4 / 1.0, 1 | 8 / 0.15, 2 | 14.175 x 17.56 | 248.91 |
-| switch_bit3 | 8 | 8 / 1.0, 2 | 16 / 0.15, 4 | 15.7 x 17.56 | 275.69 |
+| switch_msb | 16 | 16 / 1.0, 4 | 32 / 0.15, 8 | 22.0 x 17.56 | 386.32 |
+| switch_bit0 | 1 | 1 / 1.0, 1 | 2 / 0.15, 2 | 19.0 x 14.56 | 276.64 |
+| switch_bit1 | 2 | 2 / 1.0, 1 | 4 / 0.15, 2 | 19.0 x 15.56 | 295.64 |
+| switch_bit2 | 4 | 4 / 1.0, 1 | 8 / 0.15, 2 | 19.0 x 17.56 | 333.64 |
+| switch_bit3 | 8 | 8 / 1.0, 2 | 16 / 0.15, 4 | 19.0 x 17.56 | 333.64 |
 
 The areas are the figures of `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt`
-at commit e409dff, in which the five cells and aoi21 passed DRC, LVS, extraction, LEF and the
-comparison of their committed views.
+at commit 7819d4d, in which the five cells and aoi21 passed DRC, LVS, extraction, LEF and the
+comparison of their committed views. The logic row, 16.9 um long with the driver, sets the
+width of every cell.
 
 ### Logic
 
 An MSB cell in row i is on when row or (previous_row and column) is high, where row is row i's
 line of the row decoder and previous_row is row i-1's. The cell forms the complement, off, in
 one gate, aoi21, with row on b, previous_row on a1 and column on a2, and two unit inverters in
-parallel, invert_0 and invert_1, turn off into on. The latch takes on while clk is high. drive_p inverts qn into inp, the gate of
-M3, and drive_n inverts q into inn, the gate of M4, so inp follows on. A binary cell places the
+parallel, invert_0 and invert_1, turn off into on. The driver (Synchronized driver) takes on at d
+while clk is high and drives inp, the gate of M3, to the stored level and inn, the gate of M4, to
+its complement. A binary cell places the
 same gate and inverters with a2 tied to vddd, b tied to vss and its bit on a1, the pin that
 previous_row takes in the MSB cell. The bit therefore meets the same gates, pin and loads as the
 decoded MSB data, and the same delay.
 
-While clk is high the latch is written through its pass gate, and the inverters on d must pull d
-high against the keeper's nfet on the other side of that pass gate. A single unit inverter loses
+While clk is high the driver's latch is written through its pass gate, and the inverters on d
+must pull d high against the keeper's nfet on the other side of that pass gate. A single unit inverter loses
 that fight at ff_m40 and sf_27. There d stops near 0.78 V, the latch's input inverter does not
 switch, and q stays at 0.26 V. Two unit inverters in parallel write the open latch at all seven
 corners of the logic study.
@@ -365,15 +367,15 @@ aoi21 is a logic cell of its own, on the row height and rails of the others. The
 logic row are wired from above, and the input a of nand2 and both inputs of nor2 cannot be reached
 that way. An mcon on any of those pads puts its met1 0.01 um from the met1 of the cell's output,
 against the 0.14 um of m1.2. aoi21 puts each input pad under a met1 square on which a via1 lands.
-Its pad for b stands beside the crossing column of y, 0.13 um from the pad of a2, so the two pads
-are staggered in height, and the pfets are 1.05 um wide, the widest that leaves room for that.
+The pad of b, beside the crossing column of y, stands higher than those of a1 and a2, and the
+pfets are 1.05 um wide, which leaves room for that.
 The nfets are twice the unit inverter's for the series pair. The widths are in the [aoi21]
 section of design/dac10.toml. tests/test_switch.py holds its LVS netlist to its truth table with
 the switch model of the logic cells.
 
 | cell | function | devices, W / L in um | size (um) | area (um2) |
 |---|---|---|---|---|
-| aoi21 | y = not ((a1 and a2) or b) | MN1 and MN2 in series, and MN3, 0.84 / 0.15; MP1 and MP2 in parallel, in series with MP3, 1.05 / 0.15 | 2.14 x 4.80 | 10.272 |
+| aoi21 | y = not ((a1 and a2) or b) | MN1 and MN2 in series, and MN3, 0.84 / 0.15; MP1 and MP2 in parallel, in series with MP3, 1.05 / 0.15 | 2.20 x 4.80 | 10.56 |
 
 The same test holds the extracted switch cells to their function with clk high. switch_msb drives
 inp high and inn low for exactly the five of eight input codes in which row or (previous_row and
@@ -381,24 +383,26 @@ column) is high, and each binary cell drives inp to its bit. A table that swaps 
 column fails.
 
 The open latch is checked in ngspice. `make switch-study` holds clk high on every extracted cell,
-steps its row or data input through 0, 1, 0 and 1, 2.5 ns a step, and requires inp within 10 % of
-the supply from the rail of its level at the end of each step. It passes at the seven corners of
-the logic study at commit e409dff, and tests/test_switch.py runs it at ff_m40 and sf_27. Run on
+steps its row or data input through 0, 1, 0 and 1, 10 ns a step with the input changing halfway,
+and requires inp within 10 % of the supply from the rail of its level at the end of each step. It
+passes at the seven corners of the logic study at commit 23f81a2, and tests/test_switch.py runs it
+at ff_m40 and sf_27. The steps are long because the check holds the level that the latch takes,
+not the driver's speed. With 2.5 ns steps, at commit 7819d4d, the driver's deliberately slow
+falling output had not reached its level 1.15 ns after the input changed at ss_m40, ss_125 and
+fs_27 (inp at 0.83 V at ss_125 in switch_msb), and its timing is held by its own bench. Run on
 switch_bit1 and switch_bit2 as built at commit 123eb3e, with one inverter on d, the same check
 (`write_faults` of veegrid.analysis.switch) failed: both stayed low after each step to 1 at ff_m40
 and at sf_27. The other cells were not run in that state, but at that commit the DC bench below
 found switch_msb off at ff_m40, with d at 0.78 V. The test also drives the extracted latch from one and
 from two unit inverters at ff_m40, and only two write it.
 
-### Driver place
+### Driver
 
-The latch, drive_p and drive_n stand in the logic row where the synchronized driver goes, from the
-latch's left edge to the row's right end. Their nets there are the driver's ports: on to d, clk,
-and inp and inn out to the switches, with inp following d. The driver cell takes that place and
-those nets when it lands. The driver's front end is the same latch, so the two inverters on d
-serve it as well. The two output inverters are the unit inverter for now. In switch_msb each of them drives 32 um by
-0.15 um of switch gate, and the edges that gives are not measured here. The output inverters are
-sized with the driver.
+The driver cell stands at the right end of the logic row, where the latch and two inverters stood
+in for it until it was built. Its d takes on from the two inverters, its clk comes from the top
+edge, and inp and inn leave the middle of its output tracks on met3. Its own bench loads it with
+32 um by 0.15 um of MSB switch gate, the gate of switch_msb's M3 and M4, and switch_msb holds its
+output inverters as sized there. The binary cells place the same driver on smaller switches.
 
 ### Layout
 
@@ -413,14 +417,14 @@ sized with the driver.
 ![aoi21 layout](pictures/aoi21_layout.png) ![aoi21 schematic](pictures/aoi21_schematic.png)
 
 The pictures are from `python3 -m veegrid.pictures switch_msb switch_bit0 aoi21` at commit
-e409dff.
+7819d4d.
 
 The core places M3, M2 and M4 in one row in that order. Sources and drains join on met2 tracks
 above the row (outp, outn, src and tail, upwards), and each gate bar below the row takes one via
 at its device's centre. A p-tap guard ring surrounds the core, and a second one the logic row
 above it. The two rings stand 0.3 um apart, more than difftap.3, so that neither is drawn over the
-other's contacts, and met1 bridges the gap. The logic row abuts aoi21, invert_0, invert_1, the
-latch, drive_p and drive_n on shared rails. Its vss rail runs out to its ring at both ends, vddd leaves over the ring
+other's contacts, and met1 bridges the gap. The logic row abuts aoi21, invert_0, invert_1 and
+the driver on shared rails. Its vss rail runs out to its ring at both ends, vddd leaves over the ring
 in met2, and its nets run on short met2 lanes over the cells.
 
 vb2 enters at the bottom edge in the shielded route of veegrid.layout.route, with the sizes of the
@@ -429,7 +433,7 @@ there it drops 0.465 um bare onto the gate bar. design/structure.toml lists each
 (switch_msb_core and the like) with its [[shield]] entry, so the structure check holds the shield
 up to that edge, and both rings under its [[ring]] entry.
 
-inp and inn leave the driver on met3, jog sideways over the gap between the rings and come down
+inp and inn leave the middle of the driver's output tracks on met3, jog sideways over the gap between the rings and come down
 onto the gate bars of M3 and M4. The logic row is placed so that the two driver outputs stand
 equally far from M2's gate on either side, and below the jog the two lines are mirror images about
 it. No drive line runs beside vb2. vb2 drops between its side wires under M2, and the drive lines
@@ -446,13 +450,13 @@ within 5 % of the larger.
 
 | cell | inp to vb2 (fF) | inn to vb2 (fF) |
 |---|---|---|
-| switch_msb | 0.15964 | 0.15964 |
-| switch_bit0 | 0.04911 | 0.04911 |
-| switch_bit1 | 0.06173 | 0.06173 |
-| switch_bit2 | 0.08674 | 0.08674 |
-| switch_bit3 | 0.12769 | 0.12769 |
+| switch_msb | 0.13843 | 0.13854 |
+| switch_bit0 | 0.04849 | 0.04853 |
+| switch_bit1 | 0.06074 | 0.06078 |
+| switch_bit2 | 0.08526 | 0.08529 |
+| switch_bit3 | 0.11367 | 0.11374 |
 
-The figures are from `make switch-study` at commit e409dff and are kept in doc/switch_run.json,
+The figures are from `make switch-study` at commit 23f81a2 and are kept in doc/switch_run.json,
 which that command writes. `python3 -m veegrid.analysis.switch` reads them with
 veegrid.analysis.coupling.drive_coupling from the netlists of
 `signoff extract signoff/dac10_ci.toml CELL`, which keep Magic's coupling capacitors, and exits 1
@@ -481,7 +485,7 @@ The hand value is (gm3 + gmbs3) ro3 (gm2 + gmbs2) ro2 ro1, with ro1 one unit's o
 | ff_m40 | 61.04 | 54.48 | 1.12 | 375 | 234 | 273 | 157.7 |
 | ff_125 | 27.84 | 23.90 | 1.16 | 137 | 322 | 175 | 156.3 |
 
-The figures are from `make switch-study` at commit e409dff, kept in doc/switch_run.json. The two
+The figures are from `make switch-study` at commit 23f81a2, kept in doc/switch_run.json. The two
 ways of taking Rout agree within 0.01 % at every corner. The margins follow unit_cell's, as the
 sizing intends. M1 has its least margin at ff_125 (137 mV, against 134 mV in unit_cell), and M2
 at ss_m40 (106 mV, against 99 mV). The specification's rout row holds for unit_cell alone, and
@@ -499,7 +503,7 @@ specification reads it. It runs through `signoff sim` instead, in `make switch-s
 test.
 
 The bench was also run once outside CI at the crossings of signoff/dac10_crossings.toml
-(`signoff sim signoff/dac10_crossings.toml switch_rout` at commit e409dff). The crossings repeat
+(`signoff sim signoff/dac10_crossings.toml switch_rout` at commit 7819d4d). The crossings repeat
 the figures of ss_m40 and ff_125, and sf and fs lie between them.
 
 | corner | Rout (MOhm) | hand (MOhm) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |
@@ -511,8 +515,8 @@ the figures of ss_m40 and ff_125, and sf and fs lie between them.
 
 ### Open points
 
-- The latch and two unit inverters stand in for the synchronized driver, whose output inverters
-  must be sized for the switches' gates.
+- The driver's crossing and delay were measured by its own bench with an ideal tail, at three
+  corners. No transient of a whole switch cell, with its cascode and unit sources, has been run.
 - The bench feeds cc_mirror from bench currents, as the rout bench does, not from ref80u at its
   calibrated trim code.
 - The decoders and the matrix that places the cells against cs_array are not built, so the cells'
