@@ -272,3 +272,18 @@ dummy_ring and abut_cc_mirror, found rings that it passed.
        at least the latch's hold time at ff_m40
      - the transient of switch_matrix at ss_m40 and a hold check at the fast corners, step 6
        (decoders and switch matrix); open
+   * - P3
+     - with clk high, one unit inverter on the latch's d cannot write a 1 against the keeper at
+       ff_m40 and sf_27 (d stops near 0.78 V, q stays at 0.26 V), and the static bench relies
+       on the latch following d with clk high
+     - major
+     - the switch cells drive d from two unit inverters in parallel
+     - tests/test_switch.py (one inverter fails, two pass) and the open-latch check of `make
+       switch-study` at seven corners (issue 12); whatever drives d later must meet the same
+   * - P4
+     - input a of nand2 and both inputs of nor2 cannot be contacted from above, since an mcon on
+       their pads lands 0.01 um from the output's met1 against m1.2's 0.14 um
+     - minor
+     - the switch cells' row-column logic uses a new aoi21 cell
+     - DRC and LVS of aoi21 and the switch cells in `signoff run signoff/dac10_ci.toml`
+       (issue 12)
