@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, bias_decap, bias_route, cc_mirror, cs_array, logic, rings, switch, tiler, trim_ladder, unit_cell
+from .blocks import (abut, bias_decap, bias_route, cc_mirror, cs_array, decoder, logic, rings, switch, switch_matrix,
+                     tiler, trim_ladder, unit_cell)
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,6 +101,19 @@ def _switch(name):
 
 SWITCH_PARTS = ["inverter", logic.DRIVER, switch.GATE]
 
+
+def _switch_matrix(design, done, seg):
+    parts = {}
+    logic_cells = {cell: done[cell][1] for cell in SWITCH_PARTS}
+    for name in switch_matrix.switch_cells(seg):
+        _, drawn, placed = switch.layout(name, design, logic_cells)
+        parts[name] = switch_matrix.Part(name, drawn, {**logic_cells, **{child.name: child for child in placed}})
+    return (*switch_matrix.layout(design, seg, parts, done[decoder.NAME][1]), [])
+
+
+def _matrix_parts(seg):
+    return [decoder.NAME] + switch_matrix.switch_cells(seg)
+
 # cell name, builder, cells it places
 CELLS = {
     "unit_cell": (_unit_cell, []),
@@ -123,18 +137,24 @@ CELLS = {
     logic.DRIVER: (_logic(logic.DRIVER), []),
     switch.GATE: (_gate, []),
     **{name: (_switch(name), SWITCH_PARTS) for name in switch.NAMES},
+    switch_matrix.NAME: (_switch_matrix, _matrix_parts),
 }
 
 
-def order(names):
+def order(names, seg=None):
+    """names and the cells they place, each after the cells it places; a cell whose parts depend on
+    SEG takes them at seg, the sizing file's SEG when seg is None."""
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         raise BuildError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(CELLS)}")
     result = []
 
     def visit(name):
-        for below in CELLS[name][1]:
-            visit(below)
+        below = CELLS[name][1]
+        if callable(below):
+            below = below(design_file.load()["dac.thermometer_bits"] if seg is None else seg)
+        for part in below:
+            visit(part)
         if name not in result:
             result.append(name)
 
@@ -282,7 +302,7 @@ def describe(names, design, seg=None):
     seg = segmentation(design, seg)
     done = {}
     children = {}
-    for name in order(names):
+    for name in order(names, seg):
         builder, _ = CELLS[name]
         cell, drawn, placed = builder(design, done, seg)
         done[name] = (cell, drawn)

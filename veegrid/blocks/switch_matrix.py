@@ -31,6 +31,11 @@ def msb_pins(seg, row, column):
     }
 
 
+def switch_cells(seg):
+    _, _, binary = decoder.split(seg)
+    return [MSB] + [f"switch_bit{bit}" for bit in range(binary)]
+
+
 def ports(seg):
     _, _, binary = decoder.split(seg)
     return ([Port("outp", "out"), Port("outn", "out")]
