@@ -268,6 +268,26 @@ def test_core_not_placed_fails(tmp_path, capsys):
     assert "cell top places no core" in capsys.readouterr().err
 
 
+def test_list_of_cores_passes(tmp_path):
+    with_core(tmp_path / "top.gds")
+    listed = CORE.replace('core = "core"', 'core = ["core"]')
+    assert check(write_config(tmp_path / "structure.toml", listed), tmp_path) == OK
+
+
+def test_core_of_a_list_not_placed_fails(tmp_path, capsys):
+    with_core(tmp_path / "top.gds")
+    listed = CORE.replace('core = "core"', 'core = ["core", "other"]')
+    assert main(["--config", str(write_config(tmp_path / "structure.toml", listed)), "--gds-dir", str(tmp_path)]) == 2
+    assert "cell top places no other" in capsys.readouterr().err
+
+
+def test_empty_list_of_cores_fails(tmp_path, capsys):
+    with_core(tmp_path / "top.gds")
+    listed = CORE.replace('core = "core"', "core = []")
+    assert main(["--config", str(write_config(tmp_path / "structure.toml", listed)), "--gds-dir", str(tmp_path)]) == 2
+    assert "'core' must be a name or a list of names" in capsys.readouterr().err
+
+
 # input errors
 
 def test_missing_gds(tmp_path, capsys):

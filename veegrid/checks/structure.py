@@ -102,6 +102,9 @@ def load_config(path):
                     count = entry[key]
                     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
                         raise StructureError(f"{where}: 'rings' must be a whole number of at least 1")
+                elif key == "core" and table == "shield" and isinstance(entry[key], list):
+                    if not entry[key] or not all(isinstance(core, str) and core for core in entry[key]):
+                        raise StructureError(f"{where}: 'core' must be a name or a list of names")
                 elif not isinstance(entry[key], str) or not entry[key]:
                     raise StructureError(f"{where}: '{key}' must be a non-empty string")
             name = entry["cell"] if table == "ring" else (entry["cell"], entry["net"])
@@ -421,10 +424,10 @@ def shield_faults(layout, top, entry):
     # a named core is where the net is spread to its loads, so the shield is held only outside it
     inside = db.Region(top.bbox())
     core = entry.get("core")
-    if core is not None:
-        cores = core_boxes(layout, top, core)
+    for name in [core] if isinstance(core, str) else core or []:
+        cores = core_boxes(layout, top, name)
         if not cores:
-            raise StructureError(f"cell {cell} places no {core}")
+            raise StructureError(f"cell {cell} places no {name}")
         for box in cores:
             inside -= db.Region(box)
 
@@ -486,7 +489,8 @@ def check(config_path, gds_dir, cells=None):
         if kind == "ring":
             faults = cell_faults(layout, top, entry)
             rings = "guard ring" if entry["rings"] == 1 else f"{entry['rings']} guard rings"
-            around = f" around {entry['core']}" if "core" in entry else ""
+            cores = entry.get("core", [])
+            around = f" around {', '.join([cores] if isinstance(cores, str) else cores)}" if cores else ""
             passed = f"ok: {cell}: {rings}{around} tied to {entry['net']}"
         else:
             faults = shield_faults(layout, top, entry)
