@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, bias_decap, bias_route, cc_mirror, cs_array, logic, rings, switch, tiler, trim_ladder, unit_cell
+from .blocks import (abut, bias_decap, bias_route, cc_mirror, cs_array, decoder, logic, rings, switch, tiler,
+                     trim_ladder, unit_cell)
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,6 +101,12 @@ def _switch(name):
 
 SWITCH_PARTS = ["inverter", logic.DRIVER, switch.GATE]
 
+
+def _decoder(design, done, seg):
+    layouts = {name: done[name][1] for name in decoder.PARTS}
+    return decoder.describe(design, seg), decoder.layout(design, seg, layouts), []
+
+
 # cell name, builder, cells it places
 CELLS = {
     "unit_cell": (_unit_cell, []),
@@ -123,6 +130,7 @@ CELLS = {
     logic.DRIVER: (_logic(logic.DRIVER), []),
     switch.GATE: (_gate, []),
     **{name: (_switch(name), SWITCH_PARTS) for name in switch.NAMES},
+    decoder.NAME: (_decoder, decoder.PARTS),
 }
 
 

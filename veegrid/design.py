@@ -81,6 +81,7 @@ SCHEMA = {
         "output_pfet_fingers": int,
     },
     "aoi21": {"nfet_w_um": float, "pfet_w_um": float},
+    "decoder": {"line_inverters": int, "clock_line_inverters": int, "clock_root_inverters": int},
 }
 
 # one section a switch cell: its cascode M2 and its switch pair M3, M4
