@@ -94,6 +94,30 @@ def test_hierarchical_netlist(tmp_path):
     assert sorted(cells["nfet_pair"]["cards"]) == ["XM1", "XM2"]
 
 
+def placed_at(path):
+    return {line.split("name=")[1].rstrip("}"): tuple(line.split()[2:4])
+            for line in path.read_text().splitlines() if line.startswith("C {nfet_pair.sym}")}
+
+
+def test_placed_instances_stand_where_the_description_puts_them(tmp_path):
+    chain = pair_chain()
+    write([nfet_pair(), chain], tmp_path)
+    apart = placed_at(tmp_path / "pair_chain.sch")
+    assert apart["X1"][1] == apart["X2"][1] and apart["X1"][0] != apart["X2"][0]
+    chain.places = [(0, 1), (0, 0)]
+    write([chain], tmp_path)
+    stacked = placed_at(tmp_path / "pair_chain.sch")
+    assert stacked["X1"][0] == stacked["X2"][0] and float(stacked["X1"][1]) > float(stacked["X2"][1])
+
+
+def test_places_that_miss_an_instance_are_refused(tmp_path):
+    chain = pair_chain()
+    chain.places = [(0, 0)]
+    write_symbol(nfet_pair(), tmp_path)
+    with pytest.raises(ValueError, match="1 schematic places for 2 instances"):
+        write_schematic(chain, tmp_path)
+
+
 def test_symbol_pins_follow_port_order(tmp_path):
     cell = nfet_pair()
     text = write_symbol(cell, tmp_path).read_text()

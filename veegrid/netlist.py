@@ -65,6 +65,7 @@ class Cell:
     instances: list = field(default_factory=list)
     passives: list = field(default_factory=list)
     grid: int = 0    # devices per row of a plain labelled grid in the schematic; 0 draws stacks
+    places: list = field(default_factory=list)   # (column, row) of each instance in the schematic
 
     def port_names(self):
         return [port.name for port in self.ports]

@@ -207,10 +207,22 @@ def plan(design, seg):
     return Plan(seg, levels(seg), finish(seg), rows, lines, drivers)
 
 
+def _right_aligned(row):
+    """Clock rows stand at the right, level with the data rows' line drivers."""
+    return row.gates[0].form == "drive" and row.gates[0].column == 0
+
+
 def describe(design, seg):
-    instances = [Instance(gate.instance, gate.cell, dict(gate.pins))
-                 for row in plan(design, seg).rows for gate in row.gates]
-    return Cell(NAME, ports(seg), instances=instances)
+    """The cell, its instances drawn in the schematic row by row as the layout places them."""
+    rows = plan(design, seg).rows
+    widest = max(len(row.gates) + row.gates[0].column for row in rows)
+    instances, places = [], []
+    for index, row in enumerate(rows):
+        first = widest - len(row.gates) if _right_aligned(row) else row.gates[0].column
+        for offset, gate in enumerate(row.gates):
+            instances.append(Instance(gate.instance, gate.cell, dict(gate.pins)))
+            places.append((first + offset, len(rows) - 1 - index))
+    return Cell(NAME, ports(seg), instances=instances, places=places)
 
 
 # the layout: the plan's rows abut on shared rails, every other row upside down, inside one guard
@@ -270,21 +282,27 @@ class _Geometry:
 
 
 class _Drawing:
-    """One row of the layout: its cells and their wiring, in the cells' own y."""
+    """The block's layout as its rows are drawn: each row's cells and wiring are given in the cells'
+    own y, and the via2 on met3 lines and the pins are gathered for the whole block."""
 
-    def __init__(self, top, geometry, index):
-        self.top, self.geometry = top, geometry
-        self.y0 = index * logic.ROW_HEIGHT
+    def __init__(self, geometry, trunk):
+        self.top = Layout(NAME)
+        self.geometry, self.trunk = geometry, trunk
+        self.landings, self.pins = [], {}
+        self.start(0)
+
+    def start(self, index):
+        self.y0 = snap(index * logic.ROW_HEIGHT)
         self.flipped = index % 2 == 1
 
     def y(self, value):
         return snap(self.y0 + (logic.ROW_HEIGHT - value if self.flipped else value))
 
+    def place(self, gate, x):
+        self.top.place(gate.cell, gate.instance, x, self.y0, "v" if self.flipped else "0")
+
     def via1(self, x, y):
         _via1(self.top, x, self.y(y))
-
-    def via2(self, x, y):
-        _via2(self.top, x, self.y(y))
 
     def stack(self, x, y):
         _stack(self.top, x, self.y(y), li=True, up=False)
@@ -297,7 +315,7 @@ class _Drawing:
 
     def land(self, net, x, y):
         """A via2 from met2 up to the met3 line or trunk of net."""
-        self.via2(x, y)
+        _via2(self.top, x, self.y(y))
         self.landings.append((net, x, self.y(y)))
 
     def pin(self, net, side, x, y):
@@ -310,38 +328,45 @@ class _Drawing:
         self.lane([(x, y), (x, level)])
 
 
+def _draw_gate(drawing, gate, x):
+    """Wires an aoi21's inputs as its form asks; returns the path that a chain from the left takes
+    into it, or None, and its output point."""
+    pads = drawing.geometry.pads
+    a1, a2, b = (snap(x + pads[port].cx) for port in ("a1", "a2", "b"))
+    a1y, a2y, by = (pads[port].cy for port in ("a1", "a2", "b"))
+    if gate.form in ("and", "or", "first"):
+        drawing.via1(a1, a1y)
+        drawing.land(gate.pins["a1"], a1, a1y)
+    if gate.form in ("and", "first", "pad"):
+        drawing.tie(b, by, GROUND)
+    if gate.form in ("or", "first"):
+        drawing.tie(a2, a2y, SUPPLY)
+    if gate.form == "pad":
+        drawing.via1(a1, a1y)
+        drawing.lane([(a2, a2y), (a1, a1y)])
+    target = None
+    if gate.form in ("and", "pad"):
+        drawing.via1(a2, a2y)
+        target = [(a2, HIGH_LANE), (a2, a2y)]
+    elif gate.form == "or":
+        drawing.via1(b, by)
+        target = [(b, by)]
+    end = (snap(x + OUTPUT_OFFSET), pads["y"].cy)
+    drawing.via1(*end)
+    return target, end
+
+
 def _draw_row(drawing, row, places):
     """Places and wires the cells of row, from its source to its sink."""
     geometry = drawing.geometry
-    pads, a, out = geometry.pads, geometry.input, geometry.output
-    previous = None      # output point of the cell before, and whether it is low on an inverter
+    a, out = geometry.input, geometry.output
+    previous = None      # output point of the cell before, and whether it leaves an inverter low
     drives = []
     for gate, x in zip(row.gates, places):
-        drawing.top.place(gate.cell, gate.instance, x, drawing.y0, "v" if drawing.flipped else "0")
+        drawing.place(gate, x)
+        low = False
         if gate.cell == GATE:
-            a1, a2, b = (snap(x + pads[port].cx) for port in ("a1", "a2", "b"))
-            a1y, a2y, by = (pads[port].cy for port in ("a1", "a2", "b"))
-            if gate.form in ("and", "or", "first"):
-                drawing.via1(a1, a1y)
-                drawing.land(gate.pins["a1"], a1, a1y)
-            if gate.form in ("and", "first", "pad"):
-                drawing.tie(b, by, GROUND)
-            if gate.form in ("or", "first"):
-                drawing.tie(a2, a2y, SUPPLY)
-            if gate.form == "pad":
-                drawing.via1(a1, a1y)
-                drawing.lane([(a2, a2y), (a1, a1y)])
-            if gate.form in ("and", "pad"):
-                drawing.via1(a2, a2y)
-                target = [(a2, HIGH_LANE), (a2, a2y)]
-            elif gate.form == "or":
-                drawing.via1(b, by)
-                target = [(b, by)]
-            else:
-                target = None
-            end = (snap(x + OUTPUT_OFFSET), pads["y"].cy)
-            drawing.via1(*end)
-            low = False
+            target, end = _draw_gate(drawing, gate, x)
         else:
             ax = snap(x + a.cx)
             drawing.stack(ax, a.cy)
@@ -352,26 +377,25 @@ def _draw_row(drawing, row, places):
             if gate.form == "drive":
                 drives.append((ax, end[0]))
 
-        # the chain from the cell before, or the row's source into the first cell
-        if target is not None:
-            if previous is not None and not (gate.form == "drive" and len(drives) > 1):
-                (px, py), horizontal = previous
-                first = (target[0][0], py) if horizontal else (px, target[0][1])
-                drawing.lane([(px, py), first] + target)
-            elif previous is None:
-                _source(drawing, row, target)
+        # the chain from the cell before, or the row's source into the first cell; a low output
+        # runs under the next inverter's input pad, any other goes up or down to its target first
+        if previous is None:
+            _source(drawing, row, target)
+        elif target is not None and len(drives) < 2:
+            (px, py), under = previous
+            turn = (target[0][0], py) if under else (px, target[0][1])
+            drawing.lane([(px, py), turn] + target)
         previous = (end, low)
 
     # line drivers in parallel
     if drives:
-        ys = (a.cy, OUTPUT_HIGH)
-        drawing.lane([(drives[0][0], ys[0]), (drives[-1][0], ys[0])])
-        drawing.lane([(drives[0][1], ys[1]), (drives[-1][1], ys[1])])
+        drawing.lane([(drives[0][0], a.cy), (drives[-1][0], a.cy)])
+        drawing.lane([(drives[0][1], OUTPUT_HIGH), (drives[-1][1], OUTPUT_HIGH)])
     _sink(drawing, row, previous[0], drives)
 
 
 def _source(drawing, row, target):
-    if not row.source:
+    if not row.source or target is None:
         return
     kind, net = row.source
     x, y = target[0]
@@ -405,7 +429,7 @@ def _sink(drawing, row, end, drives):
 
 def _places(geometry, row):
     gates = row.gates
-    if gates[0].form == "drive" and gates[0].column == 0:
+    if _right_aligned(row):
         x = snap(geometry.width - len(gates) * geometry.inverter_width)
         found = []
         for _ in gates:
@@ -419,41 +443,41 @@ def _places(geometry, row):
     return found
 
 
+def _band(y, reach, boundary, count):
+    """From y - reach to y + reach, cut at the block's lower and upper edges."""
+    return (y - reach if boundary > 0 else y), (y + reach if boundary < count else y)
+
+
 def layout(design, seg, layouts):
     """The decoder's top cell, placing the inverter and aoi21 cells of layouts."""
     found = plan(design, seg)
     geometry = _Geometry(layouts, found)
-    cell_ports = ports(seg)
-    top = Layout(NAME)
     height = logic.ROW_HEIGHT
     count = len(found.rows)
-    total = snap(count * height)
 
     # the ring, the supply strap and the ground via at the right, and the cell's outer edge
     strap_x = snap(geometry.width + STRAP_GAP)
     ground_x = snap(strap_x + GROUND_GAP)
     inner = Box(-RING_CLEARANCE, -RING_CLEARANCE, snap(ground_x + EDGE_GAP + RING_CLEARANCE),
-                total + RING_CLEARANCE)
+                snap(count * height) + RING_CLEARANCE)
     outer = inner.grow(RING_WIDTH + CELL_MARGIN)
     clock_width = found.drivers["clock_line"] * geometry.inverter_width
-    trunk = snap(geometry.width - clock_width + geometry.input.cx)
-
-    landings, pins = [], {}
+    drawing = _Drawing(geometry, snap(geometry.width - clock_width + geometry.input.cx))
+    top = drawing.top
     for index, row in enumerate(found.rows):
-        drawing = _Drawing(top, geometry, index)
-        drawing.landings, drawing.pins, drawing.trunk = landings, pins, trunk
+        drawing.start(index)
         _draw_row(drawing, row, _places(geometry, row))
 
     # bit lines and the clock trunk in met3, each from its lowest via2 to its highest
     spans = {}
-    for net, x, y in landings:
+    for net, x, y in drawing.landings:
         low, high = spans.get((net, x), (y, y))
         spans[net, x] = (min(low, y), max(high, y))
-    nets = {}
+    lines = {}
     for (net, x), (low, high) in spans.items():
-        if net in nets:
-            raise ValueError(f"{NAME}: {net} lands at x {nets[net]} and at x {x}")
-        nets[net] = x
+        if net in lines:
+            raise ValueError(f"{NAME}: {net} lands at x {lines[net]} and at x {x}")
+        lines[net] = x
         top.paint("m3", Box(x - LEAD / 2, low - LEAD / 2, x + LEAD / 2, high + LEAD / 2))
 
     # rails across the block: vss into the ring at both ends, vddd to the strap at the right. The
@@ -462,18 +486,18 @@ def layout(design, seg, layouts):
     _ring(top, inner)
     supplies = []
     band = snap(geometry.inverter_band)
+    well = snap(height - logic.WELL_BOTTOM)
     for boundary in range(count + 1):
-        y = boundary * height
-        low = y - logic.RAIL if boundary > 0 else y
-        high = y + logic.RAIL if boundary < count else y
+        y = snap(boundary * height)
+        low, high = _band(y, logic.RAIL, boundary, count)
         if boundary % 2 == 0:
             top.paint("m1", Box(inner.x0 - 0.1, low, inner.x1 + 0.1, high))
-            top.paint("li", Box(0, y - band if boundary > 0 else y, geometry.width, y + band if boundary < count else y))
+            bottom, upper = _band(y, band, boundary, count)
+            top.paint("li", Box(0, bottom, geometry.width, upper))
         else:
             top.paint("m1", Box(0, low, strap_x + 0.2, high))
-            well = logic.ROW_HEIGHT - logic.WELL_BOTTOM
-            top.paint("nwell", Box(0, y - well if boundary > 0 else y, geometry.width,
-                                   y + well if boundary < count else y))
+            bottom, upper = _band(y, well, boundary, count)
+            top.paint("nwell", Box(0, bottom, geometry.width, upper))
             _via1(top, strap_x, y)
             _via2(top, strap_x, y)
             supplies.append(y)
@@ -483,7 +507,7 @@ def layout(design, seg, layouts):
 
     # pins: data and clk at the left edge, outputs and rails at the right, each on metal of its own
     shapes = {}
-    for net, (side, y, x) in pins.items():
+    for net, (side, y, x) in drawing.pins.items():
         if side == "left":
             shapes[net] = Box(outer.x0, y - PIN_WIDTH / 2, x, y + PIN_WIDTH / 2)
         else:
@@ -491,7 +515,7 @@ def layout(design, seg, layouts):
     half = RAIL_PIN_WIDTH / 2
     shapes[SUPPLY] = Box(strap_x - VIA2_DRAWN / 2, supplies[0] - half, outer.x1, supplies[0] + half)
     shapes[GROUND] = Box(ground_x - VIA1_DRAWN / 2, ground_y - half, outer.x1, ground_y + half)
-    for port in cell_ports:
+    for port in ports(seg):
         shape = top.paint("m2", shapes[port.name])
         width = shape.height
         if shape.x0 == outer.x0:

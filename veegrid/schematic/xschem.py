@@ -730,14 +730,18 @@ def write_schematic(cell, folder):
     if cell.instances:
         reach_x = max(abs(px) for pins in subcells.values() for px, _ in pins.values()) + 120
         reach_y = max(abs(py) for pins in subcells.values() for _, py in pins.values()) + 80
-        for index, instance in enumerate(cell.instances):
+        # two columns, unless the description places its instances
+        places = cell.places or [(index % 2, index // 2) for index in range(len(cell.instances))]
+        if len(places) != len(cell.instances):
+            raise ValueError(f"{cell.name}: {len(places)} schematic places for {len(cell.instances)} instances")
+        for instance, (column, row) in zip(cell.instances, places):
             _check_name("instance", instance.name)
             pins = subcells[instance.cell]
             if set(instance.pins) != set(pins):
                 raise ValueError(f"instance {instance.name}: pins {sorted(instance.pins)} "
                                  f"do not match {instance.cell}.sym {sorted(pins)}")
-            ix = right + reach_x + 2 * reach_x * (index % 2)
-            iy = 2 * reach_y * (index // 2)
+            ix = right + reach_x + 2 * reach_x * column
+            iy = 2 * reach_y * row
             # X prefix as in Cell.spice()
             sheet.lines.append(f"C {{{instance.cell}.sym}} {_num(ix)} {_num(iy)} 0 0 {{name=X{instance.name}}}")
             for pin, (px, py) in pins.items():
@@ -747,8 +751,9 @@ def write_schematic(cell, folder):
                     sheet.label((ix + px, iy + py), net, px > 0)
                 else:
                     sheet.label((ix + px, iy + py), net, False, rotation=3 if py > 0 else 1)
-        right += 4 * reach_x
-        bottom = max(bottom, 2 * reach_y * ((len(cell.instances) + 1) // 2))
+        columns = max(column for column, _ in cell.places) + 1 if cell.places else 2
+        right += 2 * reach_x * columns
+        bottom = max(bottom, 2 * reach_y * (max(row for _, row in places) + 1))
 
     _port_pins(sheet, cell, -160, right + 40)
     lines = [VERSION, f"T {{{BANNER}}} -160 {bottom + 60} 0 0 0.3 0.3 {{}}",
