@@ -69,7 +69,6 @@ class Row:
 
 @dataclass
 class Plan:
-    seg: int
     levels: int         # aoi21 on every data path
     finish: int         # inverter stages after the last aoi21, the line drivers included
     rows: list          # bottom to top
@@ -204,7 +203,7 @@ def plan(design, seg):
         found, group = _decoder(prefix, bits, seg, drivers)
         rows += found
         lines.update(group)
-    return Plan(seg, levels(seg), finish(seg), rows, lines, drivers)
+    return Plan(levels(seg), finish(seg), rows, lines, drivers)
 
 
 def _right_aligned(row):
