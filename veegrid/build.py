@@ -102,6 +102,11 @@ def _switch(name):
 SWITCH_PARTS = ["inverter", logic.DRIVER, switch.GATE]
 
 
+def _decoder(design, done, seg):
+    layouts = {name: done[name][1] for name in decoder.PARTS}
+    return decoder.describe(design, seg), decoder.layout(design, seg, layouts), []
+
+
 def _switch_matrix(design, done, seg):
     parts = {}
     logic_cells = {cell: done[cell][1] for cell in SWITCH_PARTS}
@@ -113,6 +118,7 @@ def _switch_matrix(design, done, seg):
 
 def _matrix_parts(seg):
     return [decoder.NAME] + switch_matrix.switch_cells(seg)
+
 
 # cell name, builder, cells it places
 CELLS = {
@@ -137,6 +143,7 @@ CELLS = {
     logic.DRIVER: (_logic(logic.DRIVER), []),
     switch.GATE: (_gate, []),
     **{name: (_switch(name), SWITCH_PARTS) for name in switch.NAMES},
+    decoder.NAME: (_decoder, decoder.PARTS),
     switch_matrix.NAME: (_switch_matrix, _matrix_parts),
 }
 
