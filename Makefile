@@ -4,7 +4,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants logic-study driver-bench switch-study clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants switch-variants switch-variant segmentation logic-study driver-bench switch-study clean
 
 all: views
 
@@ -80,6 +80,21 @@ seg-variants:
 	  signoff run signoff/dac10_ci.toml --only drc,lvs || exit 1; \
 	done
 	$(MAKE) views
+
+# switch_msb and the binary cells past switch_bit3 at SEG 4, 5 and 7: build, structure check, drc and
+# lvs; signoff checks only the cells that its design file lists, so switch_bit4 and switch_bit5 get
+# the build's drc and the structure check alone. The variant cells are removed from build/ after the
+# product's SEG is built again, so that update-views does not commit them
+switch-variants:
+	$(MAKE) switch-variant SEG=4 CELLS="switch_msb switch_bit4 switch_bit5"
+	$(MAKE) switch-variant SEG=5 CELLS="switch_msb switch_bit4"
+	$(MAKE) switch-variant SEG=7 CELLS="switch_msb"
+	$(MAKE) views
+	rm -f build/*/switch_bit4* build/*/switch_bit5*
+
+switch-variant: views
+	$(PYTHON) -m veegrid.checks.structure $(CELLS)
+	signoff run signoff/dac10_ci.toml --only drc,lvs -j $(WORKERS)
 
 # levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md)
 logic-study: views

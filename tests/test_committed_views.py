@@ -52,7 +52,7 @@ def test_committed_schematic_netlists_from_a_scratch_folder(tmp_path, monkeypatc
 
 
 def test_every_cell_has_a_committed_schematic():
-    assert sorted(path.stem for path in VIEWS.glob("*.sch")) == sorted(build.CELLS)
+    assert sorted(path.stem for path in VIEWS.glob("*.sch")) == sorted(build.every_cell(design.load()))
 
 
 def test_schematic_without_its_subcell_fails(tmp_path, monkeypatch):

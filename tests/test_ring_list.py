@@ -7,15 +7,19 @@ from veegrid.layout.tcl import Box, Layout
 
 @pytest.fixture(scope="module")
 def product():
-    done, children = build.describe(list(build.CELLS), design.load())
+    done, children = build.describe(build.every_cell(design.load()), design.load())
     layouts = {name: drawn for name, (_, drawn) in done.items()}
     for placed in children.values():
         layouts.update({child.name: child for child in placed})
     return layouts
 
 
+def product_cells():
+    return build.every_cell(design.load())
+
+
 def test_every_ringed_cell_is_listed_with_its_count(product):
-    build.check_ring_list(list(build.CELLS), product)
+    build.check_ring_list(list(product_cells()), product)
     counts = build.ring_counts(product)
     assert counts["cc_mirror"] == 1 and counts["abut_cc_mirror"] == 4 and counts["cc_mirror_core"] == 0
 
@@ -88,7 +92,7 @@ def shielded(name="bias_route", net="vb"):
 
 
 def test_every_shielded_cell_is_listed(product):
-    build.check_shield_list(list(build.CELLS), product)
+    build.check_shield_list(list(product_cells()), product)
     counts = build.shield_counts(product)
     assert counts["bias_route"] == 1 and counts["abut_bias_route"] == 2 and counts["unit_cell"] == 0
 

@@ -441,6 +441,10 @@ ENTRY = '[[ring]]\ncell = "top"\nnet = "vss"\n'
     (ENTRY + "rings = true\n", "'rings' must be a whole number"),
     (ENTRY + 'rings = 1\ncore = ""\n', "'core' must be a non-empty string"),
     (ENTRY + "rings = 1\n" + ENTRY + "rings = 1\n", "cell top is listed twice"),
+    (ENTRY + "rings = 1\nseg = [3, 4]\n", "'seg' must be a list of segmentations"),
+    (ENTRY + "rings = 1\nseg = []\n", "'seg' must be a list of segmentations"),
+    (ENTRY + 'rings = 1\nseg = ["4"]\n', "'seg' must be a list of segmentations"),
+    (ENTRY + "rings = 1\nseg = 4\n", "'seg' must be a list of segmentations"),
     ("ring = 3\n", "must be an array of tables"),
     ('[other]\ncell = "top"\n', "unknown key 'other'"),
 ])
@@ -470,3 +474,25 @@ def test_main_exit_status(tmp_path, capsys):
 
     assert main(arguments + ["top"]) == 0
     assert capsys.readouterr().out == "ok: top: guard ring around core tied to vss\n"
+
+
+# cells of some segmentations only
+
+def test_cell_of_other_segmentations_is_left_out_of_the_full_run_and_checked_when_named(tmp_path, capsys):
+    write_gds(tmp_path / "top.gds")
+    config = write_config(tmp_path / "structure.toml", text=ENTRY + 'rings = 1\ncore = "core"\n'
+                          + '[[ring]]\ncell = "variant"\nnet = "vss"\nrings = 1\nseg = [4, 5]\n')
+    assert [cell for cell, _, _ in check(config, tmp_path, seg=6)] == ["top"]
+    with pytest.raises(StructureError, match="no GDS for cell variant"):
+        check(config, tmp_path, seg=5)
+    with pytest.raises(StructureError, match="no GDS for cell variant"):
+        check(config, tmp_path, ["variant"], seg=6)
+    assert main(["--config", str(config), "--gds-dir", str(tmp_path), "--seg", "6"]) == 0
+    assert main(["--config", str(config), "--gds-dir", str(tmp_path), "--seg", "4"]) == 2
+
+
+@pytest.mark.parametrize("seg", [3, 8])
+def test_segmentation_outside_4_to_7_is_refused(tmp_path, seg):
+    write_gds(tmp_path / "top.gds")
+    with pytest.raises(StructureError, match=f"got {seg}"):
+        check(write_config(tmp_path / "structure.toml"), tmp_path, seg=seg)

@@ -30,6 +30,76 @@ def test_devices_are_the_unit_cells_widened_by_the_cells_units(product, name):
 
 def test_units_of_each_cell(product):
     assert [switch.units(name, product) for name in switch.NAMES] == [16, 1, 2, 4, 8]
+    assert [switch.units(switch.MSB, product, seg) for seg in (4, 5, 6, 7)] == [64, 32, 16, 8]
+    assert [switch.units(name, product) for name in ("switch_bit4", "switch_bit5")] == [16, 32]
+
+
+# sizes at every SEG
+
+@pytest.mark.parametrize("name", switch.NAMES)
+def test_the_rule_gives_exactly_the_sizing_files_tables(product, name):
+    assert switch.widest_finger(product) == 4.0
+    assert switch.widened(switch.units(name, product), product) == product.values[name]
+    assert switch.sizes(name, product) == product.values[name]
+
+
+# units: cascode W, fingers, switch W, fingers
+WIDENED = {
+    (4, "switch_msb"): (64.0, 16, 128.0, 32),
+    (4, "switch_bit4"): (16.0, 4, 32.0, 8),
+    (4, "switch_bit5"): (32.0, 8, 64.0, 16),
+    (5, "switch_msb"): (32.0, 8, 64.0, 16),
+    (5, "switch_bit4"): (16.0, 4, 32.0, 8),
+    (7, "switch_msb"): (8.0, 2, 16.0, 4),
+}
+
+
+@pytest.mark.parametrize("seg, name", list(WIDENED))
+def test_widths_at_other_segs(product, seg, name):
+    cascode_w, cascode_fingers, switch_w, switch_fingers = WIDENED[seg, name]
+    size = switch.sizes(name, product, seg)
+    assert size == {"cascode_w_um": cascode_w, "cascode_l_um": 1.0, "cascode_fingers": cascode_fingers,
+                    "switch_w_um": switch_w, "switch_l_um": 0.15, "switch_fingers": switch_fingers}
+    devices = {device.name: device for device in switch.describe(name, product, seg).devices}
+    assert (devices["M2"].w, devices["M2"].nf) == (cascode_w, cascode_fingers)
+    assert (devices["M3"].w, devices["M3"].nf) == (devices["M4"].w, devices["M4"].nf) == (switch_w, switch_fingers)
+
+
+def test_binary_cells_at_each_seg():
+    assert switch.names(4)[1:] == [f"switch_bit{bit}" for bit in range(6)]
+    assert switch.names(7) == ["switch_msb", "switch_bit0", "switch_bit1", "switch_bit2"]
+
+
+@pytest.mark.parametrize("width, fingers", [(2.0, 8), (2.01, 10), (1.99, 8)])
+def test_a_finger_just_past_the_widest_takes_two_more_switch_fingers(tmp_path, width, fingers):
+    path = tmp_path / "dac10.toml"
+    path.write_text(GOOD.replace("switch_w_um = 2.0\n", f"switch_w_um = {width}\n", 1))
+    copy = design.load(path)
+    assert copy["unit_cell.switch_w_um"] == width
+    assert switch.widened(16, copy)["switch_fingers"] == fingers
+
+
+@pytest.mark.parametrize("seg", [3, 8])
+def test_seg_outside_4_to_7_is_refused(product, seg):
+    with pytest.raises(ValueError, match=f"SEG must be one of 4, 5, 6, 7, got {seg}"):
+        switch.sizes(switch.MSB, product, seg)
+    with pytest.raises(ValueError, match=f"got {seg}"):
+        build.describe(["switch_msb"], product, seg=seg)
+
+
+@pytest.mark.parametrize("name, seg", [("switch_bit4", 6), ("switch_bit3", 7), ("switch_bit5", 5)])
+def test_cell_that_does_not_exist_at_the_seg_is_refused(product, name, seg):
+    with pytest.raises(build.BuildError, match=f"{name} does not exist at SEG {seg}; its switch cells are switch_msb, "):
+        build.describe([name], product, seg=seg)
+    with pytest.raises(ValueError, match=f"{name} does not exist at SEG {seg}"):
+        switch.sizes(name, product, seg)
+
+
+def test_make_builds_only_the_cells_of_its_seg(product):
+    assert "switch_bit4" not in build.every_cell(product)
+    assert "switch_bit3" in build.every_cell(product)
+    assert [name for name in build.every_cell(product, 4) if name.startswith("switch_bit")][-1] == "switch_bit5"
+    assert "switch_bit3" not in build.every_cell(product, 7)
 
 
 def refused(tmp_path, old, new, match):
@@ -60,9 +130,11 @@ def test_missing_switch_key_is_refused(tmp_path):
     refused(tmp_path, "cascode_fingers = 4\n", "", r"missing key switch_msb\.cascode_fingers")
 
 
-def test_msb_cell_is_refused_at_another_seg(product):
-    with pytest.raises(build.BuildError, match="sized for 16 units at SEG 6"):
-        build.describe(["switch_msb"], product, seg=5)
+def test_msb_cell_is_built_at_another_seg(product):
+    done, _ = build.describe(["switch_msb"], product, seg=5)
+    cell, _ = done["switch_msb"]
+    assert cell.name == "switch_msb"
+    assert {device.name: device.nf for device in cell.devices} == {"M2": 8, "M3": 16, "M4": 16}
 
 
 # function, from the LVS netlist of the gate and the extracted switch cells

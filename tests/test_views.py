@@ -16,14 +16,17 @@ TILE_PORTS = ["a", "vss"]
 TILE_EXTENTS = {"met1": (0, 0, 10, 10), "met2": (0, 0, 10, 10)}
 
 
+PRODUCT_CELLS = build.every_cell(design.load())
+
+
 @pytest.fixture(scope="module")
 def described():
-    return build.describe(list(build.CELLS), design.load())
+    return build.describe(PRODUCT_CELLS, design.load())
 
 
 # the built and committed views
 
-@pytest.mark.parametrize("name", list(build.CELLS))
+@pytest.mark.parametrize("name", PRODUCT_CELLS)
 def test_mag_symbol_and_subcircuit_share_the_port_order(name, described):
     done, _ = described
     cell, _ = done[name]

@@ -91,10 +91,10 @@ def _gate(design, done, seg):
 
 def _switch(name):
     def builder(design, done, seg):
-        if name == switch.MSB and seg != design["dac.thermometer_bits"]:
-            raise BuildError(f"{name} is sized for {switch.units(name, design)} units at SEG "
-                             f"{design['dac.thermometer_bits']}, not for SEG {seg}")
-        return switch.layout(name, design, {cell: done[cell][1] for cell in SWITCH_PARTS})
+        if name not in switch.names(seg):
+            raise BuildError(f"{name} does not exist at SEG {seg}; its switch cells are "
+                             f"{', '.join(switch.names(seg))}")
+        return switch.layout(name, design, {cell: done[cell][1] for cell in SWITCH_PARTS}, seg)
     return builder
 
 
@@ -122,8 +122,14 @@ CELLS = {
     "abut_logic": (_abut_logic, list(logic.NAMES)),
     logic.DRIVER: (_logic(logic.DRIVER), []),
     switch.GATE: (_gate, []),
-    **{name: (_switch(name), SWITCH_PARTS) for name in switch.NAMES},
+    **{name: (_switch(name), SWITCH_PARTS) for name in switch.ALL},
 }
+
+
+def every_cell(design, seg=None):
+    """Every cell that exists at seg, the sizing file's SEG unless given."""
+    present = switch.names(segmentation(design, seg))
+    return [name for name in CELLS if name not in switch.ALL or name in present]
 
 
 def order(names):
@@ -293,7 +299,7 @@ def describe(names, design, seg=None):
 def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layout"), structure_list=STRUCTURE_LIST,
           seg=None):
     design = design_file.load(design_path)
-    done, children = describe(names, design, seg)
+    done, children = describe(names or every_cell(design, seg), design, seg)
     layouts = {name: drawn for name, (_, drawn) in done.items()}
     for placed in children.values():
         layouts.update({child.name: child for child in placed})
@@ -327,7 +333,7 @@ def main(argv=None):
     parser.add_argument("--seg", type=int, help="thermometer bits of the array (default: the sizing file's)")
     args = parser.parse_args(argv)
     try:
-        build(args.cells or list(CELLS), args.design, args.views.split(","), seg=args.seg)
+        build(args.cells, args.design, args.views.split(","), seg=args.seg)
     except (BuildError, design_file.DesignError, RuntimeError, ValueError) as error:
         print(f"veegrid.build: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,9 @@
 """Switch cells: the cascode and switch pair of one MSB cell or one binary bit, with the row-column
 gate and the synchronized driver that steer it."""
 
-from ..design import SWITCH_CELLS
+import math
+
+from ..design import SWITCH_CELLS, TRANSISTOR_MIN_W_UM
 from ..layout import logic, route
 from ..layout.devices import mcon, nfet
 from ..layout.guard import label_tracks
@@ -9,11 +11,18 @@ from ..layout.row import CELL_MARGIN, DEVICE_GAP, RING_CLEARANCE, RING_WIDTH, TR
 from ..layout.rules import RULE, VIA1_DRAWN, VIA2_DRAWN, snap
 from ..layout.tcl import Box, Layout
 from ..netlist import NFET, PFET, Cell, Device, Instance, Port
+from . import tiler
 from .logic import DRIVER, RAILS
 
 GATE = "aoi21"
 MSB = "switch_msb"
+BITS = tiler.BITS
+DEVICES = ("cascode", "switch")
+
+# the cells that the sizing file sizes, and those of every SEG: the binary cells at SEG are
+# switch_bit0 to switch_bit{BITS - 1 - SEG}
 NAMES = SWITCH_CELLS
+ALL = (MSB,) + tuple(f"switch_bit{bit}" for bit in range(BITS - min(tiler.SEGMENTATIONS)))
 
 # the gate: the crossing column of y stands at the left, so b's pad is pushed 0.06 um towards a2's
 # and the two are staggered in y
@@ -52,11 +61,58 @@ RING_GAP = 0.3
 MET3_LEG = 0.75
 
 
-def units(name, design):
-    """Unit sources that the cell steers: 2^B for an MSB cell, 2^b for binary bit b."""
+def names(seg):
+    """The switch cells that exist at seg: switch_msb and one cell a binary bit."""
+    tiler.check_segmentation(seg)
+    return [MSB] + [f"switch_bit{bit}" for bit in range(BITS - seg)]
+
+
+def _segmentation(design, seg):
+    return design["dac.thermometer_bits"] if seg is None else seg
+
+
+def units(name, design, seg=None):
+    """Unit sources that the cell steers: 2^(N - SEG) for an MSB cell, 2^b for binary bit b."""
     if name == MSB:
-        return 1 << (design["dac.bits"] - design["dac.thermometer_bits"])
+        return 1 << (design["dac.bits"] - _segmentation(design, seg))
     return 1 << int(name.removeprefix("switch_bit"))
+
+
+def widest_finger(design):
+    """The widest finger of any device in the sizing file's switch tables."""
+    return max(design.values[name][f"{device}_w_um"] / design.values[name][f"{device}_fingers"]
+               for name in NAMES for device in DEVICES)
+
+
+def widened(count, design):
+    """M2, M3 and M4 of a cell of count units: the unit_cell's devices widened by count at the unit's
+    lengths, in the fewest fingers no wider than the sizing file's widest, an even number for the
+    switches."""
+    unit, widest = design.values["unit_cell"], widest_finger(design)
+    size = {}
+    for device in DEVICES:
+        width = count * unit[f"{device}_w_um"]
+        # rounded first, so that a width of exactly n fingers is not pushed to n + 1 by its last bit
+        fingers = max(1, math.ceil(round(width / widest, 9)))
+        if device == "switch":
+            fingers += fingers % 2
+        if width / fingers < TRANSISTOR_MIN_W_UM:
+            raise ValueError(f"{count} units give {device} fingers of {width / fingers:g} um, below "
+                             f"{TRANSISTOR_MIN_W_UM} um")
+        size.update({f"{device}_w_um": width, f"{device}_l_um": unit[f"{device}_l_um"],
+                     f"{device}_fingers": fingers})
+    return size
+
+
+def sizes(name, design, seg=None):
+    """The cell's table in the sizing file, which holds at the file's SEG, and otherwise the widened
+    unit."""
+    seg = _segmentation(design, seg)
+    if name not in names(seg):
+        raise ValueError(f"{name} does not exist at SEG {seg}, whose switch cells are {', '.join(names(seg))}")
+    if name in NAMES and (name != MSB or seg == design["dac.thermometer_bits"]):
+        return design.values[name]
+    return widened(units(name, design, seg), design)
 
 
 # the row-column gate
@@ -120,10 +176,10 @@ def ports(name):
             + [Port(net, "in") for net in inputs] + [Port("clk", "in")] + list(RAILS))
 
 
-def describe(name, design):
-    if name not in NAMES:
+def describe(name, design, seg=None):
+    if name not in ALL:
         raise ValueError(f"no switch cell {name}")
-    size = design.values[name]
+    size = sizes(name, design, seg)
     cascode = dict(model=NFET, w=size["cascode_w_um"], l=size["cascode_l_um"], nf=size["cascode_fingers"])
     switch = dict(model=NFET, w=size["switch_w_um"], l=size["switch_l_um"], nf=size["switch_fingers"])
     devices = [
@@ -338,11 +394,11 @@ def output_offsets(name, layouts):
 
 # the switch cell
 
-def layout(name, design, layouts):
+def layout(name, design, layouts, seg=None):
     """The cell's description, its top cell and the cells it places that must be drawn first.
 
     layouts holds the drawn logic cells."""
-    cell = describe(name, design)
+    cell = describe(name, design, seg)
     core = core_layout(cell, route.sizes(design).bias)
     _translate_core(core)
     label_tracks(cell, core)

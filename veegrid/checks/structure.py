@@ -10,11 +10,13 @@ import klayout.db as db
 DEFAULT_CONFIG = Path("design/structure.toml")
 DEFAULT_GDS_DIR = Path("build/gds")
 
-# required and optional keys of each table
+# required and optional keys of each table; seg lists the segmentations at which a cell exists,
+# and an entry without it stands at every one
 TABLES = {
-    "ring": (("cell", "net", "rings"), ("core",)),
-    "shield": (("cell", "net", "ground"), ("core",)),
+    "ring": (("cell", "net", "rings"), ("core", "seg")),
+    "shield": (("cell", "net", "ground"), ("core", "seg")),
 }
+SEGMENTATIONS = (4, 5, 6, 7)
 
 # largest distance, |dx| + |dy| in um, from any point of the ring's tap to a licon, and from
 # any point of the ring's li to an mcon
@@ -102,6 +104,12 @@ def load_config(path):
                     count = entry[key]
                     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
                         raise StructureError(f"{where}: 'rings' must be a whole number of at least 1")
+                elif key == "seg":
+                    segs = entry[key]
+                    if (not isinstance(segs, list) or not segs
+                            or not all(type(seg) is int and seg in SEGMENTATIONS for seg in segs)):
+                        raise StructureError(f"{where}: 'seg' must be a list of segmentations out of "
+                                             f"{', '.join(map(str, SEGMENTATIONS))}")
                 elif not isinstance(entry[key], str) or not entry[key]:
                     raise StructureError(f"{where}: '{key}' must be a non-empty string")
             name = entry["cell"] if table == "ring" else (entry["cell"], entry["net"])
@@ -465,9 +473,14 @@ def shield_faults(layout, top, entry):
     return [f"bias shield missing: {cell}: {text}" for text in missing] + faulty
 
 
-def check(config_path, gds_dir, cells=None):
+def check(config_path, gds_dir, cells=None, seg=None):
+    """Every listed cell, or those that exist at seg, or the named cells."""
     config = load_config(config_path)
     jobs = [("ring", entry) for entry in config["ring"]] + [("shield", entry) for entry in config["shield"]]
+    if seg is not None and seg not in SEGMENTATIONS:
+        raise StructureError(f"SEG must be one of {', '.join(map(str, SEGMENTATIONS))}, got {seg}")
+    if seg is not None and not cells:
+        jobs = [(kind, entry) for kind, entry in jobs if seg in entry.get("seg", SEGMENTATIONS)]
     if cells:
         listed = {entry["cell"] for _, entry in jobs}
         unknown = [name for name in cells if name not in listed]
@@ -498,19 +511,29 @@ def check(config_path, gds_dir, cells=None):
     return results
 
 
+def product_segmentation():
+    from .. import design
+    try:
+        return design.load()["dac.thermometer_bits"]
+    except design.DesignError as error:
+        raise StructureError(str(error)) from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m veegrid.checks.structure",
         description="Require closed, contacted p-tap guard rings, tied to their net, round every device, "
                     "and a vss shield round every shielded met2 wire.",
     )
-    parser.add_argument("cells", nargs="*", help="cells to check (default: every listed cell)")
+    parser.add_argument("cells", nargs="*", help="cells to check (default: every listed cell at SEG)")
     parser.add_argument("--config", type=Path, default=DEFAULT_CONFIG)
     parser.add_argument("--gds-dir", type=Path, default=DEFAULT_GDS_DIR)
+    parser.add_argument("--seg", type=int, help="segmentation of the build (default: the sizing file's)")
     args = parser.parse_args(argv)
 
     try:
-        results = check(args.config, args.gds_dir, args.cells)
+        seg = args.seg if args.seg is not None else product_segmentation()
+        results = check(args.config, args.gds_dir, args.cells, seg)
     except StructureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
