@@ -96,6 +96,16 @@ switch-variant: views
 	$(PYTHON) -m veegrid.checks.structure $(CELLS)
 	signoff run signoff/dac10_ci.toml --only drc,lvs -j $(WORKERS)
 
+# the segmentation sweep with the drawn logic row and the decoder block built at each SEG, against the
+# estimate of make sizing (doc/sizing.md); rewrites doc/segmentation_run.json and doc/segmentation_veegrid.png
+segmentation:
+	for seg in 4 5 6 7; do \
+	  $(MAKE) views SEG=$$seg CELLS=decoder && \
+	  $(PYTHON) -m veegrid.analysis.segmentation record --seg $$seg || exit 1; \
+	done
+	$(MAKE) views
+	$(PYTHON) -m veegrid.analysis.segmentation report --design $(DESIGN)
+
 # levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md)
 logic-study: views
 	$(PYTHON) -m veegrid.analysis.logic --json doc/logic_run.json

@@ -96,6 +96,7 @@ class SweepRow:
     inl_area: float
     dnl_area: float
     decode_area: float
+    bound: bool = False
 
     @property
     def analog_area(self):
@@ -104,6 +105,10 @@ class SweepRow:
     @property
     def total_area(self):
         return self.analog_area + self.decode_area
+
+
+def _inl_area(bits, dnl_unit_area, inl_lsb, dnl_lsb):
+    return dnl_unit_area * (inl_factor(bits) * _positive("DNL limit", dnl_lsb) / _positive("INL limit", inl_lsb)) ** 2
 
 
 def segmentation_sweep(bits, dnl_unit_area, decode_area, inl_lsb, dnl_lsb):
@@ -115,9 +120,7 @@ def segmentation_sweep(bits, dnl_unit_area, decode_area, inl_lsb, dnl_lsb):
     """
     dnl_unit_area = _positive("unit area", dnl_unit_area)
     decode_area = _positive("decoder area", decode_area)
-    inl_lsb = _positive("INL limit", inl_lsb)
-    dnl_lsb = _positive("DNL limit", dnl_lsb)
-    inl_area = dnl_unit_area * (inl_factor(bits) * dnl_lsb / inl_lsb) ** 2
+    inl_area = _inl_area(bits, dnl_unit_area, inl_lsb, dnl_lsb)
     return [
         SweepRow(m, inl_area, dnl_unit_area * dnl_count(bits, m), decode_area * 2 ** m)
         for m in range(bits + 1)
@@ -132,4 +135,40 @@ def least_total(rows):
     for row in rows[1:]:
         if row.total_area < best.total_area:
             best = row
+    return best
+
+
+def drawn_sweep(bits, dnl_unit_area, logic_area, decoder_areas, inl_lsb, dnl_lsb, segmentations=(4, 5, 6, 7)):
+    """The sweep with drawn areas: 2^M switch cells' logic of logic_area each and the decoder block of
+    decoder_areas[M], for every M of segmentations. The other rows hold the cells' logic alone and
+    are marked as lower bounds, since no decoder is drawn for them."""
+    dnl_unit_area = _positive("unit area", dnl_unit_area)
+    logic_area = _positive("logic area", logic_area)
+    if not isinstance(decoder_areas, dict):
+        raise SizingError(f"decoder areas must map M to an area, got {decoder_areas!r}")
+    unknown = sorted(set(decoder_areas) - set(segmentations), key=str)
+    if unknown:
+        raise SizingError(f"decoder area at M = {unknown[0]!r}, which is not one of "
+                          f"{', '.join(map(str, segmentations))}")
+    missing = [m for m in segmentations if m not in decoder_areas]
+    if missing:
+        raise SizingError(f"no decoder area at M = {', '.join(map(str, missing))}")
+    decoders = {m: _positive(f"decoder area at M = {m}", area) for m, area in decoder_areas.items()}
+    inl_area = _inl_area(bits, dnl_unit_area, inl_lsb, dnl_lsb)
+    return [
+        SweepRow(m, inl_area, dnl_unit_area * dnl_count(bits, m), logic_area * 2 ** m + decoders.get(m, 0.0),
+                 bound=m not in decoders)
+        for m in range(bits + 1)
+    ]
+
+
+def least_drawn(rows):
+    """The drawn row with the least total; a lower bound at or below it leaves the optimum undecided."""
+    drawn = [row for row in rows if not row.bound]
+    best = least_total(drawn)
+    for row in rows:
+        if row.bound and row.total_area <= best.total_area:
+            raise SizingError(f"undecided: M = {row.thermometer_bits} may need as little as "
+                              f"{row.total_area:.0f} um2 without its decoder, against {best.total_area:.0f} um2 "
+                              f"at M = {best.thermometer_bits}")
     return best

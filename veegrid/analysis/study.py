@@ -208,8 +208,8 @@ def report(design_path):
     decode = design["sizing.decode_inverters_per_cell"] * inverter
     own_rows = sizing.segmentation_sweep(bits, dnl_unit_area, decode, inl_limit, dnl_limit)
 
+    # doc/segmentation_veegrid.png is drawn from this record by veegrid.analysis.segmentation
     plot_sweep(thesis_rows, DOC / "segmentation_thesis.png", "thesis areas (A_unit 9.155 um2, A_decode 5 um2)")
-    plot_sweep(own_rows, DOC / "segmentation_veegrid.png", "veegrid drawn unit, estimated decoder")
 
     results = {
         "written_by": "python3 -m veegrid.analysis.study report (make sizing); do not edit",

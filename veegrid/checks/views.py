@@ -114,6 +114,7 @@ class Macro:
     pins: dict = field(default_factory=dict)          # name -> [(layer, rect)]
     obstructions: list = field(default_factory=list)  # [(layer, rect)]
     origin: tuple = (0.0, 0.0)
+    size: tuple = ()                                   # (width, height)
 
 
 def _numbers(words, count, where):
@@ -157,6 +158,10 @@ def read_lef(path):
             shapes.append((layer, tuple(_numbers(words[1:], 4, where))))
         elif keyword == "ORIGIN" and macro is not None:
             macro.origin = tuple(_numbers(words[1:], 2, where))
+        elif keyword == "SIZE" and macro is not None and pin is None:
+            if len(words) != 4 or words[2] != "BY":
+                raise ViewError(f"{where}: expected SIZE width BY height, found {' '.join(words)}")
+            macro.size = tuple(_numbers([words[1], words[3]], 2, where))
         elif keyword == "SYMMETRY" and macro is not None:
             macro.symmetry = tuple(words[1:])
         elif keyword == "END" and words[1:] == ["LIBRARY"] and macro is None:
