@@ -25,27 +25,30 @@ def plot_sweep(rows, path, title):
 
 
 def plot_drawn_sweep(estimate, drawn, path, title, generator):
-    """The estimate sweep against the drawn one, in um2; the drawn rows without a decoder are lower
-    bounds and are drawn open."""
+    """The estimate sweep against the drawn one, in um2; drawn rows without a decoder are lower
+    bounds, marked open."""
     bits = max(row.thermometer_bits for row in estimate)
-    percent = [100 * row.thermometer_bits / bits for row in estimate]
+
+    def percent(rows):
+        return [100 * row.thermometer_bits / bits for row in rows]
+
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.semilogy(percent, [row.analog_area for row in estimate], "o-", color="tab:blue",
+    axes.semilogy(percent(estimate), [row.analog_area for row in estimate], "o-", color="tab:blue",
                   label="analog (INL and DNL bounds)")
-    axes.semilogy(percent, [row.decode_area for row in estimate], "s--", color="tab:orange", alpha=0.6,
+    axes.semilogy(percent(estimate), [row.decode_area for row in estimate], "s--", color="tab:orange", alpha=0.5,
                   label="logic, estimated")
-    axes.semilogy(percent, [row.total_area for row in estimate], "^--", color="tab:green", alpha=0.6,
+    axes.semilogy(percent(estimate), [row.total_area for row in estimate], "^--", color="tab:green", alpha=0.5,
                   label="total, estimated")
-    for rows, marker, colour, label in ((drawn, "s", "tab:orange", "logic and decoder, drawn"),
-                                        (drawn, "^", "tab:green", "total, drawn")):
-        key = (lambda row: row.decode_area) if marker == "s" else (lambda row: row.total_area)
-        axes.semilogy(percent, [key(row) for row in rows], "-", color=colour)
-        closed = [row for row in rows if not row.bound]
-        axes.semilogy([100 * row.thermometer_bits / bits for row in closed], [key(row) for row in closed], marker,
-                      color=colour, label=label)
-        open_rows = [row for row in rows if row.bound]
-        axes.semilogy([100 * row.thermometer_bits / bits for row in open_rows], [key(row) for row in open_rows],
-                      marker, color=colour, markerfacecolor="none")
+
+    closed = [row for row in drawn if not row.bound]
+    bounds = [row for row in drawn if row.bound]
+    for area, marker, colour, label in ((lambda row: row.decode_area, "s", "tab:orange", "logic row and decoder"),
+                                        (lambda row: row.total_area, "^", "tab:green", "total")):
+        axes.semilogy(percent(drawn), [area(row) for row in drawn], "-", color=colour)
+        axes.semilogy(percent(closed), [area(row) for row in closed], marker, color=colour, label=label)
+        axes.semilogy(percent(bounds), [area(row) for row in bounds], marker, color=colour, markerfacecolor="none")
+    axes.plot([], [], "o", color="grey", markerfacecolor="none", label="no decoder built, a lower bound")
+
     axes.set_xlabel("segmentation (%)")
     axes.set_ylabel("area (um2)")
     axes.set_title(title, fontsize=10)

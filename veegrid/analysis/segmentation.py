@@ -235,11 +235,16 @@ def report(design_path=design_file.DEFAULT_PATH, estimate_missing=False, lef_dir
     Path(run_path).write_text(json.dumps(result, indent=1) + "\n")
 
     from .figures_plot import plot_drawn_sweep
-    drawn_all = all(source.startswith("drawn") for _, source in areas.values())
-    plot_drawn_sweep(estimate_rows, rows, figure,
-                     "drawn logic row, " + ("drawn decoders" if drawn_all else "decoders partly or all estimated"),
-                     GENERATOR)
+    plot_drawn_sweep(estimate_rows, rows, figure, f"drawn logic row; decoder {decoder_status(areas)}", GENERATOR)
     return result
+
+
+def decoder_status(areas):
+    """Which SEG have a drawn decoder and which an estimated one, in words."""
+    groups = {}
+    for seg, (_, source) in sorted(areas.items()):
+        groups.setdefault(source.split(",")[0], []).append(str(seg))
+    return ", ".join(f"{kind} at SEG {', '.join(segs)}" for kind, segs in groups.items())
 
 
 def main(argv=None):
