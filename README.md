@@ -15,9 +15,10 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make full` | the whole specification table, nine corners with 40 mismatch samples at each |
 | `make update-views` | copies the rebuilt schematics and LEF over the committed ones in xschem/ and lef/ |
 | `make CELLS="unit_cell"` | builds only the named cells and the cells they place |
-| `make SEG=5` | builds cs_array for 5 thermometer bits; SEG is 4 to 7, and the sizing file's dac.thermometer_bits without it |
+| `make SEG=5` | builds every cell at 5 thermometer bits, cs_array, the decoder, switch_msb and switch_bit0 to switch_bit4 among them; SEG is 4 to 7, and the sizing file's dac.thermometer_bits without it |
 | `make vss-drop` | extracts cs_array and finds its vss drop at full scale (doc/cs_array.md); rewrites doc/cs_array_run.json |
-| `make sizing` | mismatch fit, unit sizing, unit_cell spread and segmentation sweep (doc/sizing.md); rewrites the unit's size in design/dac10.toml |
+| `make sizing` | mismatch fit, unit sizing, unit_cell spread and segmentation sweep with the estimated decoder (doc/sizing.md); rewrites the unit's size in design/dac10.toml |
+| `make segmentation` | the segmentation sweep with the drawn logic row and the decoder built at SEG 4 to 7 (doc/sizing.md); rewrites doc/segmentation_run.json and its figure |
 | `make mirror-study` | mismatch of the extracted cc_mirror against one unit_cell (doc/primitives.md) |
 | `make pictures` | builds the views, then draws a layout and a schematic PNG of each primitive into doc/pictures |
 | `make shield-study` | coupling from a met2 wire beside bias_route to Vb, with and without the shield (doc/primitives.md) |
@@ -25,6 +26,7 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make logic-study` | levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md) |
 | `make driver-bench` | crossing point, delay and skew of the extracted driver under an MSB switch pair at three corners (doc/switch_matrix.md); rewrites doc/driver_run.json |
 | `make switch-study` | drive coupling into vb2 of the extracted switch cells, their open latches written at seven corners, and switch_msb's margins and output resistance at the five corners of the CI form (doc/switch_matrix.md); rewrites doc/switch_run.json |
+| `make switch-variants` | switch_msb, switch_bit4 and switch_bit5 at SEG 4, 5 and 7 through the structure check and signoff's drc and lvs, then SEG 6 again (doc/switch_matrix.md) |
 
 `make check` also runs the structure check, `python3 -m veegrid.checks.structure`, which
 requires a closed, contacted p-tap guard ring, tied to vss, round every device of each cell

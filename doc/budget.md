@@ -20,7 +20,11 @@ the seconds of each check, which run side by side. The build's time is what rema
 
 The SEG variants are not in CI. `make seg-variants` took 4 min 25 s on this machine for SEG 4, 5
 and 7 (build, array check, extraction, count of units and signoff's drc and lvs of every cell),
-about 1.5 minutes a variant. The study targets (`make driver-bench`, `make logic-study`,
+about 1.5 minutes a variant. `make switch-variants` took 230 s at commit 561cfaa for switch_msb
+at SEG 4, 5 and 7 and switch_bit4 and switch_bit5, about 65 s a variant. Nearly all of it is
+signoff's drc and lvs of every listed cell (drc 49 to 53 s and lvs 56 to 58 s, side by side with
+`-j 2`), and the rebuild of SEG 6 takes about 30 s. `make segmentation`, which builds the decoder
+at four SEG and rebuilds SEG 6, took 59 s at commit d1c7311. The study targets (`make driver-bench`, `make logic-study`,
 `make vss-drop`, `make reference-probe`) are not in CI either, and CI checks their committed
 results. The switch cells and aoi21 add about 4 s of
 DRC a cell and under 1 s each of LVS, extraction and LEF, run one cell at a time on one core, and

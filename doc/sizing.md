@@ -3,9 +3,10 @@
 The LSB current source M1 is sized from the random mismatch of the PDK's nfet_01v8, following
 the thesis's equations 3.1 to 3.5, and the segmentation is checked with the area sweep of its
 section 3.4. `make sizing` runs the whole study and rewrites the unit's W and L and the
-mismatch constants in design/dac10.toml. Every figure below is from `make sizing` at commit
-58c2e26, whose results are committed in doc/sizing_run.json and the two plots, all three written
-by `python3 -m veegrid.analysis.study report`.
+mismatch constants in design/dac10.toml. Every figure below, except those of Segmentation with
+the drawn logic, is from `make sizing` at commit 58c2e26, whose results are committed in
+doc/sizing_run.json and doc/segmentation_thesis.png, both written by
+`python3 -m veegrid.analysis.study report`.
 
 ## Yield constant
 
@@ -106,14 +107,52 @@ least total moves to M = 3 (30 %), so figure 3.8 is reproduced only with the loo
 
 For veegrid the area per unit is the extent of one M1 as the device code draws it, with the
 row's 0.6 um device gap, 18.39 um2. Scaled from the unit's spread to the DNL bound, A_unit is
-73.6 um2. The decoder area per thermometer cell is an estimate of 8 minimum-inverter equivalents
-(the row-column logic and the synchronized latch and driver, 16 transistors counted in pairs)
-times 11.21 um2, the area of an nfet of 0.42/0.15 and a pfet of 0.84/0.15 drawn by Magic's
-generator with its guard rings, so 89.7 um2 a cell. The least total is again at M = 5 (50 %,
-doc/segmentation_veegrid.png). At this estimate the product's M = 6 needs 10,449 um2 against
-7,578 um2 at M = 5.
+73.6 um2. The sizing study estimated the decoder area per thermometer cell as 8 minimum-inverter
+equivalents (the row-column logic and the synchronized latch and driver, 16 transistors counted
+in pairs) times 11.21 um2, the area of an nfet of 0.42/0.15 and a pfet of 0.84/0.15 drawn by
+Magic's generator with its guard rings, so 89.7 um2 a cell. With that estimate the least total
+is again at M = 5 (50 %), and the product's M = 6 needs 10,449 um2 against 7,578 um2 at M = 5.
 
-The decoder area is an estimate until the logic cells are drawn. The inverter with a guard
-ring round each device is larger than a cell in a shared row, so the estimate favours fewer
-thermometer bits. The sweep is re-run with the drawn logic cells, and the pending list keeps the
-row veegrid:sizing:segmentation until then.
+### With the drawn logic
+
+The sweep was re-run with the drawn cells. Each thermometer cell's logic is the logic row of
+switch_msb, which holds aoi21, two unit inverters and the driver in 16.90 um by 4.80 um, or
+81.12 um2, read from the SIZE of each cell's LEF. The decoder block (cell decoder) is built at
+SEG 4 to 7, and its area is the SIZE of its LEF at each SEG. The LEF must carry exactly the
+decoder's ports of that SEG, so a block left over from another SEG is refused. Each M from 4 to 7
+takes 2^M logic rows, as the thesis counts its cells, and one decoder block. No decoder is built
+at the other M, so their rows hold the logic alone and are lower bounds.
+
+| M | decoder block (um2) | decoder per cell (um2) | analog (um2) | logic and decoder (um2) | total (um2) | total with the estimate (um2) |
+|---|---|---|---|---|---|---|
+| 4 | 1,394 | 87.1 | 9,351 | 2,692 | 12,042 | 10,786 |
+| 5 | 2,016 | 63.0 | 4,708 | 4,612 | 9,320 | 7,578 |
+| 6 | 2,281 | 35.6 | 4,708 | 7,473 | 12,180 | 10,449 |
+| 7 | 4,159 | 32.5 | 4,708 | 14,543 | 19,250 | 16,190 |
+
+The least total stays at M = 5 (50 %). The drawn logic row is 10 % smaller than the estimate's
+89.7 um2 a cell, but the decoder block, which the estimate left out, adds 32.5 to 87.1 um2 a cell,
+so every drawn total lies 1,256 to 3,060 um2 above the estimated one. The next best is M = 4, at
+12,042 um2 or 2,723 um2 above M = 5, and the product's M = 6 needs 2,860 um2 more than M = 5,
+against 2,871 um2 with the estimate. The lower bounds at M = 3 (19,424 um2) and M = 8
+(25,474 um2) lie far above the least total, so no decoder at those M could move the optimum.
+The sweep counts the logic and the decoders alone, as the thesis does, and leaves out the switch
+pairs, the cascodes, the binary cells and the wiring of the matrix.
+
+The figures are from `make segmentation` at commit d1c7311 and are kept in
+doc/segmentation_run.json. The figure below is drawn by
+`python3 -m veegrid.analysis.segmentation report`, which that command runs, with the estimate
+dashed and the rows without a decoder open.
+
+![segmentation sweep with the drawn logic](segmentation_veegrid.png)
+
+`make segmentation` builds the decoder at each SEG, records its area, builds SEG 6 again and
+writes the report. The report fails on a missing or garbled LEF or record, on a sizing record
+whose estimate sweep does not follow from its areas, and when a lower bound is not above the
+least drawn total, since the optimum is then undecided. With `--estimate-missing` it estimates
+the decoder at a SEG that has no record as two nand2 for each of its output lines, and marks that
+SEG as estimated. Before the decoder was drawn, that report at commit 96e10f4 estimated the blocks
+at 264 to 653 um2 and also found M = 5. The drawn blocks are 5.3 to 6.4 times that estimate.
+tests/test_segmentation.py checks a sweep by hand, decoder areas that favour M = 4 or M = 5 in
+either order, a lower bound just above and at the least total, and missing or garbled areas,
+LEF files, records and sizing records.

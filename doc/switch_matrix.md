@@ -318,8 +318,7 @@ cell. The switches have an even number of fingers, so both ends of each switch a
 M3 and M4 are mirror images about M2. The sizes are in the [switch_msb] and [switch_bit0] to
 [switch_bit3] sections of design/dac10.toml. Besides the refusals that every key has, the build
 refuses an odd number of switch fingers, a finger narrower than 0.42 um (difftap.2) and a length
-under 0.15 um. switch_msb is sized for 16 units, so the build refuses it at any SEG other than
-the sizing file's.
+under 0.15 um. The table gives the cells at the product's SEG of 6.
 
 | cell | units | M2, W / L (um), fingers | M3 and M4, W / L (um), fingers | size (um) | area (um2) |
 |---|---|---|---|---|---|
@@ -333,6 +332,57 @@ The areas are the figures of `signoff run signoff/dac10_ci.toml --only drc,lvs,p
 at commit 7819d4d, in which the five cells and aoi21 passed DRC, LVS, extraction, LEF and the
 comparison of their committed views. The logic row, 16.9 um long with the driver, sets the
 width of every cell.
+
+### Other segmentations
+
+An MSB cell steers 2^(10 - SEG) units, and the binary cells at a SEG are switch_bit0 to
+switch_bit(9 - SEG). switch_msb keeps its name at every SEG. At the sizing file's SEG it takes
+its [switch_msb] table, and at any other SEG its devices follow from the unit by the rule that
+every table of the sizing file follows. Each width is the unit_cell's width times the cell's
+units, at the unit's length, in the fewest fingers no wider than the widest finger of the
+tables (4 um), and the switches take an even number. switch_bit4 and switch_bit5 have no table
+and are sized by the same rule. tests/test_switch.py holds the rule to every table, so it gives
+exactly [switch_msb] at SEG 6. The build refuses a SEG outside 4 to 7, and a cell that does not
+exist at the SEG (switch_bit4 at SEG 6, switch_bit3 at SEG 7) with a message that lists the
+switch cells of that SEG. `make` builds only the cells of its SEG.
+
+| SEG | cell | units | M2, W / L (um), fingers | M3 and M4, W / L (um), fingers | size (um) | area (um2) |
+|---|---|---|---|---|---|---|
+| 4 | switch_msb | 64 | 64 / 1.0, 16 | 128 / 0.15, 32 | 53.28 x 17.56 | 935.60 |
+| 5 | switch_msb | 32 | 32 / 1.0, 8 | 64 / 0.15, 16 | 28.88 x 17.56 | 507.13 |
+| 7 | switch_msb | 8 | 8 / 1.0, 2 | 16 / 0.15, 4 | 19.0 x 17.56 | 333.64 |
+| 4 and 5 | switch_bit4 | 16 | 16 / 1.0, 4 | 32 / 0.15, 8 | 22.0 x 17.56 | 386.32 |
+| 4 | switch_bit5 | 32 | 32 / 1.0, 8 | 64 / 0.15, 16 | 28.88 x 17.56 | 507.13 |
+
+design/structure.toml gives switch_bit3, switch_bit4 and switch_bit5 the segmentations at which
+they exist (seg), and the structure check's full run leaves out a cell that does not exist at its
+SEG, the sizing file's unless `--seg` is given. A cell named on the command line is always checked.
+
+`make switch-variants` builds switch_msb and the binary cells past switch_bit3 at SEG 4, 5 and 7,
+runs the structure check on them and `signoff run signoff/dac10_ci.toml --only drc,lvs`, then
+builds SEG 6 again and removes switch_bit4 and switch_bit5 from build/. signoff checks only the
+cells that its design file lists, which are those of SEG 6. Each run therefore checks switch_msb
+as built at its SEG, and every other listed cell as built at SEG 6, switch_bit3 included at SEG 7,
+where it does not exist. signoff does not check switch_bit4 and switch_bit5, and
+`signoff extract` refuses them ("is not in library.cells and has no [[cell]] entry"). They were
+checked by hand at commit 28109a7 instead, with the kit's KLayout deck (sky130A_mr.drc) and
+Magic's drc(full) style on the flattened GDS, and with a flat Magic extraction matched by netgen
+with the kit's sky130A_setup.tcl against the build's netlist. The same hand commands pass
+switch_msb at SEG 4, which signoff passes too, and report a property error when the schematic's
+switches are narrowed from 32 um to 24 um.
+
+| SEG | cells built | structure check | signoff drc of switch_msb | signoff lvs of switch_msb | switch_bit4 and switch_bit5 by hand |
+|---|---|---|---|---|---|
+| 4 | switch_msb, switch_bit4, switch_bit5 | pass | pass | pass, 39 devices and 10 ports | drc clean in both decks, lvs match, 23 devices each |
+| 5 | switch_msb, switch_bit4 | pass | pass | pass, 39 devices and 10 ports | drc clean in both decks, lvs match |
+| 7 | switch_msb | pass | pass | pass, 39 devices and 10 ports | |
+
+The signoff figures are from `make switch-variants` at commit 561cfaa, 230 s in all, and match
+those of the same commands run one SEG at a time at commit 28109a7. At every SEG, lvs is open only
+for the four cells without devices that the pending list already holds (guard_ring,
+abut_guard_ring, bias_route and abut_bias_route), and every other listed cell passes drc and lvs.
+The variants were not extracted or simulated, and no study of the Switch cells section has been
+run on them.
 
 ### Logic
 
