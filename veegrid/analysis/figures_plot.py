@@ -14,13 +14,17 @@ def plot_sweep(rows, path, title):
     axes.semilogy(x, [row.analog_area / scale for row in rows], "o-", label="analog (INL and DNL bounds)")
     axes.semilogy(x, [row.decode_area / scale for row in rows], "s-", label="decoder")
     axes.semilogy(x, [row.total_area / scale for row in rows], "^-", label="total")
+    _save(figure, axes, path, title, "area / least total", "veegrid.analysis.study report (make sizing)")
+
+
+def _save(figure, axes, path, title, label, generator):
     axes.set_xlabel("segmentation (%)")
-    axes.set_ylabel("area / least total")
+    axes.set_ylabel(label)
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, metadata={"Software": "veegrid.analysis.study report (make sizing)"})
+    figure.savefig(path, metadata={"Software": generator})
     plt.close(figure)
 
 
@@ -48,12 +52,4 @@ def plot_drawn_sweep(estimate, drawn, path, title, generator):
         axes.semilogy(percent(closed), [area(row) for row in closed], marker, color=colour, label=label)
         axes.semilogy(percent(bounds), [area(row) for row in bounds], marker, color=colour, markerfacecolor="none")
     axes.plot([], [], "o", color="grey", markerfacecolor="none", label="no decoder built, a lower bound")
-
-    axes.set_xlabel("segmentation (%)")
-    axes.set_ylabel("area (um2)")
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": generator})
-    plt.close(figure)
+    _save(figure, axes, path, title, "area (um2)", generator)
