@@ -79,6 +79,18 @@ def test_a_finger_just_past_the_widest_takes_two_more_switch_fingers(tmp_path, w
     assert switch.widened(16, copy)["switch_fingers"] == fingers
 
 
+@pytest.mark.parametrize("width, refused", [(0.84, False), (0.83, True)])
+def test_widened_switch_finger_just_under_the_transistor_width_is_refused(tmp_path, width, refused):
+    path = tmp_path / "dac10.toml"
+    path.write_text(GOOD.replace("switch_w_um = 2.0\n", f"switch_w_um = {width}\n", 1))
+    copy = design.load(path)
+    if refused:
+        with pytest.raises(ValueError, match="1 units give switch fingers of 0.415 um, below 0.42 um"):
+            switch.widened(1, copy)
+    else:
+        assert switch.widened(1, copy)["switch_fingers"] == 2
+
+
 @pytest.mark.parametrize("seg", [3, 8])
 def test_seg_outside_4_to_7_is_refused(product, seg):
     with pytest.raises(ValueError, match=f"SEG must be one of 4, 5, 6, 7, got {seg}"):
