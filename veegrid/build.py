@@ -92,10 +92,10 @@ def _gate(design, done, seg):
 
 def _switch(name):
     def builder(design, done, seg):
-        if name == switch.MSB and seg != design["dac.thermometer_bits"]:
-            raise BuildError(f"{name} is sized for {switch.units(name, design)} units at SEG "
-                             f"{design['dac.thermometer_bits']}, not for SEG {seg}")
-        return switch.layout(name, design, {cell: done[cell][1] for cell in SWITCH_PARTS})
+        if name not in switch.names(seg):
+            raise BuildError(f"{name} does not exist at SEG {seg}; its switch cells are "
+                             f"{', '.join(switch.names(seg))}")
+        return switch.layout(name, design, {cell: done[cell][1] for cell in SWITCH_PARTS}, seg)
     return builder
 
 
@@ -111,7 +111,7 @@ def _switch_matrix(design, done, seg):
     parts = {}
     logic_cells = {cell: done[cell][1] for cell in SWITCH_PARTS}
     for name in switch_matrix.switch_cells(seg):
-        _, drawn, placed = switch.layout(name, design, logic_cells)
+        _, drawn, placed = switch.layout(name, design, logic_cells, seg)
         parts[name] = switch_matrix.Part(name, drawn, {**logic_cells, **{child.name: child for child in placed}})
     return (*switch_matrix.layout(design, seg, parts, done[decoder.NAME][1]), [])
 
@@ -142,10 +142,16 @@ CELLS = {
     "abut_logic": (_abut_logic, list(logic.NAMES)),
     logic.DRIVER: (_logic(logic.DRIVER), []),
     switch.GATE: (_gate, []),
-    **{name: (_switch(name), SWITCH_PARTS) for name in switch.NAMES},
+    **{name: (_switch(name), SWITCH_PARTS) for name in switch.ALL},
     decoder.NAME: (_decoder, decoder.PARTS),
     switch_matrix.NAME: (_switch_matrix, _matrix_parts),
 }
+
+
+def every_cell(design, seg=None):
+    """Every cell that exists at seg, the sizing file's SEG unless given."""
+    present = switch.names(segmentation(design, seg))
+    return [name for name in CELLS if name not in switch.ALL or name in present]
 
 
 def order(names, seg=None):
@@ -213,9 +219,14 @@ def read_list(path):
     return config
 
 
-def check_ring_list(names, layouts, path=STRUCTURE_LIST):
+def listed_at(entries, seg):
+    """The entries that hold at seg: those without a seg list, and those whose list names it."""
+    return [entry for entry in entries if seg is None or seg in entry.get("seg", tiler.SEGMENTATIONS)]
+
+
+def check_ring_list(names, layouts, path=STRUCTURE_LIST, seg=None):
     """The structure check's list must name every built cell that draws a ring, with its count."""
-    entries = {entry["cell"]: entry for entry in read_list(path)["ring"]}
+    entries = {entry["cell"]: entry for entry in listed_at(read_list(path)["ring"], seg)}
 
     counts = ring_counts(layouts)
 
@@ -240,11 +251,11 @@ def shield_counts(layouts):
     return counts_through(layouts, lambda layout: len(layout.shields))
 
 
-def check_shield_list(names, layouts, path=STRUCTURE_LIST):
+def check_shield_list(names, layouts, path=STRUCTURE_LIST, seg=None):
     """The structure check's list must name every built cell that draws a shielded route, and each
     net that the cell shields itself."""
     listed = {}
-    for entry in read_list(path)["shield"]:
+    for entry in listed_at(read_list(path)["shield"], seg):
         listed.setdefault(entry["cell"], []).append(entry["net"])
     counts = shield_counts(layouts)
     for name in names:
@@ -320,12 +331,13 @@ def describe(names, design, seg=None):
 def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layout"), structure_list=STRUCTURE_LIST,
           seg=None):
     design = design_file.load(design_path)
-    done, children = describe(names, design, seg)
+    done, children = describe(names or every_cell(design, seg), design, seg)
     layouts = {name: drawn for name, (_, drawn) in done.items()}
     for placed in children.values():
         layouts.update({child.name: child for child in placed})
-    check_ring_list(list(done), layouts, structure_list)
-    check_shield_list(list(done), layouts, structure_list)
+    seg = segmentation(design, seg)
+    check_ring_list(list(done), layouts, structure_list, seg)
+    check_shield_list(list(done), layouts, structure_list, seg)
     if "schematic" in views:
         from .schematic import xschem
 
@@ -354,7 +366,7 @@ def main(argv=None):
     parser.add_argument("--seg", type=int, help="thermometer bits of the array (default: the sizing file's)")
     args = parser.parse_args(argv)
     try:
-        build(args.cells or list(CELLS), args.design, args.views.split(","), seg=args.seg)
+        build(args.cells, args.design, args.views.split(","), seg=args.seg)
     except (BuildError, design_file.DesignError, RuntimeError, ValueError) as error:
         print(f"veegrid.build: {error}", file=sys.stderr)
         return 1

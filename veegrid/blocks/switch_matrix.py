@@ -6,6 +6,7 @@ from ..layout.rules import snap
 from ..layout.tcl import Box, Layout
 from ..netlist import Cell, Instance, Port
 from . import decoder, tiler
+from . import switch
 from .switch import LEAD, _via2
 
 NAME = "switch_matrix"
@@ -32,8 +33,7 @@ def msb_pins(seg, row, column):
 
 
 def switch_cells(seg):
-    _, _, binary = decoder.split(seg)
-    return [MSB] + [f"switch_bit{bit}" for bit in range(binary)]
+    return list(switch.names(seg))
 
 
 def ports(seg):
