@@ -162,6 +162,24 @@ def _apart(one, other):
     return (dx * dx + dy * dy) ** 0.5
 
 
+def column_pitch(msb, msb_via, bits, bit_x, columns, rows):
+    """The narrowest column pitch, from the MSB cell's width up in 0.5 um steps, that holds a riser
+    for every row clear of the pins of the MSB and binary cells; and the risers' places."""
+    pitch = msb.width
+    while True:
+        blocked = list(msb.channel_met3()) + [(msb_via - 0.2, msb_via + STACK_STEP + 0.2)]
+        for part, x in zip(bits, bit_x):
+            for low, high in part.channel_met3():
+                for column in range(columns):
+                    blocked.append((x + low - column * pitch, x + high - column * pitch))
+        try:
+            return pitch, riser_places(pitch, msb_via + 1.0, rows, blocked)
+        except MatrixError:
+            if pitch > 2 * msb.width:
+                raise
+            pitch = snap(pitch + 0.5)
+
+
 def riser_places(width, start, count, blocked):
     """count riser x in one column from start outwards, each clear of the blocked x spans."""
     places = []
@@ -284,12 +302,14 @@ def layout(design, seg, parts, drawn_decoder):
     band = snap(2 * sizes.half)
     top = Layout(NAME)
 
-    # columns and the binary row
-    right = snap(columns_n * msb.width)
+    # the binary row, and columns wide enough for the risers of every row
     bit_x, x = [], 0.0
     for part in bits:
         bit_x.append(x)
         x = snap(x + part.width + BIT_GAP)
+    msb_via = msb.source_via()
+    pitch, places = column_pitch(msb, msb_via, bits, bit_x, columns_n, rows_n)
+    right = snap(columns_n * pitch)
     if x - BIT_GAP > right:
         raise MatrixError(f"the binary cells need {x - BIT_GAP:g} um, wider than the {right:g} um of the columns")
 
@@ -308,7 +328,7 @@ def layout(design, seg, parts, drawn_decoder):
         placed.append((part, f"bit{bit}", bit_x[bit], binary_row, {"data": f"bit{bit}", "clk": "clkb", "vddd": "vddd"}))
     for row_index, column, k in grid(seg):
         pins = {**msb_pins(seg, row_index, column), "clk": f"clk{row_index}", "vddd": "vddd"}
-        placed.append((msb, f"cell{k}", column * msb.width, msb_rows[row_index], pins))
+        placed.append((msb, f"cell{k}", column * pitch, msb_rows[row_index], pins))
     for part, instance, x, row, pins in placed:
         top.place(part.name, instance, x, row.cells)
         ceiling = snap(row.cells + part.height)
@@ -330,14 +350,6 @@ def layout(design, seg, parts, drawn_decoder):
 
     # risers: the binary cells drop straight down; MSB row i takes the i-th free place from its
     # cell's src via, so that no cell's jog crosses the riser of a row above it
-    msb_via = msb.source_via()
-    blocked = [(low, high) for low, high in msb.channel_met3()]
-    blocked.append((msb_via - 0.2, msb_via + 0.75))
-    for part, x in zip(bits, bit_x):
-        for low, high in part.channel_met3():
-            for column in range(columns_n):
-                blocked.append((x + low - column * msb.width, x + high - column * msb.width))
-    places = riser_places(msb.width, msb_via + 1.0, rows_n, blocked)
     crossings = [row.channel for row in rows]
     riser_x = []
     for part, instance, x, row, pins in placed:
@@ -349,7 +361,7 @@ def layout(design, seg, parts, drawn_decoder):
             top.paint("m4", Box(via_x - WIRE / 2, y_src - WIRE / 2, target + WIRE / 2, y_src + WIRE / 2))
             net = f"k{instance.removeprefix('cell')}"
         else:
-            keep = [snap(column * msb.width + place) - x for column in range(columns_n) for place in places]
+            keep = [snap(column * pitch + place) - x for column in range(columns_n) for place in places]
             via_x = _stack(top, snap(x + part.source_via(keep)), y_src)
             target = via_x
             net = f"b{instance.removeprefix('bit')}"
@@ -407,6 +419,11 @@ def layout(design, seg, parts, drawn_decoder):
             out_low[net] = min(out_low.get(net, track.cy), track.cy)
     if binary > 1:
         _join_bits(top, bits, bit_x, binary_row.cells)
+    if pitch > msb.width:
+        for part, _, x, row, _ in placed:
+            if part is msb and x + pitch < right - 1e-6:
+                for track in (part.outp, part.outn):
+                    top.paint("m2", Box(x + part.width, row.cells + track.y0, x + pitch, row.cells + track.y1))
 
     # decoder outputs out to their bus lines
     for net in bus_nets:
