@@ -15,7 +15,7 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make full` | the whole specification table, nine corners with 40 mismatch samples at each |
 | `make update-views` | copies the rebuilt schematics and LEF over the committed ones in xschem/ and lef/ |
 | `make CELLS="unit_cell"` | builds only the named cells and the cells they place |
-| `make SEG=5` | builds cs_array for 5 thermometer bits; SEG is 4 to 7, and the sizing file's dac.thermometer_bits without it |
+| `make SEG=5` | builds cs_array and the decoder block for 5 thermometer bits; SEG is 4 to 7, and the sizing file's dac.thermometer_bits without it |
 | `make vss-drop` | extracts cs_array and finds its vss drop at full scale (doc/cs_array.md); rewrites doc/cs_array_run.json |
 | `make sizing` | mismatch fit, unit sizing, unit_cell spread and segmentation sweep (doc/sizing.md); rewrites the unit's size in design/dac10.toml |
 | `make mirror-study` | mismatch of the extracted cc_mirror against one unit_cell (doc/primitives.md) |

@@ -5,8 +5,10 @@ cell holds its own row-column logic and the synchronized driver of its switch pa
 binary bits pass through logic of the same depth. The logic is built from four cells of
 veegrid's own, an inverter, a nand2, a nor2 and a latch, drawn on nfet_01v8 and pfet_01v8 by the
 library's device code. No standard cell is copied. The synchronized driver is built on the
-latch, and the MSB and binary switch cells place it. The row and column decoders and the matrix
-that places the switch cells are not built yet.
+latch, and the MSB and binary switch cells place it. The decoder block holds the row and column
+decoders, the delay-matching logic of the binary bits and the clock tree, built from the inverter
+and the aoi21 of the switch cells. The matrix that places the switch cells beside it is not built
+yet.
 
 ## Logic cells
 
@@ -102,7 +104,7 @@ them.
 Data must not change on the edge that closes the latch. The study moves d a quarter period after
 clk falls, as the decoders' own delay would. The switch matrix must keep the path from the data
 pins to each latch slower than the clock's path to it by the latch's hold time, which is not
-measured yet.
+measured yet. The decoder block's margin is counted in gates (Decoders, Clock tree and hold margin).
 
 ### Abutment row
 
@@ -519,5 +521,201 @@ the figures of ss_m40 and ff_125, and sf and fs lie between them.
   corners. No transient of a whole switch cell, with its cascode and unit sources, has been run.
 - The bench feeds cc_mirror from bench currents, as the rout bench does, not from ref80u at its
   calibrated trim code.
-- The decoders and the matrix that places the cells against cs_array are not built, so the cells'
-  pins are placed for the cells alone.
+- The matrix that places the cells against cs_array and beside the decoder block is not built, so
+  the cells' pins are placed for the cells alone.
+
+## Decoders
+
+The decoder block turns the data word into the lines that the switch cells read. Its row decoder
+drives one line for each row of MSB cells but the last, high while the value R of the row bits
+exceeds the row's index. Its column decoder does the same for the columns with the value C of the
+column bits. The MSB cell in row i and column j forms row i or (row i-1 and column j) itself
+(Switch cells, Logic), so it is on for every code above 2^c i + j. The binary bits pass through
+gates of the same number and kind, and a clock tree drives one clock line for each row of MSB
+cells and one for the binary cells. The block is built for the SEG of the build, and the build
+stops with a message at any SEG outside 4 to 7.
+
+| SEG | row bits r | column bits c | binary bits | row lines | column lines | clock lines |
+|---|---|---|---|---|---|---|
+| 4 | 2 (d9, d8) | 2 (d7, d6) | 6 | 3 | 3 | 4 and clkb |
+| 5 | 3 (d9 to d7) | 2 (d6, d5) | 5 | 7 | 3 | 8 and clkb |
+| 6 | 3 (d9 to d7) | 3 (d6 to d4) | 4 | 7 | 7 | 8 and clkb |
+| 7 | 4 (d9 to d6) | 3 (d5 to d3) | 3 | 15 | 7 | 16 and clkb |
+
+| port | direction | function |
+|---|---|---|
+| d9 to d0 | in | data word (d9 the most significant), met2 pins at the left edge |
+| clk | in | clock, met2 pin at the left edge |
+| row0 to row(2^r - 2) | out | row line i, high while R > i |
+| col0 to col(2^c - 2) | out | column line j, high while C > j |
+| bit0 to bit(9 - SEG) | out | binary bit k, equal to dk |
+| clk0 to clk(2^r - 1) | out | clock of MSB row i, equal to clk |
+| clkb | out | clock of the binary cells, equal to clk |
+| vddd | inout | logic supply |
+| vss | inout | ground and guard ring |
+
+Every output, vddd and vss is a met2 pin at the right edge, which the matrix extends to its cells.
+
+### Logic
+
+Each output of a decoder compares the value V of its bits with its own index m, from the least
+significant bit up. G(1) is b(0) where m(0) is 0, and 0 where it is 1. Each further bit k gives
+G(k+1) = b(k) and G(k) where m(k) is 1, and b(k) or G(k) where m(k) is 0, and the output is
+G(n) = (V > m) for n bits. Each step is one aoi21 with the bit on a1. The and takes the chain on
+a2 with b tied to vss, and the or takes it on b with a2 tied to vddd. An aoi21 inverts, so the
+chain and the bit lines alternate in polarity from one stage to the next. The and form gives the or
+of two complemented inputs, so each stage takes the form that its inputs' polarity needs. A step whose chain is still 0 either
+keeps it 0, and is left out, or passes its bit, and its aoi21 then has a2 tied to vddd and b to
+vss. The row decoder has 3 aoi21 in its stages at SEG 4, 13 at SEG 5 and 6 and 41 at SEG 7.
+
+Every data pin enters through one unit inverter, so the block loads each pin with one inverter
+input. A bit line then passes aoi21 wired as inverters (pads, with a1 and a2 joined and b tied to
+vss) until it meets its stage, so that every bit passes r - 1 aoi21, as many as the row decoder
+has stages. Bit k of the row decoder meets its stage at level k, and bit 0 enters the chain of
+stage 1. At odd SEG the column decoder has one bit fewer, and each of its bits passes one pad
+more. After the last aoi21 one inverter stage, the line drivers, or two, an inverter and the line
+drivers, make the count of inverting gates even, so that every output keeps its data's polarity.
+Each binary bit passes the same input inverter, r - 1 pads and the same inverter stages.
+
+| SEG | aoi21 on each path | inverter stages after them | gates from a data pin to its output |
+|---|---|---|---|
+| 4 | 1 | 2 | 4 |
+| 5 | 2 | 1 | 4 |
+| 6 | 2 | 1 | 4 |
+| 7 | 3 | 2 | 6 |
+
+Every path from a data pin to a row, column or bit line therefore passes the same number and kind
+of gates, and the shortest path from any pin is as long as the longest.
+
+The bit lines are loaded unequally. The most significant bit line of the row decoder, driven by
+one aoi21 pad, carries the a1 of every stage gate of the last level, 7 at SEG 6 and 15 at SEG 7,
+while bit 0 of the row decoder carries 4 at SEG 6. A row line carries the row input of the 2^c
+cells of its row and the previous_row input of those of the next row, up to 16 aoi21 inputs at SEG 6,
+a column line the column input of 2^r cells, 8 at SEG 6, and a bit line one binary cell.
+
+### Clock tree and hold margin
+
+clk drives the clock root, unit inverters in parallel, and the root drives a met3 trunk to the line
+driver of each clock line, again unit inverters in parallel. Both stages invert, so every clock
+line has clk's polarity and the latches are open while clk is high.
+
+The latches close on the falling edge of clk, the edge on which the data change (R15), so the new
+data must reach each latch later than that edge (P2). The data path from a data pin to a latch's d
+passes the decoder block's gates and, in the switch cell, the aoi21 and the pair of inverters on
+d. The clock's path passes the root and the clock line's driver. The data path is therefore longer
+by as many gates as the block has on each data path, and this is the margin that the block leaves.
+
+| SEG | gates from a data pin to a latch's d | gates from clk to a latch's clk | margin in gates |
+|---|---|---|---|
+| 4 | 6 | 2 | 4 |
+| 5 | 6 | 2 | 4 |
+| 6 | 6 | 2 | 4 |
+| 7 | 8 | 2 | 6 |
+
+The margin is counted in gates, not measured. The clock root works at a fan-out of 4.5 at SEG 6
+and 8.5 at SEG 7, and each clock line's driver carries a wire across its row of cells, so a clock
+stage is slower than a lightly loaded data gate.
+
+### Sizes
+
+The line drivers and the clock tree are unit inverters in parallel, as many as the [decoder]
+table of design/dac10.toml gives. The other cells are the logic cells as drawn.
+
+| key | value | drives |
+|---|---|---|
+| line_inverters | 4 | each row, column and bit line |
+| clock_line_inverters | 4 | each clock line |
+| clock_root_inverters | 8 | the line drivers of every clock line, through the trunk |
+
+An aoi21 input has 1.5 times the gate width of a unit inverter's input, so a row line at SEG 6
+carries about 24 unit inputs besides its wire, and its four drivers work at a fan-out of 6. A
+clock line carries the pass gates of 8 latches, about 5.3 unit inputs besides its wire. The root
+drives 9 clock lines of 4 inverters at SEG 6, a fan-out of 4.5, and 17 at SEG 7, a fan-out of
+8.5.
+
+### Cells and areas
+
+| SEG | rows of cells | inverters | aoi21 | size (um) | area (um2) | LVS devices |
+|---|---|---|---|---|---|---|
+| 4 | 22 | 98 | 12 | 12.94 x 107.70 | 1393.6 | 268 |
+| 5 | 30 | 114 | 29 | 13.80 x 146.10 | 2016.2 | 402 |
+| 6 | 34 | 126 | 36 | 13.80 x 165.30 | 2281.1 | 468 |
+| 7 | 50 | 211 | 70 | 17.18 x 242.10 | 4159.3 | 842 |
+
+At SEG 6 the cells take 1094 um2, 48 % of the block. The longest row, a decoder output with its
+stages and line drivers, sets the width, and the rows that hold only an input inverter or a clock
+line's drivers leave the rest of their width empty. The line drivers and the clock tree are 116 of
+the 126 inverters at SEG 6.
+
+### Layout
+
+The cells stand in rows of 4.80 um, every other row upside down, so that neighbouring rows share
+their vss or vddd rail, inside one p-tap guard ring. The input inverters stand in the leftmost
+column, then each level of aoi21 in a column of its own, then the inverter stages. Every stage
+gate of a level stands in the same column, and its bit line runs on met3 straight over the a1
+pads of that column, with a via stack onto each. Bit 0's line runs over the column before the
+first stage and reaches each chain input of stage 1 on met2. In a row, a chain runs on met2 from
+the right end of the aoi21's y track, to b at b's own height and to a2 on a lane over b's pad.
+Ties run on met2 from b down to vss and from a2 up to vddd. A line driver's inputs are joined on
+met2 at the height of their pads, and its outputs on met2 above them, which goes on to the right
+edge as the pin. The root's output bar is as tall as via2's met2, so that the trunk's via2
+leaves no notch between the via1 beside it.
+
+A row shorter than its neighbour meets it corner to corner, and li that touches only at a corner
+breaks li.3, so the vss li band and the n-well are drawn across the whole width at each rail,
+and so is the met1 of every rail. The vss rails run into the ring at both ends. The vddd rails run
+to a met3 strap at the right, which has a via stack on each of them and carries the vddd pin. The
+block draws no met4 or met5.
+
+From the bottom, the rows hold the binary bits (bit0 lowest), the clock root, the clock lines
+(clkb, then clk0 upwards), the column decoder's bit rows and output rows (col0 upwards), then the
+row decoder's bit rows and output rows (row0 upwards). Each pin stands in its own row. The block's
+origin is 1.05 um below and left of the first row, the ring's clearance, width and margin. A pin
+of row index j, counted from 0 at the bottom, stands at the y below, from the origin.
+
+| pin | right-way-up row (even j) | upside-down row (odd j) |
+|---|---|---|
+| output (row, col, bit, clk, clkb) | 1.05 + 4.80 j + 2.87 | 1.05 + 4.80 j + 1.93 |
+| input (d, clk) | 1.05 + 4.80 j + 2.10 | 1.05 + 4.80 j + 2.70 |
+| vss | 1.31 | |
+| vddd | 5.85 | |
+
+Output pins are 0.30 um wide and the rail pins 0.60 um. At SEG 6 the closest centres are 1.93 um
+apart at the right edge (bit0 and vddd) and 4.20 um at the left.
+
+![decoder layout](pictures/decoder_layout.png) ![decoder schematic](pictures/decoder_schematic.png)
+
+The pictures are from `python3 -m veegrid.pictures decoder` at commit 0bdcafb, with the block at
+SEG 6. The schematic places the instances row by row as the layout does.
+
+### Sign-off
+
+In `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt` at commit 0bdcafb, the
+decoder block at SEG 6 passed DRC, LVS (468 devices and 40 ports), extraction (375.5 fF of
+wiring) and the LEF check, and its committed schematic, symbol and LEF equal the rebuilt ones.
+`python3 -m veegrid.checks.structure` finds its ring closed, contacted and tied to vss. At SEG
+4, 5 and 7, each built with `make views SEG=N CELLS=decoder` and run through `signoff run
+signoff/dac10_ci.toml --only drc,lvs` at the same commit, the block passed DRC and LVS with the
+device counts of the table above.
+
+### Tests
+
+tests/test_decoder.py evaluates the description's inverters and aoi21 as gates for each of the
+1,024 data words at SEG 4 to 7, with clk alternating from word to word, and holds every row,
+column, bit and clock line to its rule. A copy with the drivers of two outputs exchanged fails at
+every SEG, for a row pair, a column pair, a bit pair and a clock line against a row line. So do a
+copy in which one line driver drives against the others, one with an undriven gate input and one
+with a cell that is no gate. Every path from a data pin to a row, column or bit line must pass
+exactly the table's number of gates, each clock line exactly two from clk, and each output must
+be reached from its own group's pins alone. A copy with one pad taken out of a binary path fails.
+The description and the build refuse SEG 3 and 8, and the sizing file refuses a missing or zero
+driver count. The layout at each SEG, without Magic, must have every pin on met2 at its edge and
+at least as wide as above, the pins of each edge at least 0.9 um apart, no met4 or met5 and its
+origin at the lower left.
+
+### Open points
+
+- No transient of the decoder block has been run, so the delay of each path, the skew between
+  the lines that reach one latch and the time left in the low half of the clock are not measured.
+- The hold margin is counted in gates. The latch's hold time is still not measured (P2).
+- The pin places are set for the block alone, and the matrix extends them to its cells.
