@@ -560,13 +560,14 @@ Every output, vddd and vss is a met2 pin at the right edge, which the matrix ext
 
 Each output of a decoder compares the value V of its bits with its own index m, from the least
 significant bit up. G(1) is b(0) where m(0) is 0, and 0 where it is 1. Each further bit k gives
-G(k+1) = b(k) and G(k) where m(k) is 1, and b(k) or G(k) where m(k) is 0, and the output is
-G(n) = (V > m) for n bits. Each step is one aoi21 with the bit on a1. The and takes the chain on
-a2 with b tied to vss, and the or takes it on b with a2 tied to vddd. An aoi21 inverts, so the
-chain and the bit lines alternate in polarity from one stage to the next. The and form gives the or
-of two complemented inputs, so each stage takes the form that its inputs' polarity needs. A step whose chain is still 0 either
-keeps it 0, and is left out, or passes its bit, and its aoi21 then has a2 tied to vddd and b to
-vss. The row decoder has 3 aoi21 in its stages at SEG 4, 13 at SEG 5 and 6 and 41 at SEG 7.
+G(k+1) = b(k) and G(k) where m(k) is 1, and b(k) or G(k) where m(k) is 0, and the output is G(n) =
+(V > m) for n bits. Each step is one aoi21 with the bit on a1. The and takes the chain on a2 with b
+tied to vss, and the or takes it on b with a2 tied to vddd. An aoi21 inverts, so the chain and the
+bit lines alternate in polarity from one stage to the next. The and form gives the or of two
+complemented inputs, so each stage takes the form that its inputs' polarity needs. A step whose
+chain is still 0 either keeps it 0, and is left out, or passes its bit, and its aoi21 then has a2
+tied to vddd and b to vss. The row decoder has 3 aoi21 in its stages at SEG 4, 13 at SEG 5 and 6 and
+41 at SEG 7.
 
 Every data pin enters through one unit inverter, so the block loads each pin with one inverter
 input. A bit line then passes aoi21 wired as inverters (pads, with a1 and a2 joined and b tied to
@@ -587,11 +588,11 @@ Each binary bit passes the same input inverter, r - 1 pads and the same inverter
 Every path from a data pin to a row, column or bit line therefore passes the same number and kind
 of gates, and the shortest path from any pin is as long as the longest.
 
-The bit lines are loaded unequally. The most significant bit line of the row decoder, driven by
-one aoi21 pad, carries the a1 of every stage gate of the last level, 7 at SEG 6 and 15 at SEG 7,
-while bit 0 of the row decoder carries 4 at SEG 6. A row line carries the row input of the 2^c
-cells of its row and the previous_row input of those of the next row, up to 16 aoi21 inputs at SEG 6,
-a column line the column input of 2^r cells, 8 at SEG 6, and a bit line one binary cell.
+The bit lines are loaded unequally. The most significant bit line of the row decoder, driven by one
+aoi21 pad, carries the a1 of every stage gate of the last level, 7 at SEG 6 and 15 at SEG 7, while
+bit 0 of the row decoder carries 4 at SEG 6. A row line carries the row input of the 2^c cells of
+its row and the previous_row input of those of the next row, up to 16 aoi21 inputs at SEG 6, a
+column line the column input of 2^r cells, 8 at SEG 6, and a bit line one binary cell.
 
 ### Clock tree and hold margin
 
@@ -680,7 +681,7 @@ of row index j, counted from 0 at the bottom, stands at the y below, from the or
 | vss | 1.31 | |
 | vddd | 5.85 | |
 
-Output pins are 0.30 um wide and the rail pins 0.60 um. At SEG 6 the closest centres are 1.93 um
+Signal pins are 0.30 um wide and the rail pins 0.60 um. At SEG 6 the closest centres are 1.93 um
 apart at the right edge (bit0 and vddd) and 4.20 um at the left.
 
 ![decoder layout](pictures/decoder_layout.png) ![decoder schematic](pictures/decoder_schematic.png)
