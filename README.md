@@ -15,7 +15,7 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make full` | the whole specification table, nine corners with 40 mismatch samples at each |
 | `make update-views` | copies the rebuilt schematics and LEF over the committed ones in xschem/ and lef/ |
 | `make CELLS="unit_cell"` | builds only the named cells and the cells they place |
-| `make SEG=5` | builds every cell at 5 thermometer bits, cs_array, the decoder, switch_msb and switch_bit0 to switch_bit4 among them; SEG is 4 to 7, and the sizing file's dac.thermometer_bits without it |
+| `make SEG=5` | builds every cell at 5 thermometer bits, cs_array, the decoder, switch_msb, switch_bit0 to switch_bit4 and switch_matrix among them; SEG is 4 to 7, and the sizing file's dac.thermometer_bits without it |
 | `make vss-drop` | extracts cs_array and finds its vss drop at full scale (doc/cs_array.md); rewrites doc/cs_array_run.json |
 | `make sizing` | mismatch fit, unit sizing, unit_cell spread and segmentation sweep with the estimated decoder (doc/sizing.md); rewrites the unit's size in design/dac10.toml |
 | `make segmentation` | the segmentation sweep with the drawn logic row and the decoder built at SEG 4 to 7 (doc/sizing.md); rewrites doc/segmentation_run.json and its figure |
