@@ -69,17 +69,19 @@ reference-probe:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
 	$(PYTHON) -m veegrid.analysis.reference_probe --design $(DESIGN) --workers $(WORKERS)
 
-# cs_array at SEG 4, 5 and 7: build, array check, extraction, code-to-cell count, drc and lvs;
-# the product's SEG is built again at the end
+# cs_array and switch_matrix at SEG 4, 5 and 7: build, array check, extraction, count of units on each
+# drain net, structure check, drc and lvs; the product's SEG is built again at the end
 seg-variants:
 	for seg in 4 5 7; do \
-	  $(MAKE) views SEG=$$seg CELLS="cs_array abut_cs_array" && \
+	  $(MAKE) views SEG=$$seg CELLS="cs_array abut_cs_array switch_matrix" && \
 	  $(PYTHON) -m veegrid.checks.array --seg $$seg && \
 	  signoff extract signoff/dac10_ci.toml cs_array && \
 	  $(PYTHON) -m veegrid.checks.owners --seg $$seg && \
-	  signoff run signoff/dac10_ci.toml --only drc,lvs || exit 1; \
+	  $(PYTHON) -m veegrid.checks.structure --seg $$seg switch_matrix && \
+	  signoff run signoff/dac10_ci.toml --only drc,lvs -j $(WORKERS) || exit 1; \
 	done
 	$(MAKE) views
+	rm -f build/*/switch_bit4* build/*/switch_bit5*
 
 # switch_msb and the binary cells past switch_bit3 at SEG 4, 5 and 7: build, structure check, drc and
 # lvs; signoff checks only the cells that its design file lists, so switch_bit4 and switch_bit5 get
@@ -93,7 +95,7 @@ switch-variants:
 	rm -f build/*/switch_bit4* build/*/switch_bit5*
 
 switch-variant: views
-	$(PYTHON) -m veegrid.checks.structure $(CELLS)
+	$(PYTHON) -m veegrid.checks.structure --seg $(SEG) $(CELLS)
 	signoff run signoff/dac10_ci.toml --only drc,lvs -j $(WORKERS)
 
 # the segmentation sweep with the drawn logic row and the decoder block built at each SEG, against the

@@ -496,3 +496,20 @@ def test_segmentation_outside_4_to_7_is_refused(tmp_path, seg):
     write_gds(tmp_path / "top.gds")
     with pytest.raises(StructureError, match=f"got {seg}"):
         check(write_config(tmp_path / "structure.toml"), tmp_path, seg=seg)
+
+
+def test_one_cell_listed_for_each_segmentation(tmp_path, capsys):
+    write_gds(tmp_path / "top.gds")
+    config = write_config(tmp_path / "structure.toml",
+                          text=ENTRY + 'rings = 1\ncore = "core"\nseg = [6]\n' + ENTRY + 'rings = 3\nseg = [4, 5]\n')
+    assert check(config, tmp_path, ["top"], seg=6) == check(config, tmp_path, seg=6)
+    assert all(passed for _, passed, _ in check(config, tmp_path, ["top"], seg=6))
+    assert not all(passed for _, passed, _ in check(config, tmp_path, ["top"], seg=4))
+
+
+def test_one_cell_listed_twice_for_one_segmentation_fails(tmp_path, capsys):
+    write_gds(tmp_path / "top.gds")
+    config = write_config(tmp_path / "structure.toml",
+                          text=ENTRY + 'rings = 1\nseg = [5, 6]\n' + ENTRY + 'rings = 3\nseg = [4, 5]\n')
+    with pytest.raises(StructureError, match="cell top is listed twice"):
+        check(config, tmp_path, seg=6)

@@ -220,8 +220,10 @@ def read_list(path):
 
 
 def listed_at(entries, seg):
-    """The entries that hold at seg: those without a seg list, and those whose list names it."""
-    return [entry for entry in entries if seg is None or seg in entry.get("seg", tiler.SEGMENTATIONS)]
+    """The entries that hold at seg, the sizing file's SEG when seg is None: those without a seg
+    list, and those whose list names it."""
+    seg = design_file.load()["dac.thermometer_bits"] if seg is None else seg
+    return [entry for entry in entries if seg in entry.get("seg", tiler.SEGMENTATIONS)]
 
 
 def check_ring_list(names, layouts, path=STRUCTURE_LIST, seg=None):

@@ -479,19 +479,26 @@ def shield_faults(layout, top, entry):
 
 
 def check(config_path, gds_dir, cells=None, seg=None):
-    """Every listed cell, or those that exist at seg, or the named cells."""
+    """Every listed cell, or the named cells, of those that exist at seg."""
     config = load_config(config_path)
     jobs = [("ring", entry) for entry in config["ring"]] + [("shield", entry) for entry in config["shield"]]
     if seg is not None and seg not in SEGMENTATIONS:
         raise StructureError(f"SEG must be one of {', '.join(map(str, SEGMENTATIONS))}, got {seg}")
-    if seg is not None and not cells:
-        jobs = [(kind, entry) for kind, entry in jobs if seg in entry.get("seg", SEGMENTATIONS)]
+    present = [(kind, entry) for kind, entry in jobs if seg is None or seg in entry.get("seg", SEGMENTATIONS)]
     if cells:
         listed = {entry["cell"] for _, entry in jobs}
         unknown = [name for name in cells if name not in listed]
         if unknown:
             raise StructureError(f"configuration {config_path} lists no cell {', '.join(unknown)}")
-        jobs = [job for name in cells for job in jobs if job[1]["cell"] == name]
+
+        # a named cell is checked by its entries at seg, or by all of them where none holds at seg
+        found = []
+        for name in cells:
+            own = [job for job in present if job[1]["cell"] == name]
+            found += own or [job for job in jobs if job[1]["cell"] == name]
+        jobs = found
+    else:
+        jobs = present
 
     results = []
     read = {}
