@@ -79,10 +79,10 @@ def layer_properties():
     return path
 
 
-def layout_size(box):
+def layout_size(box, longest=LAYOUT_LONGEST):
     """Picture size in pixels for a cell box in um, with the margin round it."""
     width, height = box.width() + 2 * LAYOUT_MARGIN, box.height() + 2 * LAYOUT_MARGIN
-    scale = min(LAYOUT_SCALE, LAYOUT_LONGEST / width, LAYOUT_LONGEST / height)
+    scale = min(LAYOUT_SCALE, longest / width, longest / height)
     return round(width * scale), round(height * scale), scale
 
 
@@ -111,7 +111,7 @@ def _save(write, out):
     return result
 
 
-def draw_layout(name, gds_dir, out):
+def draw_layout(name, gds_dir, out, longest=LAYOUT_LONGEST):
     """PNG of cell name from gds_dir/name.gds in the kit's layer colours; returns its size."""
     try:
         layout, cell = read_top(gds_dir, name)
@@ -121,7 +121,7 @@ def draw_layout(name, gds_dir, out):
     if box.empty() or box.width() == 0 or box.height() == 0:
         raise PictureError(f"cell {name} in {path} has no shapes")
 
-    width, height, scale = layout_size(box)
+    width, height, scale = layout_size(box, longest)
     view = lay.LayoutView()
     for key, value in LAYOUT_CONFIG.items():
         view.set_config(key, value)
@@ -245,9 +245,13 @@ def main(argv=None):
     parser.add_argument("--gds-dir", type=Path, default=build.BUILD / "gds")
     parser.add_argument("--sch-dir", type=Path, default=build.BUILD / "xschem")
     parser.add_argument("--out", type=Path, default=PICTURES)
+    parser.add_argument("--layout-only", action="store_true", help="draw no schematic")
+    parser.add_argument("--longest", type=int, default=LAYOUT_LONGEST, help="longest side of a layout picture, in pixels")
     args = parser.parse_args(argv)
 
-    drawings = [("layout", draw_layout, args.gds_dir), ("schematic", draw_schematic, args.sch_dir)]
+    drawings = [("layout", lambda name, folder, out: draw_layout(name, folder, out, args.longest), args.gds_dir)]
+    if not args.layout_only:
+        drawings.append(("schematic", draw_schematic, args.sch_dir))
     try:
         for name in args.cells or PRIMITIVES:
             for kind, draw, folder in drawings:

@@ -7,8 +7,8 @@ veegrid's own, an inverter, a nand2, a nor2 and a latch, drawn on nfet_01v8 and 
 library's device code. No standard cell is copied. The synchronized driver is built on the
 latch, and the MSB and binary switch cells place it. The decoder block holds the row and column
 decoders, the delay-matching logic of the binary bits and the clock tree, built from the inverter
-and the aoi21 of the switch cells. The matrix that places the switch cells beside it is not built
-yet.
+and the aoi21 of the switch cells. switch_matrix places the decoder block beside a grid of MSB
+switch cells and a row of binary cells, and wires them (Matrix).
 
 ## Logic cells
 
@@ -770,3 +770,91 @@ origin at the lower left.
   the lines that reach one latch and the time left in the low half of the clock are not measured.
 - The hold margin is counted in gates. The latch's hold time is still not measured (P2).
 - The pin places are set for the block alone, and the matrix extends them to its cells.
+
+## Matrix
+
+switch_matrix places the decoder block at its left edge, 2^r rows of 2^c MSB switch cells with the
+last place of the top row left empty, and the binary cells in a row of their own below them. The
+MSB cell in row i and column j is cell k = 2^c i + j + 1, and its src is the matrix's pin k<k>,
+which cs_array's drain net of the same name meets. Binary bit b is cell bit<b> on pin b<b>. The
+generator is written for SEG 4 to 7 and is signed off at SEG 6.
+
+| port | direction | function |
+|---|---|---|
+| outp, outn | out | drains of every switch pair, met4 straps at the right, pins on the top edge |
+| k1 to k(2^SEG - 1) | inout | src of MSB cell k, met4 pin on the bottom edge |
+| b0 to b(9 - SEG) | inout | src of binary cell b, met4 pin on the bottom edge |
+| vb2 | in | cascode bias, met2 at the end of the shielded spine on the bottom edge |
+| d9 to d0, clk | in | data and clock, the decoder block's met2 pins at the left edge |
+| vddd | inout | logic supply, met5 strap, pin on the top edge |
+| vss | inout | ground, met5 strap, pin on the top edge |
+
+### Rows
+
+Each row of cells stands on a band and under a channel. The band is a horizontal run of the
+shielded vb2 route under the cells, with a tee up into the stub at the bottom of every cell, so
+each cell's stub continues into it and its vss met3 pin lands on the band's met3 plate. The band's
+upper side wire is broken for each tee, and its left end is capped and tied to the vss strap. A
+vertical run of the same route at the right, the spine, joins the bands with a tee into each and
+brings vb2 in from the bottom edge.
+
+The channel above a row holds horizontal met4 tracks, from the bottom: vss, the row's clock line,
+its row line and the previous row's line, the column lines and vddd. Each cell's met3 pins run up
+into the channel to their tracks, and its vddd met2 pin goes up through a via2 and met3. A pin
+that the row-column rule holds constant, previous_row in row 0, row in the top row and column in
+the last column, goes to the vss or vddd track. The binary row's channel holds vss, clkb, the bit
+lines and vddd. At SEG 6 the MSB channel has 12 tracks and the binary one 7.
+
+MSB cells abut side by side, so their outp and outn met2 tracks run through each row, and each
+row's tracks end in a via stack on a met4 strap at the right, one for outp and one for outn, 2.0 um
+wide. The binary cells differ in height, so they stand 2.0 um apart on the band, and their outp and
+outn tracks jog in met2 between neighbours.
+
+### Sources
+
+Each cell's src leaves through a via stack on its src track and runs down to the bottom edge as a
+riser, on met4 over the cells and bands and on met3 through each channel, where the tracks take
+met4. The risers of a column stand side by side over it, each clear of the pins that rise into the
+channels. Row i takes the i-th place counted from the cell's via stack, so that the jog from a
+cell to its riser crosses only the places of rows below it, whose risers end lower. The binary
+cells' risers drop straight down from their via stacks, between those of the columns. Where a
+column of cells is too narrow for a riser of every row, the columns are set apart, 0.5 um at a
+time, until they fit, and the outp and outn tracks cross the gaps in met2. That happens only at
+SEG 7, where 16 risers need 20.5 um and the cell is 19.0 um wide.
+
+### Bus and supplies
+
+The decoder block's outputs run to the right in met2, under the supply straps, to vertical met3
+bus lines between the block and the first column, one for each output. Each channel track reaches
+its line through a via3. vss and vddd come down in two met5 straps, 1.6 um wide, between the block
+and the bus. Every channel's vddd track and every channel's and band's vss track end on their strap
+in a via4, and the block's own supply pins reach the straps through met3 jogs to places clear of
+those taps.
+
+### Sizes
+
+| SEG | MSB cells | binary cells | column pitch (um) | size (um) | area (um2) |
+|---|---|---|---|---|---|
+| 4 | 15 | 6 | 53.28 | 256.74 x 140.10 | 35,969 |
+| 5 | 31 | 5 | 28.88 | 165.60 x 249.46 | 41,311 |
+| 6 | 63 | 4 | 22.00 | 228.48 x 274.26 | 62,663 |
+| 7 | 127 | 3 | 20.50 | 231.86 x 519.38 | 120,423 |
+
+The figures are from the generator at commit 49d0cd9 (`python3 -m veegrid.build --seg N
+switch_matrix`). At SEG 6 the MSB cells take 24,338 um2, 39 % of the matrix, and the channels,
+eight of 11.6 um and one of 7.6 um, take 37 % of its height.
+
+![switch_matrix layout](pictures/switch_matrix_layout.png)
+
+The picture is from `python3 -m veegrid.pictures --layout-only --longest 1100 switch_matrix` at
+commit 49d0cd9. A schematic picture of 68 instances would not be legible at any size that the
+folder allows.
+
+### Sign-off
+
+In `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt` at commit d9b413b,
+switch_matrix at SEG 6 passed DRC, LVS, extraction and the LEF check, and its committed schematic,
+symbol and LEF equal the rebuilt ones. `python3 -m veegrid.checks.structure` finds its 135 guard
+rings closed, contacted and tied to vss, and vb2 shielded on met1, met2 and met3 outside the
+switch cells' cores.
+
