@@ -4,7 +4,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants logic-study driver-bench switch-study clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants logic-study driver-bench switch-study code-check matrix-codes matrix-settle clean
 
 all: views
 
@@ -93,6 +93,17 @@ driver-bench: views
 # five corners of the CI form (doc/switch_matrix.md); rewrites doc/switch_run.json
 switch-study: views
 	$(PYTHON) -m veegrid.analysis.switch --json doc/switch_run.json
+
+# code-to-cell check of the switch matrix's schematic at every SEG; every SEG runs before the
+# verdict, and the product's SEG is built again at the end
+code-check:
+	status=0; \
+	for seg in 4 5 6 7; do \
+	  $(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic --seg $$seg switch_matrix && \
+	  $(PYTHON) -m veegrid.checks.codes --seg $$seg || status=1; \
+	done; \
+	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic switch_matrix || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import abut, bias_decap, bias_route, cc_mirror, cs_array, logic, rings, switch, tiler, trim_ladder, unit_cell
+from .blocks import (abut, bias_decap, bias_route, cc_mirror, cs_array, logic, rings, switch, switch_matrix, tiler,
+                     trim_ladder, unit_cell)
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -126,14 +127,27 @@ CELLS = {
 }
 
 
+def _switch_matrix(design, done, seg):
+    return switch_matrix.describe(seg), None, []
+
+
+# cells with a schematic and no layout yet, built only when named
+SCHEMATIC_ONLY = {
+    switch_matrix.NAME: (_switch_matrix, ["decoder", *switch.NAMES]),
+}
+
+
 def order(names):
-    unknown = [name for name in names if name not in CELLS]
+    known = {**CELLS, **SCHEMATIC_ONLY}
+    unknown = [name for name in names if name not in known]
     if unknown:
-        raise BuildError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(CELLS)}")
+        raise BuildError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(known)}")
     result = []
 
     def visit(name):
-        for below in CELLS[name][1]:
+        if name not in known:
+            raise BuildError(f"{', '.join(names)} needs {name}, which is not built yet")
+        for below in known[name][1]:
             visit(below)
         if name not in result:
             result.append(name)
@@ -283,7 +297,7 @@ def describe(names, design, seg=None):
     done = {}
     children = {}
     for name in order(names):
-        builder, _ = CELLS[name]
+        builder, _ = {**CELLS, **SCHEMATIC_ONLY}[name]
         cell, drawn, placed = builder(design, done, seg)
         done[name] = (cell, drawn)
         children[name] = placed
@@ -294,11 +308,15 @@ def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layo
           seg=None):
     design = design_file.load(design_path)
     done, children = describe(names, design, seg)
-    layouts = {name: drawn for name, (_, drawn) in done.items()}
+    drawn_names = [name for name, (_, drawn) in done.items() if drawn is not None]
+    if "layout" in views and len(drawn_names) < len(done):
+        missing = [name for name in done if name not in drawn_names]
+        raise BuildError(f"{', '.join(missing)} has no layout yet; build it with --views schematic")
+    layouts = {name: done[name][1] for name in drawn_names}
     for placed in children.values():
         layouts.update({child.name: child for child in placed})
-    check_ring_list(list(done), layouts, structure_list)
-    check_shield_list(list(done), layouts, structure_list)
+    check_ring_list(drawn_names, layouts, structure_list)
+    check_shield_list(drawn_names, layouts, structure_list)
     if "schematic" in views:
         from .schematic import xschem
 
