@@ -105,5 +105,19 @@ code-check:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic switch_matrix || status=1; \
 	exit $$status
 
+# the extracted switch_matrix at the 64 MSB codes (tt_27) and its decoded data settling before each
+# latch opens (ss_m40), each in its own folder under build/
+matrix-codes:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) switch_matrix
+	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
+	signoff extract signoff/dac10_ci.toml switch_matrix
+	$(PYTHON) -m veegrid.analysis.matrix codes --design $(DESIGN)
+
+matrix-settle:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) switch_matrix
+	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
+	signoff extract signoff/dac10_ci.toml switch_matrix
+	$(PYTHON) -m veegrid.analysis.matrix settle --design $(DESIGN)
+
 clean:
 	rm -rf build
