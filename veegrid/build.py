@@ -92,10 +92,10 @@ def _gate(design, done, seg):
 
 def _switch(name):
     def builder(design, done, seg):
-        if name == switch.MSB and seg != design["dac.thermometer_bits"]:
-            raise BuildError(f"{name} is sized for {switch.units(name, design)} units at SEG "
-                             f"{design['dac.thermometer_bits']}, not for SEG {seg}")
-        return switch.layout(name, design, {cell: done[cell][1] for cell in SWITCH_PARTS})
+        if name not in switch.names(seg):
+            raise BuildError(f"{name} does not exist at SEG {seg}; its switch cells are "
+                             f"{', '.join(switch.names(seg))}")
+        return switch.layout(name, design, {cell: done[cell][1] for cell in SWITCH_PARTS}, seg)
     return builder
 
 
@@ -123,21 +123,28 @@ CELLS = {
     "abut_logic": (_abut_logic, list(logic.NAMES)),
     logic.DRIVER: (_logic(logic.DRIVER), []),
     switch.GATE: (_gate, []),
-    **{name: (_switch(name), SWITCH_PARTS) for name in switch.NAMES},
+    **{name: (_switch(name), SWITCH_PARTS) for name in switch.ALL},
 }
+
+
+def every_cell(design, seg=None):
+    """Every cell that exists at seg, the sizing file's SEG unless given."""
+    present = switch.names(segmentation(design, seg))
+    return [name for name in CELLS if name not in switch.ALL or name in present]
 
 
 def _switch_matrix(design, done, seg):
     return switch_matrix.describe(seg), None, []
 
 
-# cells with a schematic and no layout yet, built only when named
+# cells with a schematic and no layout yet, built only when named; the cells they place may
+# depend on SEG
 SCHEMATIC_ONLY = {
-    switch_matrix.NAME: (_switch_matrix, ["decoder", *switch.NAMES]),
+    switch_matrix.NAME: (_switch_matrix, lambda seg: ["decoder", *switch.names(seg)]),
 }
 
 
-def order(names):
+def order(names, seg=None):
     known = {**CELLS, **SCHEMATIC_ONLY}
     unknown = [name for name in names if name not in known]
     if unknown:
@@ -147,8 +154,9 @@ def order(names):
     def visit(name):
         if name not in known:
             raise BuildError(f"{', '.join(names)} needs {name}, which is not built yet")
-        for below in known[name][1]:
-            visit(below)
+        below = known[name][1]
+        for part in below(seg) if callable(below) else below:
+            visit(part)
         if name not in result:
             result.append(name)
 
@@ -296,7 +304,7 @@ def describe(names, design, seg=None):
     seg = segmentation(design, seg)
     done = {}
     children = {}
-    for name in order(names):
+    for name in order(names, seg):
         builder, _ = {**CELLS, **SCHEMATIC_ONLY}[name]
         cell, drawn, placed = builder(design, done, seg)
         done[name] = (cell, drawn)
@@ -307,7 +315,7 @@ def describe(names, design, seg=None):
 def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layout"), structure_list=STRUCTURE_LIST,
           seg=None):
     design = design_file.load(design_path)
-    done, children = describe(names, design, seg)
+    done, children = describe(names or every_cell(design, seg), design, seg)
     drawn_names = [name for name, (_, drawn) in done.items() if drawn is not None]
     if "layout" in views and len(drawn_names) < len(done):
         missing = [name for name in done if name not in drawn_names]
@@ -345,7 +353,7 @@ def main(argv=None):
     parser.add_argument("--seg", type=int, help="thermometer bits of the array (default: the sizing file's)")
     args = parser.parse_args(argv)
     try:
-        build(args.cells or list(CELLS), args.design, args.views.split(","), seg=args.seg)
+        build(args.cells, args.design, args.views.split(","), seg=args.seg)
     except (BuildError, design_file.DesignError, RuntimeError, ValueError) as error:
         print(f"veegrid.build: {error}", file=sys.stderr)
         return 1
