@@ -49,6 +49,13 @@ def test_case_netlist_turns_each_cell_on_exactly_at_its_codes():
     assert table[(31 << 4) | 0b1111] == {f"cell{k}" for k in range(1, 32)} | {f"bit{bit}" for bit in range(4)}
 
 
+@pytest.mark.parametrize("seg, cells", [(4, 15 + 6), (5, 31 + 5), (7, 127 + 3)])
+def test_case_netlists_of_the_other_segs_pass(seg, cells):
+    report, checked, _ = check(CASE.with_name(f"switch_matrix_seg{seg}.spice"), seg)
+    assert report.faults() == []
+    assert checked == cells
+
+
 def test_command_prints_one_ok_line(capsys):
     assert codes.main(["--seg", "6", "--netlist", str(CASE)]) == 0
     lines = capsys.readouterr().out.splitlines()

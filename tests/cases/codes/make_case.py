@@ -1,6 +1,6 @@
-"""Writes switch_matrix_seg6.spice, the code check's own test netlist: the switch matrix at SEG 6
-netlisted by xschem, with a decoder of unit logic cells written for the tests in place of the
-decoder block.
+"""Writes switch_matrix_seg4.spice to switch_matrix_seg7.spice, the code check's own test
+netlists: the switch matrix at each SEG netlisted by xschem, with a decoder of unit logic cells
+written for the tests in place of the decoder block.
 
     python3 tests/cases/codes/make_case.py
 """
@@ -13,14 +13,11 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent.parent))
 
 from veegrid import build, design as design_file  # noqa: E402
-from veegrid.blocks import decoder, switch_matrix  # noqa: E402
-from veegrid.blocks.logic import RAILS  # noqa: E402
+from veegrid.blocks import decoder, switch, switch_matrix, tiler  # noqa: E402
 from veegrid.netlist import Cell, Instance  # noqa: E402
 from veegrid.schematic import xschem  # noqa: E402
 
-SEG = 6
-PARTS = ["inverter", "nand2", "nor2", "aoi21", "driver", "switch_msb", "switch_bit0", "switch_bit1", "switch_bit2",
-         "switch_bit3"]
+LOGIC = ["inverter", "nand2", "nor2", "aoi21", "driver"]
 
 
 class Gates:
@@ -76,10 +73,9 @@ def decoder_cell(seg):
     return Cell(decoder.NAME, decoder.ports(seg), instances=gates.instances)
 
 
-def main():
-    design = design_file.load()
-    done, _ = build.describe(PARTS, design, SEG)
-    cells = [cell for cell, _ in done.values()] + [decoder_cell(SEG), switch_matrix.describe(SEG)]
+def write(seg, design):
+    done, _ = build.describe(LOGIC + switch.names(seg), design, seg)
+    cells = [cell for cell, _ in done.values()] + [decoder_cell(seg), switch_matrix.describe(seg)]
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         for cell in cells:
@@ -88,8 +84,14 @@ def main():
         out = folder / "switch_matrix.spice"
         xschem.netlist(switch_matrix.NAME, folder, out)
         lines = [line for line in out.read_text().splitlines() if not line.startswith("** s")]
-    head = [f"* switch_matrix at SEG {SEG} with the test decoder of tests/cases/codes/make_case.py"]
-    (HERE / f"switch_matrix_seg{SEG}.spice").write_text("\n".join(head + lines) + "\n")
+    head = [f"* switch_matrix at SEG {seg} with the test decoder of tests/cases/codes/make_case.py"]
+    (HERE / f"switch_matrix_seg{seg}.spice").write_text("\n".join(head + lines) + "\n")
+
+
+def main():
+    design = design_file.load()
+    for seg in tiler.SEGMENTATIONS:
+        write(seg, design)
 
 
 if __name__ == "__main__":
