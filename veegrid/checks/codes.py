@@ -342,7 +342,7 @@ class Report:
         self.problems = {}
 
     @staticmethod
-    def _add(table, key, code):
+    def add(table, key, code):
         table.setdefault(key, []).append(code)
 
     def faults(self):
@@ -370,10 +370,10 @@ def check(path, seg, codes=range(CODES)):
     for code in codes:
         levels, problems = evaluator.levels({**data_inputs(code), "clk": 1})
         for key, text in problems.items():
-            report._add(report.problems, f"{key}: {INPUTS.sub('', text)}", code)
+            report.add(report.problems, f"{key}: {INPUTS.sub('', text)}", code)
         for net in evaluator.read:
             if net not in levels:
-                report._add(report.undecided, net, code)
+                report.add(report.undecided, net, code)
         table[code] = set()
         for name, (_, rule) in cells.items():
             state = (levels.get(drives[name]["inp"]), levels.get(drives[name]["inn"]))
@@ -383,10 +383,10 @@ def check(path, seg, codes=range(CODES)):
             if None in state:
                 for drive, net in drives[name].items():
                     if levels.get(net) is None and net not in evaluator.read_set:
-                        report._add(report.undecided, net, code)
+                        report.add(report.undecided, net, code)
                 continue
             if state != (int(wanted), 1 - int(wanted)):
-                report._add(report.wrong, f"{name} ({'on' if wanted else 'off'} wanted, inp {state[0]} inn {state[1]})",
+                report.add(report.wrong, f"{name} ({'on' if wanted else 'off'} wanted, inp {state[0]} inn {state[1]})",
                             code)
     return report, len(cells), table
 
