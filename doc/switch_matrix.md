@@ -521,3 +521,72 @@ the figures of ss_m40 and ff_125, and sf and fs lie between them.
   calibrated trim code.
 - The decoders and the matrix that places the cells against cs_array are not built, so the cells'
   pins are placed for the cells alone.
+
+## Code check
+
+switch_matrix places the decoder block (instance decode), the MSB switch cells cell1 to
+cell{2^SEG - 1} and the binary cells bit0 to bit{B - 1}, where B = 10 - SEG. With clk high every
+latch is transparent, and the matrix must then turn MSB cell k on (inp high, inn low) exactly at
+the codes whose MSB value, code >> B, is at least k, and binary cell b exactly when bit b of the
+code is 1.
+
+`python3 -m veegrid.checks.codes --seg N` holds the schematic netlist that xschem writes for
+switch_matrix (build/spice/switch_matrix.spice) to that rule at all 1024 codes. The netlist is
+flattened down to its leaf cells, the subcircuits that hold transistors alone, and each leaf is
+evaluated with the switch model of the logic cells (Logic cells, Function tests), memoized on its
+input levels. The ports' directions come from the .PININFO lines. Levels are propagated in sweeps,
+each leaf after the leaves that drive it, until a sweep changes nothing, and the sweeps are bounded
+by the number of leaves plus one. The transistors of a cell that also places cells (M2, M3 and M4 of
+each switch cell) are its analog core, and the check refuses a netlist in which a leaf reads or
+drives a net that they switch.
+
+A cell in the wrong state, a net that a leaf reads and that has no level, a net driven both ways,
+a leaf with an undecided net and a netlist that does not settle within the bound are faults, and
+the command exits 1 on any of them. A missing netlist, subcircuit or .PININFO direction, a line
+that the reader does not understand, an instance with the wrong number of nets, a transistor
+without a positive w and l, and a switch cell missing or left over at the SEG also fail.
+
+| SEG | MSB cells | binary cells | result | time (s) |
+|---|---|---|---|---|
+| 4 | 15 | 6 | every cell right at every code | 0.6 |
+| 5 | 31 | 5 | every cell right at every code | 0.8 |
+| 6 | 63 | 4 | every cell right at every code | 1.3 |
+| 7 | 127 | 3 | every cell right at every code | 2.4 |
+
+The figures are from `make code-check` at commit eb29b20, which builds the schematic at each SEG,
+runs the check and builds the product's SEG again, 14 s in all. The time is the check's own.
+
+tests/test_codes.py runs the check on netlists of the matrix at each SEG with a decoder of unit
+logic cells written for the tests (tests/cases/codes), and on the product's netlist at SEG 6, which
+it builds and checks in about 3 s. Each fault is a text patch to a copy of the netlist: two row lines swapped
+at the decoder, two column lines swapped, the row and column of one cell swapped, one cell that
+turns on one code late, inp and inn swapped in the driver, two decoder outputs on one line, an
+undriven input, an inverter without its pull-down, and garbled, missing and cut-down netlists.
+Every one of them fails.
+
+## Transistor-level runs
+
+`python3 -m veegrid.analysis.matrix` runs the extracted switch_matrix, the flat netlist of
+`signoff extract signoff/dac10_ci.toml switch_matrix`, with the model lines of signoff's deck at the
+corner (review item R21). vddd is 1.8 V, outp and outn each return to 1.8 V through 50 ohm, vb2
+comes from a source at the unit cell's Vb2 (the sizing file's bench.cascode_bias_v, 1.45 V), and
+each k and b pin is loaded by an ideal sink of its units' current. These are bench elements, not
+part of the block. Each run has its own folder under build/ and one ngspice thread.
+
+| run | make target | corner | what it holds |
+|---|---|---|---|
+| codes | `make matrix-codes` | tt_27 | with clk high, one operating point at each of the 64 MSB codes with the binary bits low; inp and inn of every cell must agree with the code check at that code, and the outp current must lie within 3 % of the code times 16 x 10 uA |
+| settle | `make matrix-settle` | ss_m40 | clk at 200 MS/s, d changing on its falling edge and held while it is high (R15); full scale up and down and each row boundary crossed both ways, with the binary bits turning over; every row, column and bit line and every cell's d input must lie within 10 % of the supply of its new rail at the next rising edge of the clock line of the latches it reaches |
+
+The codes run reads each cell's inp and inn at the extracted net names, which join the schematic's
+instance path with underscores (xcell5_inp for inp inside cell5). The outp current only checks the
+count of cells on, so it stands as the hand check, which catches a factor of 2 and swapped outputs.
+The settle run prints, for each transition, the least margin from a line's settling to that edge,
+and fails if a line has not settled, a clock line does not rise or nothing moves.
+
+Neither run has been made, because switch_matrix has no layout yet and so no extracted netlist.
+tests/test_matrix.py holds both measurements to synthetic operating points and waveforms: a line
+that settles 1 ps before and 1 ps after the edge, two lines with unequal margins in both orders, a
+glitch on a held line, a clock that does not rise, outp currents just inside and just past 3 %,
+twice and half the current and the outputs swapped, a disagreement with the code check in either
+direction, and missing or garbled output files.
