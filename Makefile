@@ -4,7 +4,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants switch-variants switch-variant segmentation logic-study driver-bench switch-study code-check matrix-codes matrix-settle clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants switch-variants switch-variant segmentation logic-study driver-bench switch-study code-check matrix-netlist matrix-codes matrix-settle clean
 
 all: views
 
@@ -130,18 +130,18 @@ code-check:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic switch_matrix || status=1; \
 	exit $$status
 
-# the extracted switch_matrix at the 64 MSB codes (tt_27) and its decoded data settling before each
-# latch opens (ss_m40), each in its own folder under build/
-matrix-codes:
+# the extracted switch_matrix, with the schematics that the corner decks and the code check read
+matrix-netlist:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) switch_matrix
 	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
 	signoff extract signoff/dac10_ci.toml switch_matrix
+
+# the extracted switch_matrix at the 64 MSB codes (tt_27), and its decoded data settling before each
+# latch opens (ss_m40); each runs in its own folder under build/
+matrix-codes: matrix-netlist
 	$(PYTHON) -m veegrid.analysis.matrix codes --design $(DESIGN)
 
-matrix-settle:
-	$(PYTHON) -m veegrid.build --design $(DESIGN) switch_matrix
-	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
-	signoff extract signoff/dac10_ci.toml switch_matrix
+matrix-settle: matrix-netlist
 	$(PYTHON) -m veegrid.analysis.matrix settle --design $(DESIGN)
 
 clean:

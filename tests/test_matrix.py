@@ -66,7 +66,7 @@ def point(on, inp_high=SUPPLY, inn_low=0.0):
 
 def test_states_that_match_the_code_check_agree():
     points = [point(set()), point({"cell1"}), point({"cell1", "cell2"})]
-    table, undecided = spice_states(points, 6, cell_nodes())
+    table, undecided = spice_states(points, cell_nodes())
     logic = {0: set(), 16: {"cell1"}, 32: {"cell1", "cell2"}}
     assert agreement_faults([0, 16, 32], table, undecided, logic) == []
 
@@ -74,14 +74,14 @@ def test_states_that_match_the_code_check_agree():
 @pytest.mark.parametrize("spice_on, logic_on, where", [({"cell1", "cell2"}, {"cell1"}, "ngspice"),
                                                        ({"cell1"}, {"cell1", "cell2"}, "the code check")])
 def test_disagreement_with_the_code_check_fails(spice_on, logic_on, where):
-    table, undecided = spice_states([point(spice_on)], 6, cell_nodes())
+    table, undecided = spice_states([point(spice_on)], cell_nodes())
     faults = agreement_faults([16], table, undecided, {16: logic_on})
     assert faults == [f"code 16: cell2 is on in {where} alone"]
 
 
 @pytest.mark.parametrize("inp, expected", [(SUPPLY * 0.9 + 0.001, []), (SUPPLY * 0.9 - 0.001, ["cell1"])])
 def test_drive_just_inside_and_just_off_its_rail(inp, expected):
-    table, undecided = spice_states([point({"cell1"}, inp_high=inp)], 6, cell_nodes())
+    table, undecided = spice_states([point({"cell1"}, inp_high=inp)], cell_nodes())
     assert [cell.split()[0] for cell in undecided[0]] == expected
     faults = agreement_faults([16], table, undecided, {16: {"cell1"}})
     assert bool(faults) == bool(expected)

@@ -2,7 +2,6 @@
 against the code check, and the settling of the decoded data before each latch opens."""
 
 import argparse
-import re
 import shutil
 import sys
 from dataclasses import dataclass
@@ -16,7 +15,7 @@ from ..checks import codes as code_check
 from . import corners
 from .driver import passing, read_waves
 from .figures import FigureError
-from .logic import _signoff, instance, ports_of
+from .logic import instance, ports_of
 from .ngspice import NgspiceError, batch
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -175,7 +174,7 @@ def state(inp, inn, supply=SUPPLY_V):
     return None
 
 
-def spice_states(points, seg, nodes_of_cell):
+def spice_states(points, nodes_of_cell):
     """The on cells of each point, by name, and the cells undecided there."""
     table, undecided = [], []
     for point in points:
@@ -238,7 +237,7 @@ def run_codes(header, netlist, bench, folder, schematic=code_check.NETLIST):
     points = read_points(folder / "codes.txt", vectors, len(codes))
     cells = {name: tuple(f"v(xdut.{node(nodes, 'x' + name, drive)})" for drive in ("inp", "inn"))
              for name in cell_names(bench.seg)}
-    spice, undecided = spice_states(points, bench.seg, cells)
+    spice, undecided = spice_states(points, cells)
     faults = agreement_faults(codes, spice, undecided, table) + current_faults(codes, points, bench)
     print(f"codes: {len(codes)} MSB codes, {len(cells)} cells read at inp and inn; "
           + (f"{len(faults)} faults" if faults else "ngspice and the code check agree at every code, and outp "
