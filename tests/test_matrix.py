@@ -152,6 +152,8 @@ def test_extracted_netlist_without_a_cell_net_fails(tmp_path):
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(MatrixError, match="no extracted netlist"):
         matrix.nodes_of(tmp_path / "switch_matrix.spice")
+    for run in ("codes", "settle"):
+        assert matrix.main([run, "--netlist", str(tmp_path / "switch_matrix.spice")]) == 1
 
 
 # settle: the sequence and the stimulus

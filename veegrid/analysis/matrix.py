@@ -423,6 +423,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         bench = bench_of(design_file.load(args.design))
+        nodes_of(args.netlist)
         header = corners.corner_header(CORNERS[args.run], ROOT / CONFIG)
         if args.run == "codes":
             faults = run_codes(header, args.netlist, bench, RUNS["codes"])
