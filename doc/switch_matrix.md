@@ -798,12 +798,12 @@ without a positive w and l, and a switch cell missing or left over at the SEG al
 | SEG | MSB cells | binary cells | result | time (s) |
 |---|---|---|---|---|
 | 4 | 15 | 6 | every cell right at every code | 0.6 |
-| 5 | 31 | 5 | every cell right at every code | 0.8 |
-| 6 | 63 | 4 | every cell right at every code | 1.3 |
-| 7 | 127 | 3 | every cell right at every code | 2.4 |
+| 5 | 31 | 5 | every cell right at every code | 0.9 |
+| 6 | 63 | 4 | every cell right at every code | 1.6 |
+| 7 | 127 | 3 | every cell right at every code | 3.0 |
 
-The figures are from `make code-check` at commit eb29b20, which builds the schematic at each SEG,
-runs the check and builds the product's SEG again, 14 s in all. The time is the check's own.
+The figures are from `make code-check` at commit 4230d33, which builds the schematic at each SEG,
+runs the check and builds the product's SEG again, 16 s in all. The time is the check's own.
 
 tests/test_codes.py runs the check on netlists of the matrix at each SEG with a decoder of unit
 logic cells written for the tests (tests/cases/codes), and on the product's netlist at SEG 6, which
