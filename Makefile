@@ -130,6 +130,7 @@ code-check:
 	  $(PYTHON) -m veegrid.checks.codes --seg $$seg || status=1; \
 	done; \
 	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic switch_matrix || status=1; \
+	rm -f build/*/switch_bit4* build/*/switch_bit5*; \
 	exit $$status
 
 # the extracted switch_matrix, with the schematics that the corner decks and the code check read
