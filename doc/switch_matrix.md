@@ -884,13 +884,13 @@ without a positive w and l, and a switch cell missing or left over at the SEG al
 
 | SEG | MSB cells | binary cells | result | time (s) |
 |---|---|---|---|---|
-| 4 | 15 | 6 | every cell right at every code | 0.6 |
-| 5 | 31 | 5 | every cell right at every code | 0.9 |
-| 6 | 63 | 4 | every cell right at every code | 1.6 |
-| 7 | 127 | 3 | every cell right at every code | 3.0 |
+| 4 | 15 | 6 | every cell right at every code | 1.0 |
+| 5 | 31 | 5 | every cell right at every code | 1.4 |
+| 6 | 63 | 4 | every cell right at every code | 2.3 |
+| 7 | 127 | 3 | every cell right at every code | 3.8 |
 
-The figures are from `make code-check` at commit 4230d33, which builds the schematic at each SEG,
-runs the check and builds the product's SEG again, 16 s in all. The time is the check's own.
+The figures are from `make code-check` at commit 9a93082, which builds the schematic at each SEG,
+runs the check and builds the product's SEG again, 22 s in all. The time is the check's own.
 
 tests/test_codes.py runs the check on netlists of the matrix at each SEG with a decoder of unit
 logic cells written for the tests (tests/cases/codes), and on the product's netlist at SEG 6, which
@@ -920,8 +920,10 @@ count of cells on, so it stands as the hand check, which catches a factor of 2 a
 The settle run prints, for each transition, the least margin from a line's settling to that edge,
 and fails if a line has not settled, a clock line does not rise or nothing moves.
 
-Neither run has been made, because switch_matrix has no layout yet and so no extracted netlist.
-tests/test_matrix.py holds both measurements to synthetic operating points and waveforms: a line
+The codes run, `python3 -m veegrid.analysis.matrix codes` at commit cbb346e after `make
+matrix-netlist`, agreed with the code check at every one of the 64 MSB codes, in all 67 cells, and
+outp carried 160 uA at code 1, 5120 uA at code 32 and 10080 uA at code 63, each within 0.001 % of
+the code times 160 uA. It took 780 s. tests/test_matrix.py holds both measurements to synthetic operating points and waveforms: a line
 that settles 1 ps before and 1 ps after the edge, two lines with unequal margins in both orders, a
 glitch on a held line, a clock that does not rise, outp currents just inside and just past 3 %,
 twice and half the current and the outputs swapped, a disagreement with the code check in either
