@@ -170,10 +170,12 @@ show it, where the part exists.
      - major
      - blocks of 2^(B-2) units a quadrant for every SEG, block 0 for the binary units and the
        spare, decoders split r = ceil(SEG/2) and c = floor(SEG/2)
-     - cs_array at SEG 4, 5 and 7 passes DRC and LVS, the array check and the count of units on
-       every drain net of its extracted netlist (`make seg-variants`), and the gradient
-       analysis runs at every SEG (doc/cs_array.md, issue 11); the decoders and the switch
-       matrix at those SEG keep the pending row veegrid:block:seg_variants open (step 6)
+     - cs_array, the decoder block and switch_matrix at SEG 4, 5 and 7 pass DRC and LVS, with
+       the array check, the count of units on every drain net of the extracted cs_array and the
+       structure check (`make seg-variants`); the code-to-cell check passes all 1024 codes at
+       every SEG (`make code-check`); the gradient analysis runs at every SEG (doc/cs_array.md,
+       doc/switch_matrix.md); dac10 itself is not built at any SEG, so
+       veegrid:block:seg_variants stays open for it
 
 Review of steps 4 to 7
 ----------------------
