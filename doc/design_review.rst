@@ -110,7 +110,9 @@ First review
        about 42 dB SFDR at 30 ps
      - major
      - data changes on the falling edge and is held while clk is high in every transient bench
-     - carry and spectrum benches at ss_m40, step 9; open
+     - the settle run of the extracted switch_matrix at ss_m40 (`make matrix-settle`, doc/switch_matrix.md)
+       drives d so and finds the decoded data settled 1019 ps before the latches open at
+       least; the carry and spectrum benches at ss_m40, step 9, are open
    * - R16
      - the yield constant covers one code, so the worst INL of all codes passes its bound
        with about 2.4 % probability, not 0.3 %
@@ -272,8 +274,9 @@ dummy_ring and abut_cc_mirror, found rings that it passed.
      - major
      - the switch matrix keeps the clock path to every latch faster than the decoded data by
        at least the latch's hold time at ff_m40
-     - the transient of switch_matrix at ss_m40 and a hold check at the fast corners, step 6
-       (decoders and switch matrix); open
+     - the decoder block gives every data path 4 gates more than the clock's path (6 at SEG 7),
+       counted in tests/test_decoder.py; the transient of switch_matrix at ss_m40 holds the
+       setup side only, and no simulation measures the hold time at the fast corners; open
    * - P3
      - with clk high, one unit inverter on the latch's d cannot write a 1 against the keeper at
        ff_m40 and sf_27 (d stops near 0.78 V, q stays at 0.26 V), and the static bench relies

@@ -923,7 +923,28 @@ and fails if a line has not settled, a clock line does not rise or nothing moves
 The codes run, `python3 -m veegrid.analysis.matrix codes` at commit cbb346e after `make
 matrix-netlist`, agreed with the code check at every one of the 64 MSB codes, in all 67 cells, and
 outp carried 160 uA at code 1, 5120 uA at code 32 and 10080 uA at code 63, each within 0.001 % of
-the code times 160 uA. It took 780 s. tests/test_matrix.py holds both measurements to synthetic operating points and waveforms: a line
+the code times 160 uA. It took 780 s.
+
+The settle run, `python3 -m veegrid.analysis.matrix settle` at commit cbb346e, took 1390 s at
+ss_m40. All 492 line transitions settled before the latches opened, and the least margin was
+1019 ps, on col6 from code 768 to 767, of the 2.5 ns that the low half of the clock leaves. col6
+is the last column line, which turns with every row boundary, and it is the slowest line at every
+transition that brings a row boundary down. The least margin of each kind of transition:
+
+| transition | least margin (ps) | line |
+|---|---|---|
+| full scale up, 0 to 1023 | 1075 | col6 |
+| full scale down, 1023 to 0 | 1572 | cell7's d |
+| a row boundary upwards, least at 127 to 128 | 1334 | col0 |
+| a row boundary downwards, least at 768 to 767 | 1019 | col6 |
+| a jump of 127 or 128 codes upwards, least at 0 to 127 | 1029 | col6 |
+
+The decoded data thus settle about 1.5 ns after the falling clock edge at the slow corner, so the
+decoder takes 60 % of the low half. The run holds the setup side only. The hold side, data
+reaching a latch before it has closed, is left to the gate count of the decoder block (Decoders,
+Clock tree and hold margin) and is not simulated.
+
+tests/test_matrix.py holds both measurements to synthetic operating points and waveforms: a line
 that settles 1 ps before and 1 ps after the edge, two lines with unequal margins in both orders, a
 glitch on a held line, a clock that does not rise, outp currents just inside and just past 3 %,
 twice and half the current and the outputs swapped, a disagreement with the code check in either
