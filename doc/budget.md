@@ -2,34 +2,38 @@
 
 CI must finish within 60 minutes on 2 cores, or 120 core-minutes. The plan's budget line for
 each part is set against the wall time that the CI log shows. The times below are from
-`.ci/run` on a clean clone of commit 8479a7b (this machine, 8 cores, HOME empty). The log prints
-the install time and the time of `make check`, pytest prints its own time, and signoff prints
-the seconds of each check, which run side by side. The build's time is what remains of
-`make check`.
+`.ci/run` on a clean clone of commit bb21034 (this machine, 8 cores, HOME empty), while two
+ngspice runs of other work were busy on two of the cores. The log prints the install time and the
+time of `make check`, pytest prints its own time, and signoff prints the seconds of each check,
+which run side by side. The build's time is what remains of `make check`.
 
 | part | plan's line (core-minutes) | measured in this run | notes |
 |---|---|---|---|
-| install and pytest | 8 | install 2 s, pytest 43 s | packages were already present; the extracted-netlist tests of bias_decap, trim_ladder and the driver take about 30 s of it |
-| build (`make`) | not in the plan's table | about 25 s | Magic and xschem for 22 cells and the core cells they place, cs_array's 1,156 devices among them |
-| drc, lvs, pex and lef | 20 | drc 49 s, lvs 24 s, pex 30 s, lef 6 s | 22 of the planned 25 cells; cs_array alone takes drc 12 s, lvs 19 s and pex 36 s |
-| structure check | in the line of the faults | under 3 s | 12 ringed cells and 2 shielded ones |
-| startup and rout | 5 | spec check 6 s for 5 rout runs | no startup bench yet |
+| install and pytest | 8 | install 3 s, pytest 110 s | packages were already present; tests/test_codes.py builds and checks the SEG 6 netlist in about 3 s of it |
+| build (`make`) | not in the plan's table | about 60 s | Magic and xschem for 30 cells and the cells they place, cs_array's 1,156 devices and switch_matrix's 67 switch cells and decoder among them |
+| drc, lvs, pex and lef | 20 | drc 122 s, lvs 34 s, pex 43 s, lef 10 s | 30 cells; the drc of cs_array and switch_matrix runs longest |
+| structure check | in the line of the faults | under 5 s | 28 ringed cells and 9 shielded ones |
+| startup and rout | 5 | spec check 13 s for the rout runs | no startup bench yet |
 | static, spectrum, carry, gradient, macromodel, coupling | 43 | not run | benches not built |
-| faults | 22 | 18 s for guard_removed, shield_removed and guard_removed_array | msb_shrunk, raster_order and trim_segment are not built |
-| whole `make check` | | 138 s | |
+| faults | 22 | 24 s for guard_removed, shield_removed and guard_removed_array | msb_shrunk, raster_order and trim_segment are not built |
+| whole `make check` | | 368 s | |
 
-The SEG variants are not in CI. `make seg-variants` took 4 min 25 s on this machine for SEG 4, 5
-and 7 (build, array check, extraction, count of units and signoff's drc and lvs of every cell),
-about 1.5 minutes a variant. `make switch-variants` took 230 s at commit 561cfaa for switch_msb
-at SEG 4, 5 and 7 and switch_bit4 and switch_bit5, about 65 s a variant. Nearly all of it is
-signoff's drc and lvs of every listed cell (drc 49 to 53 s and lvs 56 to 58 s, side by side with
-`-j 2`), and the rebuild of SEG 6 takes about 30 s. `make segmentation`, which builds the decoder
-at four SEG and rebuilds SEG 6, took 59 s at commit d1c7311. The study targets (`make driver-bench`, `make logic-study`,
-`make vss-drop`, `make reference-probe`) are not in CI either, and CI checks their committed
-results. The switch cells and aoi21 add about 4 s of
-DRC a cell and under 1 s each of LVS, extraction and LEF, run one cell at a time on one core, and
-tests/test_switch.py about 16 s of pytest (measured on their branch, not in a clean-clone run).
-`make switch-study` is not in CI and took 59 s, its build included.
+The SEG variants are not in CI. `make seg-variants` took 720 s at commit 49d0cd9 for SEG 4, 5 and
+7, about 4 minutes a variant: the build of cs_array and switch_matrix with the cells they place,
+the array check, the extraction of cs_array, the count of units, the structure check of
+switch_matrix and signoff's drc and lvs of every listed cell (drc 84, 77 and 138 s and lvs 83, 69
+and 116 s, side by side with `-j 2`), with the rebuild of SEG 6 after them. `make views` on a
+fresh worktree took 48 s before it. `make code-check` took 22 s at commit 9a93082 for all four
+SEG. `make switch-variants` took 230 s at commit 561cfaa for switch_msb at SEG 4, 5 and 7 and
+switch_bit4 and switch_bit5, about 65 s a variant. The decoder alone at SEG 4, 5 and 7 took 58,
+65 and 64 s of signoff's drc and lvs at commit 0bdcafb. `make segmentation`, which builds the
+decoder at four SEG and rebuilds SEG 6, took 59 s at commit d1c7311.
+
+The transistor-level runs of the extracted switch_matrix are not in CI either: the 64 MSB codes at
+tt_27 took 780 s and the settling transient at ss_m40 1390 s, one ngspice thread each, at commit
+cbb346e. The study targets (`make driver-bench`, `make logic-study`, `make vss-drop`, `make
+reference-probe`, `make switch-study`) are not in CI, and CI checks their committed results.
+`make switch-study` took 59 s.
 
 Every part that exists is far inside its line. The lines for the benches that do not exist
 yet stay estimates until their issues measure them. The sizing and mirror studies (`make
