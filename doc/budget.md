@@ -12,7 +12,7 @@ which run side by side. The build's time is what remains of `make check`.
 | install and pytest | 8 | install 3 s, pytest 110 s | packages were already present; tests/test_codes.py builds and checks the SEG 6 netlist in about 3 s of it |
 | build (`make`) | not in the plan's table | about 60 s | Magic and xschem for 30 cells and the cells they place, cs_array's 1,156 devices and switch_matrix's 67 switch cells and decoder among them |
 | drc, lvs, pex and lef | 20 | drc 122 s, lvs 34 s, pex 43 s, lef 10 s | 30 cells; the drc of cs_array and switch_matrix runs longest |
-| structure check | in the line of the faults | under 5 s | 28 ringed cells and 9 shielded ones |
+| structure check | in the line of the faults | under 5 s | 19 ringed cells and 11 shielded routes of 10 cells |
 | startup and rout | 5 | spec check 13 s for the rout runs | no startup bench yet |
 | static, spectrum, carry, gradient, macromodel, coupling | 43 | not run | benches not built |
 | faults | 22 | 24 s for guard_removed, shield_removed and guard_removed_array | msb_shrunk, raster_order and trim_segment are not built |
