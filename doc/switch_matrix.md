@@ -766,8 +766,9 @@ origin at the lower left.
 
 ### Open points
 
-- No transient of the decoder block has been run, so the delay of each path, the skew between
-  the lines that reach one latch and the time left in the low half of the clock are not measured.
+- The decoder block has not been simulated alone. Inside the extracted matrix at ss_m40 its lines
+  settle at least 1019 ps before the latches open (Transistor-level runs), and the skew between
+  the lines that reach one latch is not reported on its own.
 - The hold margin is counted in gates. The latch's hold time is still not measured (P2).
 - The pin places are set for the block alone, and the matrix extends them to its cells.
 
