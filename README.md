@@ -26,6 +26,7 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make logic-study` | levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md) |
 | `make driver-bench` | crossing point, delay and skew of the extracted driver under an MSB switch pair at three corners (doc/switch_matrix.md); rewrites doc/driver_run.json |
 | `make switch-study` | drive coupling into vb2 of the extracted switch cells, their open latches written at seven corners, and switch_msb's margins and output resistance at the five corners of the CI form (doc/switch_matrix.md); rewrites doc/switch_run.json |
+| `make seg-variants` | cs_array and switch_matrix at SEG 4, 5 and 7: the array check, the count of units on every drain net of the extracted array, the structure check and signoff's drc and lvs, then SEG 6 again (doc/cs_array.md, doc/switch_matrix.md) |
 | `make switch-variants` | switch_msb, switch_bit4 and switch_bit5 at SEG 4, 5 and 7 through the structure check and signoff's drc and lvs, then SEG 6 again (doc/switch_matrix.md) |
 | `make code-check` | builds the schematic of switch_matrix at SEG 4, 5, 6 and 7 and holds every MSB and binary cell to its code at all 1024 codes with clk high (`python3 -m veegrid.checks.codes`), then builds the product's SEG again |
 | `make matrix-codes` | the extracted switch_matrix at tt_27 at each of the 64 MSB codes, held to the code check cell by cell and to the hand value of the outp current; runs in build/matrix_codes |
