@@ -73,3 +73,28 @@ def test_abutment_labels_follow_each_orientation(product):
     assert "vss" in found and "vss_1" not in found
     names = abut.describe(cell).port_names()
     assert names.count("vss") == 1 and len(names) == 4 * 6 + 1
+
+
+def test_pfet_row_stands_in_an_nwell_with_an_ntap_ring():
+    from veegrid.layout.row import draw_row
+    from veegrid.netlist import PFET, Cell, Device, Port
+    cell = Cell("prow", [Port("d", "inout"), Port("g", "in"), Port("vdda", "inout")],
+                [Device("MP1", PFET, 4.0, 1.0, d="d", g="g", s="vdda", b="vdda", nf=2)])
+    drawn = draw_row(cell, ground="vdda")
+    layers = {layer for layer, _ in drawn.shapes}
+    assert {"pdiff", "pdc", "nsd", "nsc", "nwell"} <= layers
+    assert not {"ndiff", "psd"} & layers
+    well = next(box for layer, box in drawn.shapes if layer == "nwell")
+    taps = [box for layer, box in drawn.shapes if layer == "nsd"]
+    assert all(well.x0 < tap.x0 and tap.x1 < well.x1 and well.y0 < tap.y0 and tap.y1 < well.y1 for tap in taps)
+
+
+def test_row_of_nfets_and_pfets_refused():
+    import pytest
+    from veegrid.layout.row import draw_row
+    from veegrid.netlist import NFET, PFET, Cell, Device, Port
+    cell = Cell("mixed", [Port("d", "inout"), Port("g", "in"), Port("vss", "inout")],
+                [Device("MP1", PFET, 1.0, 1.0, d="d", g="g", s="vss", b="vss"),
+                 Device("MN1", NFET, 1.0, 1.0, d="d", g="g", s="vss", b="vss")])
+    with pytest.raises(ValueError, match="nfets or pfets"):
+        draw_row(cell)

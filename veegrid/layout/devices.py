@@ -21,21 +21,25 @@ class Terminal:
 
 
 def nfet(layout, x, y, device):
-    """Draws device with its diffusion's lower left corner at (x, y) and returns its terminals."""
+    """Draws device, an nfet_01v8 or a pfet_01v8, with its diffusion's lower left corner at (x, y)
+    and returns its terminals; a pfet's n-well is the caller's."""
+    if device.model not in DIFFUSION:
+        raise ValueError(f"{device.name}: no drawing for {device.model}")
+    diff, contact = DIFFUSION[device.model]
     w = device.w / device.nf
     l = device.l
     if w < RULE["difftap.2"] or l < RULE["poly.1a"]:
         raise ValueError(f"{device.name}: finger {w} x {l} um is below the PDK minimum")
 
     length = device.nf * l + (device.nf + 1) * SD_LENGTH
-    layout.paint("ndiff", Box(x, y, x + length, y + w))
+    layout.paint(diff, Box(x, y, x + length, y + w))
     terminals = []
 
     # source and drain strips
     for index in range(device.nf + 1):
         x0 = x + index * (l + SD_LENGTH)
         cut = Box(x0 + CONTACT_INSET, y + CONTACT_INSET, x0 + CONTACT_INSET + CONTACT, y + w - CONTACT_INSET)
-        layout.paint("ndc", cut)
+        layout.paint(contact, cut)
         layout.paint("li", cut.grow(0, RULE["li.5"]))
         layout.paint("viali", cut)
         metal = layout.paint("m1", cut.grow(M1_SIDE, M1_END))

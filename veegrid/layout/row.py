@@ -1,6 +1,7 @@
 """A row of devices with met2 tracks above for sources and drains and below for gates."""
 
-from .devices import nfet
+from ..netlist import PFET
+from .devices import TAP, nfet
 from .rules import RULE, VIA1_DRAWN, snap
 from .tcl import Box, Layout
 
@@ -17,9 +18,11 @@ def _via(layout, cx, cy):
     layout.paint("m2c", Box.centred(cx, cy, VIA1_DRAWN, VIA1_DRAWN))
 
 
-def _ring(layout, inner):
-    """p-tap ring with li and met1 all round, tied to vss by the caller."""
+def _ring(layout, inner, kind="p"):
+    """Tap ring with li and met1 all round, tied by the caller: p-tap to vss, or n-tap to the
+    supply of an n-well, which is then drawn over the ring."""
     outer = inner.grow(RING_WIDTH)
+    tap, contact = TAP[kind]
     sides = [
         Box(outer.x0, outer.y0, outer.x1, inner.y0),
         Box(outer.x0, inner.y1, outer.x1, outer.y1),
@@ -28,7 +31,9 @@ def _ring(layout, inner):
     ]
     inset = (RING_WIDTH - TAP_CONTACT) / 2
     for side in sides:
-        layout.paint("psd", side)
+        layout.paint(tap, side)
+    if kind == "n":
+        layout.paint("nwell", outer.grow(RULE["difftap.10"]))
     middle = inner.grow(inset + TAP_CONTACT)
     core = inner.grow(inset)
     strips = [
@@ -38,7 +43,7 @@ def _ring(layout, inner):
         Box(core.x1, middle.y0, middle.x1, middle.y1),
     ]
     for strip in strips:
-        layout.paint("psc", strip)
+        layout.paint(contact, strip)
         layout.paint("li", strip.grow(RULE["li.5"]))
         layout.paint("viali", strip)
         layout.paint("m1", strip.grow(RULE["m1.5"]))
@@ -58,6 +63,10 @@ def draw_row(cell, order=None, ground="vss", ring=True, name=None):
     order = order or [device.name for device in cell.devices]
     if sorted(order) != sorted(devices):
         raise ValueError(f"{cell.name}: row order {order} does not name every device once")
+    models = {device.model for device in cell.devices}
+    if len(models) != 1:
+        raise ValueError(f"{cell.name}: a row holds nfets or pfets, not {', '.join(sorted(models))}")
+    kind = "n" if models == {PFET} else "p"
 
     # devices
     terminals = []
@@ -110,9 +119,11 @@ def draw_row(cell, order=None, ground="vss", ring=True, name=None):
     inner = Box(left - RING_CLEARANCE, content_bottom - RING_CLEARANCE,
                 right + RING_CLEARANCE, content_top + RING_CLEARANCE)
     if ring:
-        outer, middle = _ring(layout, inner)
+        outer, middle = _ring(layout, inner, kind)
     else:
         outer = inner
+        if kind == "n":
+            layout.paint("nwell", inner)
 
     # tracks run over the ring so that every port reaches the cell's side
     for (net, side), box in tracks.items():
