@@ -32,3 +32,15 @@ def test_device_that_no_row_draws_refused():
     cell.devices.append(Device("Q1", "sky130_fd_pr__pnp_05v5_W3p40L3p40", 3.4, 3.4, d="vss", g="vss", s="e", b="vss"))
     with pytest.raises(ValueError, match="no row draws Q1"):
         block.rows(cell, "vdda")
+
+
+def test_rows_are_cut_where_they_grow_too_long():
+    cell = sample()
+    cell.devices += [Device(f"MPX{index}", PFET, 2.0, 4.0, d="x", g="g", s="vdda", b="vdda") for index in range(6)]
+    drawn = block.rows(cell, "vdda", longest=12.0)
+    names = [row.name for row, _ in drawn]
+    assert names[0] == "blk_nrow" and len([name for name in names if "prow" in name]) > 1
+    assert all(sum(block.length(device) for device in row.devices) <= 12.0 or len(row.devices) == 1
+               for row, _ in drawn)
+    # the pfets' shared nets are ports of every row that uses them
+    assert all("g" in row.port_names() for row, _ in drawn if "prow" in row.name)

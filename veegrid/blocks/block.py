@@ -2,7 +2,8 @@
 the cells it places, joined by a bus of met3 lines at the left and closed in a guard ring."""
 
 from ..layout.guard import guard_ring
-from ..layout.row import CELL_MARGIN, RING_CLEARANCE, RING_WIDTH, _via, draw_row
+from ..layout.row import CELL_MARGIN, DEVICE_GAP, RING_CLEARANCE, RING_WIDTH, _via, draw_row
+from ..layout.rules import SD_LENGTH
 from ..layout.rules import snap
 from ..layout.stack import LINE, Part, assemble
 from ..layout.tcl import Box, Layout
@@ -21,32 +22,57 @@ def external_nets(cell, groups):
     return {net for net, users in seen.items() if len(users) > 1} | set(cell.port_names())
 
 
-def rows(cell, supply, order=None):
-    """The block's nfets and pfets as two row cells; order gives the devices' order in each row."""
-    groups = [[device for device in cell.devices if device.model == model] for model in (NFET, PFET)]
+def length(device):
+    """Length along the row that a device takes, its gap to the next included."""
+    return device.nf * device.l + (device.nf + 1) * SD_LENGTH + DEVICE_GAP
+
+
+def split(devices, longest):
+    """devices in order, cut into runs no longer than longest where the order allows."""
+    runs, run, used = [], [], 0.0
+    for device in devices:
+        if run and used + length(device) > longest:
+            runs.append(run)
+            run, used = [], 0.0
+        run.append(device)
+        used += length(device)
+    return runs + ([run] if run else [])
+
+
+def rows(cell, supply, order=None, longest=None):
+    """The block's nfets and pfets as row cells, cut into rows no longer than longest; order gives
+    the devices' order."""
     other = [device.name for device in cell.devices if device.model not in (NFET, PFET)]
     if other:
         raise ValueError(f"{cell.name}: no row draws {', '.join(other)}")
-    nets = [{net for device in group for net in (device.d, device.g, device.s)} for group in groups]
+    ranked = {name: index for index, name in enumerate(order or [])}
+    devices = sorted(cell.devices, key=lambda device: ranked.get(device.name, len(ranked)))
+    groups = []
+    for suffix, model, ground in (("nrow", NFET, GROUND), ("prow", PFET, supply)):
+        members = [device for device in devices if device.model == model]
+        runs = split(members, longest) if longest else [members] if members else []
+        for index, run in enumerate(runs):
+            name = suffix if len(runs) == 1 else f"{suffix}{index}"
+            groups.append((name, run, ground))
+
+    nets = [{net for device in run for net in (device.d, device.g, device.s)} for _, run, _ in groups]
     instance_nets = [set(instance.pins.values()) for instance in cell.instances]
     passive_nets = [{net for passive in cell.passives for pin, net in passive.pins if pin != "B"}]
     shared = external_nets(cell, nets + instance_nets + passive_nets)
     found = []
-    for suffix, group, own, ground in (("nrow", groups[0], nets[0], GROUND), ("prow", groups[1], nets[1], supply)):
-        if not group:
-            continue
+    for (suffix, run, ground), own in zip(groups, nets):
         ports = [Port(net, "inout") for net in sorted(own | {ground}) if net in shared or net == ground]
-        row = Cell(f"{cell.name}_{suffix}", ports, list(group))
-        names = [device.name for device in group]
-        wanted = [name for name in (order or []) if name in names]
-        found.append((row, draw_row(row, wanted + [name for name in names if name not in wanted], ground=ground)))
+        row = Cell(f"{cell.name}_{suffix}", ports, list(run))
+        found.append((row, draw_row(row, [device.name for device in run], ground=ground)))
     return found
 
 
-def layout(cell, layouts, supply, order=None):
+def layout(cell, layouts, supply, order=None, longest=None):
     """The block's top cell and the row layouts it places; layouts holds the drawn cells that its
-    instances place."""
-    drawn_rows = rows(cell, supply, order)
+    instances place. Rows are cut at longest, the widest of those cells by default."""
+    if longest is None and cell.instances:
+        longest = max(layouts[instance.cell].boundary.width for instance in cell.instances)
+    drawn_rows = rows(cell, supply, order, longest)
     parts = [Part(instance.name, layouts[instance.cell], dict(instance.pins)) for instance in cell.instances]
     for row, drawn in drawn_rows:
         parts.append(Part(f"X{row.name.removeprefix(cell.name + '_')}", drawn,
