@@ -20,9 +20,9 @@ def test_parts_stack_and_each_net_gets_one_line():
              Part("Xb", part("b", ["r"]), {"r": "n1"})]
     lines, extent = assemble(top, parts)
     assert sorted(lines) == ["n1", "n2"]
-    assert [p.y for p in top.placements] == [0.0, 6.0]
-    assert lines["n1"].y0 < 1.15 and lines["n1"].y1 > 7.15
-    assert extent.height == 11.0
+    assert [p.y for p in top.placements] == [0.0, 6.5]
+    assert lines["n1"].y0 < 1.15 and lines["n1"].y1 > 7.65
+    assert extent.height == 11.5
     assert all(line.x1 < 0 for line in lines.values())
 
 
