@@ -11,7 +11,8 @@ from veegrid.blocks import trim_ladder
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "doc" / "reference_probe.json"
-EXTRACTED = ROOT / "build" / "extracted" / "trim_ladder.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+LADDERS = ["trim_ladder", "trim_ladder_r2"]
 RUNS = ROOT / "build" / "trim_ladder_tests"
 GOOD = design.DEFAULT_PATH.read_text()
 STEP_LIMIT_PCT = 2.94
@@ -30,17 +31,20 @@ def record():
 
 @pytest.fixture(scope="module")
 def extracted():
-    result = subprocess.run(["signoff", "extract", "signoff/dac10_ci.toml", "trim_ladder"], cwd=ROOT,
+    result = subprocess.run(["signoff", "extract", "signoff/dac10_ci.toml", *LADDERS], cwd=ROOT,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    return EXTRACTED
+    return {name: EXTRACTED / f"{name}.spice" for name in LADDERS}
 
 
 # the description
 
-def test_ladder_holds_base_and_binary_segments_with_a_dummy_at_each_end(product):
-    cell = trim_ladder.describe(product)
+@pytest.mark.parametrize("name, key", [("trim_ladder", "unit_l_um"), ("trim_ladder_r2", "r2_unit_l_um")])
+def test_ladder_holds_base_and_binary_segments_with_a_dummy_at_each_end(product, name, key):
+    cell = trim_ladder.describe(product, name)
     trim = product.values["trim"]
+    assert cell.name == name
+    assert {dict(passive.params)["L"] for passive in cell.passives} == {trim[key]}
     assert len(cell.passives) == trim["base_units"] + (1 << trim["segments"]) - 1 + 2
     assert [device.g for device in cell.devices] == [f"trim_n{bit}" for bit in range(trim["segments"])]
     assert all(device.b == "vss" and device.nf == trim["switch_fingers"] for device in cell.devices)
@@ -65,6 +69,8 @@ def write(tmp_path, text):
     ("unit_l_um = 0.83", "unit_l_um = 0.0", r"trim\.unit_l_um"),
     ("unit_l_um = 0.83", "unit_l_um = -0.83", r"trim\.unit_l_um"),
     ("unit_l_um = 0.83", "unit_l_um = 0.495", r"trim\.unit_l_um"),
+    ("r2_unit_l_um = 8.2", "r2_unit_l_um = 0.495", r"trim\.r2_unit_l_um"),
+    ("r2_unit_l_um = 8.2\n", "", r"trim\.r2_unit_l_um"),
     ("unit_w_um = 2.85", "unit_w_um = 2.8", r"trim\.unit_w_um"),
     ("base_units = 36", "base_units = 36.5", r"trim\.base_units"),
     ("switch_fingers = 24", "switch_fingers = 286", r"trim\.switch_w_um"),
@@ -93,29 +99,42 @@ def test_make_stops_on_a_ladder_with_no_segment(tmp_path):
 
 def test_ring_list_names_the_ladder():
     assert build.order(["abut_trim_ladder"]) == ["trim_ladder", "abut_trim_ladder"]
+    assert build.order(["abut_trim_ladder_r2"]) == ["trim_ladder_r2", "abut_trim_ladder_r2"]
+
+
+def test_unknown_ladder_is_refused(product):
+    with pytest.raises(ValueError, match="no trim ladder trim_ladder_r3"):
+        trim_ladder.describe(product, "trim_ladder_r3")
+
+
+def test_r2_unit_is_the_hand_design_drawn_on_the_grid(record, product):
+    assert abs(product["trim.r2_unit_l_um"] - record["r2_unit_l_um"]) <= 0.005
 
 
 # the extracted ladder
 
+# R1 from the Q8 emitters with the PTAT current, R2 from vss with the rest of the branch current;
+# the step in resistance is the step in the current of a branch held across the ladder
+@pytest.mark.parametrize("name", LADDERS)
 @pytest.mark.parametrize("corner", ["ss_m40", "ff_125"])
-def test_ladder_rises_with_the_code_where_r1_sits(extracted, record, product, corner):
-    row = record["corners"][corner]
+def test_ladder_rises_with_the_code_where_it_sits(extracted, record, product, name, corner):
     trim = product.values["trim"]
-    found = ladder.resistances(extracted, corners.corner_header(corner), range(1 << trim["segments"]),
-                               trim["segments"], row["r1_bottom_v"], row["ptat_ua"] * 1e-6, RUNS / corner)
+    bottom, current = ladder.operating_point(record, corner, name)
+    found = ladder.resistances(extracted[name], corners.corner_header(corner), range(1 << trim["segments"]),
+                               trim["segments"], bottom, current, RUNS / f"{name}_{corner}", name)
     assert ladder.monotonic_faults(found) == []
     assert ladder.step_faults(found, STEP_LIMIT_PCT) == []
 
 
-def test_extracted_resistance_counts_the_units(extracted, record, product):
-    row = record["corners"]["tt_27"]
+@pytest.mark.parametrize("name", LADDERS)
+def test_extracted_resistance_counts_the_units(extracted, record, product, name):
     trim = product.values["trim"]
     header = corners.corner_header("tt_27")
-    current = row["ptat_ua"] * 1e-6
-    found = ladder.resistances(extracted, header, [0, 1, 2, 4, 8, 15], trim["segments"], row["r1_bottom_v"],
-                               current, RUNS / "counts")
-    unit = ladder.unit_resistance(header, trim["unit_w_um"], trim["unit_l_um"], row["r1_bottom_v"], current,
-                                  RUNS / "unit")
+    bottom, current = ladder.operating_point(record, "tt_27", name)
+    found = ladder.resistances(extracted[name], header, [0, 1, 2, 4, 8, 15], trim["segments"], bottom, current,
+                               RUNS / f"{name}_counts", name)
+    unit = ladder.unit_resistance(header, trim["unit_w_um"], trim_ladder.unit_length(product, name), bottom,
+                                  current, RUNS / f"{name}_unit")
     assert ladder.count_faults(found, unit, trim["base_units"], COUNT_TOLERANCE) == []
 
 
@@ -140,6 +159,25 @@ def test_a_flat_or_falling_step_fails():
     assert ladder.monotonic_faults({0: 100.0, 1: 99.0, 2: 101.0}) != []
 
 
+def test_operating_points_of_both_ladders(record):
+    row = record["corners"]["ss_m40"]
+    assert ladder.operating_point(record, "ss_m40") == (row["r1_bottom_v"], row["ptat_ua"] * 1e-6)
+    bottom, current = ladder.operating_point(record, "ss_m40", "trim_ladder_r2")
+    branch = record["core_current_ua"] * (1 + row["trimmed_error_pct"] / 100)
+    assert bottom == 0.0 and current == pytest.approx((branch - row["ptat_ua"]) * 1e-6)
+
+
+def test_missing_or_unphysical_operating_point_fails(record):
+    with pytest.raises(ProbeError, match="no operating point at tt_0"):
+        ladder.operating_point(record, "tt_0", "trim_ladder_r2")
+    changed = json.loads(json.dumps(record))
+    changed["corners"]["ss_m40"]["ptat_ua"] = changed["core_current_ua"] * 2
+    with pytest.raises(ProbeError, match="does not lie between"):
+        ladder.operating_point(changed, "ss_m40", "trim_ladder_r2")
+    with pytest.raises(ProbeError, match="no ladder trim_ladder_r3"):
+        ladder.operating_point(record, "ss_m40", "trim_ladder_r3")
+
+
 def test_missing_and_garbled_netlists_fail(tmp_path):
     header = "* run at tt, 1.8 V, 27 C\n.param vdd=1.8\n.temp 27\n"
     with pytest.raises(ProbeError, match="no ladder netlist"):
@@ -151,6 +189,10 @@ def test_missing_and_garbled_netlists_fail(tmp_path):
     garbled.write_text(".subckt trim_ladder bottom top trim_n0 trim_n1 trim_n2 trim_n3 vss\n.ends\n")
     with pytest.raises(ProbeError, match="has ports bottom top"):
         ladder.resistances(garbled, header, [0], 4, 0.0, 1e-6, tmp_path / "run")
+    # R1's netlist read as R2's
+    garbled.write_text(".subckt trim_ladder top bottom trim_n0 trim_n1 trim_n2 trim_n3 vss\n.ends\n")
+    with pytest.raises(ProbeError, match="no .subckt trim_ladder_r2"):
+        ladder.resistances(garbled, header, [0], 4, 0.0, 1e-6, tmp_path / "run", "trim_ladder_r2")
 
 
 # the committed hand design

@@ -61,9 +61,11 @@ def _bias_route(design, done, seg):
     return (*bias_route.layout(design), [])
 
 
-def _trim_ladder(design, done, seg):
-    cell, core, top = trim_ladder.layout(design)
-    return cell, top, [core]
+def _trim_ladder(name):
+    def builder(design, done, seg):
+        cell, core, top = trim_ladder.layout(design, name)
+        return cell, top, [core]
+    return builder
 
 
 def _abut(primitive, shared=("vss",), copies=len(abut.ORIENTATIONS)):
@@ -134,8 +136,10 @@ CELLS = {
     "abut_bias_decap": (_abut("bias_decap"), ["bias_decap"]),
     "bias_route": (_bias_route, []),
     "abut_bias_route": (_abut("bias_route", ("vb", "vss"), copies=2), ["bias_route"]),
-    "trim_ladder": (_trim_ladder, []),
+    "trim_ladder": (_trim_ladder("trim_ladder"), []),
     "abut_trim_ladder": (_abut("trim_ladder"), ["trim_ladder"]),
+    "trim_ladder_r2": (_trim_ladder("trim_ladder_r2"), []),
+    "abut_trim_ladder_r2": (_abut("trim_ladder_r2"), ["trim_ladder_r2"]),
     "cs_array": (_cs_array, []),
     "abut_cs_array": (_abut_cs_array, ["cs_array"]),
     **{name: (_logic(name), []) for name in logic.NAMES},

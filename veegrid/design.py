@@ -61,6 +61,7 @@ SCHEMA = {
     "trim": {
         "unit_w_um": float,
         "unit_l_um": float,
+        "r2_unit_l_um": float,
         "base_units": int,
         "segments": int,
         "switch_w_um": float,
@@ -178,9 +179,10 @@ def load(path=DEFAULT_PATH, pdk_root=None):
     if trim["unit_w_um"] not in RESISTOR_WIDTHS_UM:
         raise DesignError(f"{path}: trim.unit_w_um is {trim['unit_w_um']} um, but res_xhigh_po is drawn only "
                           f"{', '.join(f'{width:g}' for width in RESISTOR_WIDTHS_UM)} um wide")
-    if trim["unit_l_um"] < RESISTOR_MIN_L_UM:
-        raise DesignError(f"{path}: trim.unit_l_um is {trim['unit_l_um']} um, below the {RESISTOR_MIN_L_UM} um "
-                          "that res_xhigh_po can be drawn")
+    for key in ("unit_l_um", "r2_unit_l_um"):
+        if trim[key] < RESISTOR_MIN_L_UM:
+            raise DesignError(f"{path}: trim.{key} is {trim[key]} um, below the {RESISTOR_MIN_L_UM} um "
+                              "that res_xhigh_po can be drawn")
     if trim["segments"] > MAX_SEGMENTS:
         raise DesignError(f"{path}: trim.segments is {trim['segments']}, more than {MAX_SEGMENTS}")
     if trim["switch_w_um"] / trim["switch_fingers"] < SWITCH_MIN_FINGER_UM:

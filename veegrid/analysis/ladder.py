@@ -17,7 +17,7 @@ def subckt_ports(text, cell=CELL):
     return found.group(1).split()
 
 
-def resistances(netlist, header, codes, segments, bottom_v, current_a, folder):
+def resistances(netlist, header, codes, segments, bottom_v, current_a, folder, cell=CELL):
     """Ohms from top to bottom at each code: one copy of the ladder for each code, its bottom held
     at bottom_v, current_a forced into its top and its gates driven for the code."""
     path = Path(netlist)
@@ -25,9 +25,9 @@ def resistances(netlist, header, codes, segments, bottom_v, current_a, folder):
         raise ProbeError(f"no ladder netlist at {path}")
     text = path.read_text()
     expected = [port.name for port in trim_ladder.ports(segments)]
-    ports = subckt_ports(text)
+    ports = subckt_ports(text, cell)
     if ports != expected:
-        raise ProbeError(f"{path}: .subckt {CELL} has ports {' '.join(ports)}, not {' '.join(expected)}")
+        raise ProbeError(f"{path}: .subckt {cell} has ports {' '.join(ports)}, not {' '.join(expected)}")
 
     # one copy of the ladder, its gates set for each code in turn
     supply = re.search(r"^\.param vdd=(\S+)\s*$", header, re.M)
@@ -35,7 +35,7 @@ def resistances(netlist, header, codes, segments, bottom_v, current_a, folder):
         raise ProbeError("the model set-up sets no vdd")
     gates = [f"g{bit}" for bit in range(segments)]
     elements = [text.strip(), f"Vbottom low 0 {bottom_v:.6g}", f"Iforce 0 top {current_a:.6g}",
-                f"Xladder top low {' '.join(gates)} 0 {CELL}"]
+                f"Xladder top low {' '.join(gates)} 0 {cell}"]
     elements += [f"V{gate} {gate} 0 0" for gate in gates]
     control = [".control", "set num_threads=1"]
     names = []
@@ -48,6 +48,26 @@ def resistances(netlist, header, codes, segments, bottom_v, current_a, folder):
                       + control + [".endc", ".end"]) + "\n"
     values = reference_probe.run(folder, deck, names)
     return {code: values[f"r_{code}"] for code in codes}
+
+
+def operating_point(record, corner, cell=CELL):
+    """Bottom voltage and current of a ladder in the core at a corner of the probe's record, at
+    the code that the corner trims to: R1 from the Q8 emitters with the PTAT current, R2 from vss
+    with the branch current less the PTAT current."""
+    try:
+        row = record["corners"][corner]
+        ptat = row["ptat_ua"] * 1e-6
+        branch = record["core_current_ua"] * 1e-6 * (1 + row["trimmed_error_pct"] / 100)
+        bottom = row["r1_bottom_v"]
+    except (KeyError, TypeError) as error:
+        raise ProbeError(f"the probe's record has no operating point at {corner} ({error!r})") from None
+    if not branch > ptat > 0:
+        raise ProbeError(f"{corner}: PTAT current {ptat:.4g} A does not lie between 0 and the branch's {branch:.4g} A")
+    if cell == "trim_ladder":
+        return bottom, ptat
+    if cell == "trim_ladder_r2":
+        return 0.0, branch - ptat
+    raise ProbeError(f"no ladder {cell} in the core")
 
 
 def unit_resistance(header, width, length, bottom_v, current_a, folder):

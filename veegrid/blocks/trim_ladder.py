@@ -14,6 +14,8 @@ from ..netlist import NFET, Cell, Device, Passive, Port
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 GROUND = "vss"
 DUMMIES = ("RD0", "RD1")
+# each ladder by cell name, with the [trim] key of its unit's length
+LADDERS = {"trim_ladder": "unit_l_um", "trim_ladder_r2": "r2_unit_l_um"}
 
 # Magic's res_xhigh_po generator: body drawn 0.16 um short of l, a 2.16 um contact at each end,
 # and met1 over each contact set in 0.02 um at the sides, 0.055 um at the body and 0.06 um at
@@ -61,32 +63,38 @@ def gate_levels(code, segments, high):
     return ["0" if code >> bit & 1 else high for bit in range(segments)]
 
 
-def describe(design):
+def unit_length(design, name):
+    if name not in LADDERS:
+        raise ValueError(f"no trim ladder {name}; the ladders are {', '.join(LADDERS)}")
+    return design.values["trim"][LADDERS[name]]
+
+
+def describe(design, name="trim_ladder"):
     trim = design.values["trim"]
     found, switches = units(trim["base_units"], trim["segments"])
-    size = (("W", trim["unit_w_um"]), ("L", trim["unit_l_um"]))
+    size = (("W", trim["unit_w_um"]), ("L", unit_length(design, name)))
     passives = [Passive(name, RESISTOR, (("M", lower), ("P", upper), ("B", GROUND)), size)
                 for name, upper, lower, _ in found]
     passives += [Passive(name, RESISTOR, (("M", GROUND), ("P", GROUND), ("B", GROUND)), size) for name in DUMMIES]
     devices = [Device(name, NFET, trim["switch_w_um"], trim["switch_l_um"], d=drain, g=gate, s=source, b=GROUND,
                       nf=trim["switch_fingers"]) for name, drain, gate, source in switches]
-    return Cell("trim_ladder", ports(trim["segments"]), devices, passives=passives)
+    return Cell(name, ports(trim["segments"]), devices, passives=passives)
 
 
 def generator(width):
     return f"{RESISTOR}_{width:.2f}".replace(".", "p")
 
 
-def layout(design):
+def layout(design, name="trim_ladder"):
     """Core of the switch row with the resistor row above it, and the top cell that encloses the
     core in a guard ring."""
     trim = design.values["trim"]
-    cell = describe(design)
-    width, length = trim["unit_w_um"], trim["unit_l_um"]
+    cell = describe(design, name)
+    width, length = trim["unit_w_um"], unit_length(design, name)
     height = length - BODY_SHORTENING + 2 * CONTACT_LENGTH
     pitch = snap(width + UNIT_SPACING)
 
-    core = draw_row(cell, [device.name for device in cell.devices], ring=False, name="trim_ladder_core")
+    core = draw_row(cell, [device.name for device in cell.devices], ring=False, name=f"{name}_core")
     core.translate(SWITCH_OFFSET, 0)
     row_y = snap(core.boundary.y1 + ROW_GAP)
     row_x = EDGE
