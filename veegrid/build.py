@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import (abut, bias_decap, bias_route, cc_mirror, cs_array, decoder, logic, rings, switch, switch_matrix,
-                     tiler, trim_ladder, unit_cell)
+from .blocks import (abut, bias_decap, bias_route, cc_mirror, cs_array, decoder, logic, pnp_group, rings, switch,
+                     switch_matrix, tiler, trim_ladder, unit_cell)
 from .checks import structure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,6 +66,11 @@ def _trim_ladder(name):
         cell, core, top = trim_ladder.layout(design, name)
         return cell, top, [core]
     return builder
+
+
+def _pnp_group(design, done, seg):
+    cell, core, top = pnp_group.layout()
+    return cell, top, [core]
 
 
 def _abut(primitive, shared=("vss",), copies=len(abut.ORIENTATIONS)):
@@ -140,6 +145,8 @@ CELLS = {
     "abut_trim_ladder": (_abut("trim_ladder"), ["trim_ladder"]),
     "trim_ladder_r2": (_trim_ladder("trim_ladder_r2"), []),
     "abut_trim_ladder_r2": (_abut("trim_ladder_r2"), ["trim_ladder_r2"]),
+    "pnp_group": (_pnp_group, []),
+    "abut_pnp_group": (_abut("pnp_group"), ["pnp_group"]),
     "cs_array": (_cs_array, []),
     "abut_cs_array": (_abut_cs_array, ["cs_array"]),
     **{name: (_logic(name), []) for name in logic.NAMES},

@@ -10,6 +10,10 @@ PORT_CLASS = {"in": "input", "out": "output", "inout": "inout"}
 # the abutment cells place every primitive mirrored in x, in y and in both
 LEF_SYMMETRY = "X Y"
 
+# Magic's generator places the kit's own cell for these fixed layouts, read from the kit's
+# folder; writing it back would overwrite the kit, so only the cells it draws anew are written
+FIXED_DEVICES = ("sky130_fd_pr__pnp_05v5_W3p40L3p40", "sky130_fd_pr__pnp_05v5_W0p68L0p68")
+
 
 @dataclass
 class Box:
@@ -179,10 +183,11 @@ class Layout:
             lines += [f"box {b.magic()}", "property FIXED_BBOX [box values]", "property OBS_BBOX [box values]"]
         lines.append(f"property LEFsymmetry \"{LEF_SYMMETRY}\"")
 
+        written = [f"${name}" for (generator, _), name in drawn.items() if generator not in FIXED_DEVICES]
         lines += [
             f"save {self.name}",
             # the generated devices' cells go to disk too, for the cells that place this one
-            *(["writeall force"] if self.generated else []),
+            *([f"writeall force {' '.join(written)}"] if written else []),
             "drc on",
             "select top cell",
             "drc check",

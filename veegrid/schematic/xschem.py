@@ -71,11 +71,15 @@ def _device_symbol(model):
     return reference, short, pins
 
 
+# kit devices of fixed size that share one symbol, which takes the size in its model attribute
+SHARED_SYMBOLS = {"pnp_05v5_W3p40L3p40": "pnp_05v5", "pnp_05v5_W0p68L0p68": "pnp_05v5"}
+
+
 def _passive_symbol(passive):
     if not passive.model.startswith(KIT_PREFIX):
         raise ValueError(f"model {passive.model} is not a {KIT_PREFIX} device")
     short = passive.model[len(KIT_PREFIX):]
-    reference = f"sky130_fd_pr/{short}.sym"
+    reference = f"sky130_fd_pr/{SHARED_SYMBOLS.get(short, short)}.sym"
     path = kit_folder() / reference
     if not path.is_file():
         raise ValueError(f"no kit symbol for {passive.model} ({path})")
