@@ -67,6 +67,8 @@ SCHEMA = {
         "switch_w_um": float,
         "switch_l_um": float,
         "switch_fingers": int,
+        "unit_tc_ppm_k": "signed",
+        "r2_unit_tc_ppm_k": "signed",
     },
     "logic": {
         "length_um": float,
@@ -134,6 +136,10 @@ def _value(path, section, name, kind, raw):
         if not isinstance(raw, str) or not raw:
             raise DesignError(f"{where}: expected a name, got {raw!r}")
         return raw
+    if kind == "signed":
+        if isinstance(raw, bool) or not isinstance(raw, (int, float)) or not math.isfinite(raw):
+            raise DesignError(f"{where}: expected a number, got {raw!r}")
+        return float(raw)
     if isinstance(raw, bool) or not isinstance(raw, (int, float)):
         raise DesignError(f"{where}: expected a number, got {raw!r}")
     if kind is int and not isinstance(raw, int):
