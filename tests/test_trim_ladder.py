@@ -154,6 +154,18 @@ def test_step_just_past_the_limit_fails():
         ladder.step_faults({0: 100.0, 2: 101.0}, STEP_LIMIT_PCT)
 
 
+def test_largest_step_is_found_in_either_order():
+    assert ladder.largest_step_pct({0: 100.0, 1: 102.0, 2: 105.06}) == pytest.approx(3.0)
+    assert ladder.largest_step_pct({0: 100.0, 1: 103.0, 2: 105.06}) == pytest.approx(3.0)
+
+
+def test_ladder_command_fails_without_its_inputs(tmp_path, record):
+    assert ladder.main(["--record", str(tmp_path / "absent.json")]) == 1
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    assert ladder.main(["--record", str(path), "--extracted", str(tmp_path), "--corners", "tt_27"]) == 1
+
+
 def test_a_flat_or_falling_step_fails():
     assert ladder.monotonic_faults({0: 100.0, 1: 100.0}) != []
     assert ladder.monotonic_faults({0: 100.0, 1: 99.0, 2: 101.0}) != []

@@ -1,13 +1,19 @@
 """Resistance of a trim ladder netlist at every code, and the checks held against it."""
 
+import argparse
+import json
 import re
+import sys
 from pathlib import Path
 
 from ..blocks import trim_ladder
-from . import reference_probe
+from . import corners, reference_probe
 from .reference_probe import ProbeError
 
 CELL = "trim_ladder"
+EXTRACTED = corners.ROOT / "build" / "extracted"
+RUNS = corners.ROOT / "build" / "ladder"
+CORNERS = ("ss_m40", "ff_125")
 
 
 def subckt_ports(text, cell=CELL):
@@ -106,3 +112,41 @@ def step_faults(found, limit_pct):
         if step > limit_pct:
             faults.append(f"step {low} to {high} is {step:.3f} %, above {limit_pct} %")
     return faults
+
+
+def largest_step_pct(found):
+    codes = sorted(found)
+    return max(100 * (found[high] / found[low] - 1) for low, high in zip(codes, codes[1:]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m veegrid.analysis.ladder",
+                                     description="Each extracted ladder at every code where it sits in the core.")
+    parser.add_argument("--record", default=str(reference_probe.RECORD))
+    parser.add_argument("--extracted", default=str(EXTRACTED))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    args = parser.parse_args(argv)
+    faults = []
+    try:
+        record = json.loads(Path(args.record).read_text())
+        segments = record["ladder"]["segments"]
+        print("ladder          corner   bottom (V)  current (uA)  code 0 (ohm)  code 15 (ohm)  largest step (%)")
+        for cell in trim_ladder.LADDERS:
+            for corner in args.corners:
+                bottom, current = operating_point(record, corner, cell)
+                found = resistances(Path(args.extracted) / f"{cell}.spice", corners.corner_header(corner),
+                                    range(1 << segments), segments, bottom, current, RUNS / f"{cell}_{corner}", cell)
+                print(f"{cell:15s} {corner:8s} {bottom:10.4f} {1e6 * current:13.4f} {found[0]:13.1f} "
+                      f"{found[max(found)]:14.1f} {largest_step_pct(found):17.3f}")
+                faults += [f"{cell} at {corner}: {fault}" for fault in
+                           monotonic_faults(found) + step_faults(found, reference_probe.STEP_LIMIT_PCT)]
+    except (OSError, ValueError, KeyError, ProbeError, corners.CornerError) as error:
+        print(f"ladder: {error!r}", file=sys.stderr)
+        return 1
+    for fault in faults:
+        print(f"ladder: {fault}", file=sys.stderr)
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
