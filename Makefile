@@ -4,7 +4,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe seg-variants switch-variants switch-variant segmentation logic-study driver-bench switch-study code-check matrix-netlist matrix-codes matrix-settle clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe resistor-tc ladder-steps emitter-wiring seg-variants switch-variants switch-variant segmentation logic-study driver-bench switch-study code-check matrix-netlist matrix-codes matrix-settle clean
 
 all: views
 
@@ -68,6 +68,22 @@ shield-study:
 reference-probe:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
 	$(PYTHON) -m veegrid.analysis.reference_probe --design $(DESIGN) --workers $(WORKERS)
+
+# the TC of both trim units on signoff's model lines at tt, ss and ff and on the kit's other library
+resistor-tc:
+	$(PYTHON) -m veegrid.analysis.resistor_tc --design $(DESIGN) --workers $(WORKERS)
+
+# both extracted trim ladders at every code where they sit in the core, at ss_m40 and ff_125
+ladder-steps:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) trim_ladder trim_ladder_r2
+	signoff extract signoff/dac10_ci.toml trim_ladder trim_ladder_r2
+	$(PYTHON) -m veegrid.analysis.ladder
+
+# delta VBE of the extracted pnp_group with its wire resistance against its schematic
+emitter-wiring:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) pnp_group
+	signoff extract signoff/dac10_ci.toml pnp_group
+	$(PYTHON) -m veegrid.analysis.emitter_wiring
 
 # cs_array and switch_matrix at SEG 4, 5 and 7: build, array check, extraction, count of units on each
 # drain net, structure check, drc and lvs; the product's SEG is built again at the end

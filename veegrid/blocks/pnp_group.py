@@ -34,7 +34,7 @@ EMITTER = (1.825, 4.875)
 CONTACT_BAND = (0.65, 0.92)
 # via arrays stand this far inside the emitter metal, more than via.5a and m3.4
 VIA_INSET = 0.12
-WIRE = 0.5
+WIRE = 1.0
 LOOP = 1.0
 
 
