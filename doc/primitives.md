@@ -1,7 +1,8 @@
 # Primitives
 
 Every primitive is described once in Python and drawn by veegrid's own device code into Magic
-Tcl, except the res_xhigh_po units of trim_ladder, which Magic's device generator draws. Each is a sign-off cell with DRC, LVS where it holds devices, extraction and LEF, and each
+Tcl, except the res_xhigh_po units of the trim ladders and the PNPs of pnp_group, which Magic's
+device generator draws. Each is a sign-off cell with DRC, LVS where it holds devices, extraction and LEF, and each
 sits in an abutment cell. Those of the ringed cells place four copies edge to edge in the
 orientations 0, mirrored in x, mirrored in y and rotated by 180 degrees, with the ground rings
 joined in met1 across each seam. abut_bias_route places two (see bias_route below).
@@ -14,13 +15,16 @@ joined in met1 across each seam. abut_bias_route places two (see bias_route belo
 | dummy_ring | dummy units round a 2 x 2 array place, at the array's pitch | 371.63 | abut_dummy_ring |
 | bias_decap | one 30 x 30 um cap_mim_m3_1 from vb to vss | 951.11 | abut_bias_decap |
 | trim_ladder | res_xhigh_po trim ladder of R1 with its bypass switches (doc/reference.md) | 3757.1 | abut_trim_ladder |
+| trim_ladder_r2 | the same ladder with R2's unit (doc/reference.md) | 5075.7 | abut_trim_ladder_r2 |
+| pnp_group | Q1 and Q8, nine pnp_05v5 in a 3 x 3 group (doc/reference.md) | 470.0 | abut_pnp_group |
 | bias_route | Vb on met2 between vss met2 side wires, vss met1 below and vss met3 above, one corner | 116.42 | abut_bias_route |
 
 The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1, that of bias_decap from
 `signoff run signoff/dac10_ci.toml` at commit ab6701b, that of bias_route from
 `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt,faults` at commit 40b6a7e,
-and that of trim_ladder from `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt`
-at commit 45f74f7.
+that of trim_ladder from `signoff run signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt`
+at commit 45f74f7, and those of trim_ladder_r2 and pnp_group from the same command at commit
+4b400c0.
 
 Each section below shows the cell's layout, drawn by the klayout module from build/gds in the
 kit's layer colours, and its schematic, drawn by xschem from build/xschem. The pictures are in
@@ -165,6 +169,10 @@ both lists.
 | abut_dummy_ring | dummy_ring_core | 4 |
 | trim_ladder | trim_ladder_core | 1 |
 | abut_trim_ladder | trim_ladder_core | 4 |
+| trim_ladder_r2 | trim_ladder_r2_core | 1 |
+| abut_trim_ladder_r2 | trim_ladder_r2_core | 4 |
+| pnp_group | pnp_group_core | 1 |
+| abut_pnp_group | pnp_group_core | 4 |
 | cs_array | cs_array_core | 1 |
 | abut_cs_array | cs_array_core | 2 |
 | switch_msb | | 2 |

@@ -70,6 +70,7 @@ that code.
 | margin at codes 0 and 15, each end | 1.38 % |
 | largest current step, any corner, drawn unit with its switches | 2.83 % |
 | largest resistance step of the extracted ladder, ss_m40 and ff_125 | 2.69 % and 2.70 % |
+| largest resistance step of the extracted R2 ladder, from vss, ss_m40 and ff_125 | 2.78 % and 2.77 % |
 | limit on a step (design review R13) | 2.94 % |
 
 The core mismatch covers the resistors and the PNPs with the kit's mismatch models. The
@@ -105,9 +106,14 @@ is the error of the calibration's first step. It is largest at ss_m40. The remai
 for ladder mismatch and the mirror.
 
 The figures are from `make reference-probe` at commit 45f74f7 and are committed in
-doc/reference_probe.json, which that command writes. The extracted steps come from
-veegrid.analysis.ladder on build/extracted/trim_ladder.spice at the same commit, run as
-tests/test_trim_ladder.py runs it, at each corner's R1 voltage and PTAT current.
+doc/reference_probe.json, which that command writes. The extracted steps come from `make
+ladder-steps` at commit 4b400c0, which extracts trim_ladder and trim_ladder_r2 and runs each at
+every code as tests/test_trim_ladder.py does. R1 runs from its corner's Q8 emitter voltage with
+the PTAT current, and R2 from vss with the branch current less the PTAT current, both at the
+code that the corner trims to. A branch held at a fixed voltage across a ladder steps its current
+by the ladder's resistance step, so both ladders keep the 2.94 % of design review R13 where
+they sit, and R1's switches need no resizing. R2's steps come close to the 1/36 of the first
+code, because its units are large against its switches.
 
 The probe prints a fault of the hand design and exits with an error on a step above 2.94 %, a
 spread that codes 0 and 15 cannot reach, a switch share above 0.53 %, Ron I_PTAT above 0.1 mV
@@ -120,6 +126,43 @@ current circles through a bypass switch that is on. The probe therefore starts e
 point from VBE spread evenly over the ladders, searches for the amplifier's current one
 operating point at a time rather than along a DC sweep, and rejects a point whose VBE, PTAT
 current or drop across R1 is not physical.
+
+## Resistor TC
+
+On signoff's model lines, the files under the kit's libs.tech/combined, the body of res_xhigh_po
+is a behavioural resistor, whose value follows the voltage across it, and ngspice keeps no tc1
+or tc2 for it. Only the two heads keep their TC (tc1 -4.3e-4 per K and tc2 -1.3e-5 per K squared
+on the model card). The kit's other library file, libs.tech/ngspice/sky130.lib.spice, applies
+tc1 and tc2 to the body as well. The hand design was sized on signoff's lines, so a unit's TC
+there is part of the design, and R1's short unit, in which the heads weigh more, falls faster
+with temperature than R2's.
+
+| lines | unit | -40 C (Ohm) | 27 C (Ohm) | 125 C (Ohm) | TC (ppm/K) |
+|---|---|---|---|---|---|
+| signoff, tt | R1, 2.85 um by 0.83 um | 638.67 | 641.00 | 625.59 | -123.6 |
+| signoff, tt | R2, 2.85 um by 8.20 um | 5912.31 | 5914.64 | 5899.24 | -13.4 |
+| signoff, ss, res high | R1 | 732.29 | 734.92 | 717.58 | -121.3 |
+| signoff, ss, res high | R2 | 6796.98 | 6799.60 | 6782.27 | -13.1 |
+| signoff, ff, res low | R1 | 545.05 | 547.09 | 533.61 | -126.7 |
+| signoff, ff, res low | R2 | 5027.64 | 5029.68 | 5016.20 | -13.8 |
+| other library, tt | R1 | 700.13 | 641.41 | 560.80 | -1316.5 |
+| other library, tt | R2 | 6561.41 | 5918.94 | 5214.90 | -1378.7 |
+
+Each unit carries 1 uA with its low end at 0.7 V. The TC is the mean over the range, (R(125 C) -
+R(-40 C)) over R(27 C) times 165 K. For the resistor of design review R21, 0p69 by 20 um at
+10 uA, the other library gives 0.6476, 0.5835 and 0.5151 V at -40, 27 and 125 C, the figures
+that R21 quotes, and signoff's tt lines give 0.6308, 0.6308 and 0.6305 V. The figures are from
+`make resistor-tc` at commit 4b400c0.
+
+The sizing file records the TC that each unit was sized for, -123.6 ppm/K for R1's unit
+(trim.unit_tc_ppm_k) and -13.4 ppm/K for R2's (trim.r2_unit_tc_ppm_k), as the tt row above
+gives them. tests/test_resistor_tc.py simulates both units at -40, 27 and 125 C on the model
+lines of signoff's decks at tt, ss and ff, each with its resistor corner, and fails where a TC
+lies more than 10 ppm/K from the recorded one. 10 ppm/K moves the core current at 125 C by about
+0.1 % against 27 C, a small part of the 1.38 % margin at each end of the trim range. The ss and
+ff rows lie within 3.1 ppm/K of tt. The same test runs the units on the other library, where
+both fail by more than 1190 ppm/K, and holds that library to R21's three voltages within their
+rounding, so that the check is known to catch the resistor that R21 warns of.
 
 ## trim_ladder
 
@@ -144,3 +187,83 @@ The cell is 3757 um2 and abut_trim_ladder 15028 um2 (`signoff run signoff/dac10_
 drc,lvs,pex,lef,rebuilt` at commit 45f74f7, figures trim_ladder.area_um2 and
 abut_trim_ladder.area_um2). Both pass DRC, LVS, extraction and the LEF check in that run, and
 the rebuilt views equal the committed ones.
+
+## trim_ladder_r2
+
+trim_ladder_r2 is the ladder of each R2, drawn by trim_ladder's code with R2's own unit,
+res_xhigh_po 2.85 um by 8.20 um (trim.r2_unit_l_um). The probe's 8.197 um is rounded to 0.01 um,
+and the drawn unit is 5914.6 Ohm at tt_27 (Resistor TC above), 0.04 % above the probe's 5912.2
+Ohm. Base, segments, switches, dummies and ring are those of trim_ladder. In the core, top is a
+or b and bottom is vss, so the switches sit at the vss end.
+
+| port | direction | function |
+|---|---|---|
+| top | inout | end of the base, the amplifier's input |
+| bottom | inout | end of the 8-unit segment, tied to vss |
+| trim_n0 to trim_n3 | input | gate of the switch across segment b, low to keep the segment in |
+| vss | inout | substrate, switch bodies and dummies |
+
+The cell is 5076 um2 (178.91 um by 28.37 um) and abut_trim_ladder_r2 20303 um2 (`signoff run
+signoff/dac10_ci.toml --only drc,lvs,pex,lef,rebuilt` at commit 4b400c0, figures
+trim_ladder_r2.area_um2 and abut_trim_ladder_r2.area_um2). Both pass DRC, LVS (57 and 228
+devices), extraction and the LEF check in that run, and the rebuilt views equal the committed
+ones.
+
+## pnp_group
+
+pnp_group holds Q1 and Q8: nine sky130_fd_pr__pnp_05v5_W3p40L3p40, each with a 3.4 um by 3.4
+um emitter, from Magic's generator. The generator places the kit's own fixed cell, so the build
+never writes that cell back to the kit's folder. The nine stand in a 3 by 3 group at the
+generator's array step of 6.44 um, at which neighbours share their collector rings and their
+base wells stand 1.27 um apart. Q1 is the centre device, and Q8_0 to Q8_7 stand round it
+clockwise from the lower left, so Q8's centroid is Q1's centre.
+
+| port | direction | function |
+|---|---|---|
+| e1 | inout | Q1's emitter |
+| e8 | inout | the eight emitters of Q8, joined |
+| vss | inout | every base (the n-well) and collector (the substrate) |
+
+Every emitter carries the same wiring: via1 over the whole emitter met1 of the kit cell, a 3.05
+um square met2 plate, via2 and a met3 plate of the same size. The eight outer met3 plates are
+joined by a 1 um met3 loop through their centres, which is e8 and leaves from Q8_1's plate in
+met2. e1 drops from the centre plate into the corridor between the bottom and middle rows and
+runs out in 1 um of met2, under the loop. No wire runs over Q1's emitter, and only e8's loop and
+its exit meet the outer plates. tests/test_pnp_group.py holds the nine plates alike and keeps
+every wire off Q1's emitter.
+
+Each device's base ring and collector ring are joined by li over the gap between them, with
+mcons in the gap and met1 over both rings, so the met1 of neighbours forms one vss mesh that
+takes the collector current to the vss port through metal. Every PNP brings its own p-tap
+collector ring. That ring is the device's collector terminal and stays inside the core with the
+device. The group's guard ring is drawn round the core as in every other cell and tied to vss,
+and it is the only ring that design/structure.toml lists for the cell, because the structure
+check cuts the core out before it looks for rings.
+
+| figure | tt_27 | ss_m40 | ff_125 |
+|---|---|---|---|
+| PTAT current in e1 and in e8 (uA) | 2.020 | 1.555 | 2.712 |
+| delta VBE, schematic (mV) | 54.448 | 42.273 | 72.396 |
+| delta VBE, extracted with wire resistance (mV) | 54.493 | 42.308 | 72.457 |
+| wiring's share (uV) | 45.6 | 35.3 | 60.8 |
+| wiring's share of delta VBE | 0.084 % | 0.084 % | 0.084 % |
+
+The figures are from `make emitter-wiring` at commit 4b400c0, which forces each corner's PTAT
+current from the probe's record into e1 and into e8. Most of the share comes from the 24.0 Ohm
+that the command's extraction puts between each outer emitter's terminal and the loop, against
+25.5 Ohm between Q1's terminal and e1, so every device sees nearly the same resistance and the
+e1 wire adds about 1.5 Ohm. An equal resistance r in every device still adds 7/8 I r to delta
+VBE, because Q1 carries eight times the current of each Q8 device. The share moves the PTAT
+current by 0.084 % and the core current by about 0.035 % at every corner alike, which the trim
+takes up.
+
+`python3 -m veegrid.checks.emitters` holds the schematic netlist (build/spice/pnp_group.spice
+by default) to one PNP on e1 and eight on e8, each single, with base and collector on vss, and
+tests/test_pnp_group.py runs it on the committed schematic netlisted by xschem.
+
+The cell is 470.0 um2 (21.68 um square) and abut_pnp_group 1880.1 um2, four copies in the four
+orientations with their rings joined across the seams (`signoff run signoff/dac10_ci.toml --only
+drc,lvs,pex,lef,rebuilt` at commit 4b400c0, figures pnp_group.area_um2 and
+abut_pnp_group.area_um2). Both pass DRC, LVS (9 and 36 devices), extraction, with wire
+resistance for pnp_group, and the LEF check in that run, and the rebuilt views equal the
+committed ones. No picture of the layout is kept yet.
