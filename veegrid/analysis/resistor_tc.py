@@ -1,10 +1,4 @@
-"""Temperature coefficient of the trim ladders' res_xhigh_po units as ngspice evaluates them.
-
-ngspice keeps no tc1 or tc2 on the body of res_xhigh_po in the model lines of signoff's decks,
-because the body is a behavioural resistor, and only the heads keep theirs. The kit's other
-library file applies both. The hand design was sized on signoff's lines, so the TC seen there
-is held to the one recorded in the sizing file (design review R1 and R21).
-"""
+"""TC of the trim ladders' res_xhigh_po units as ngspice evaluates them, held to the sized TC."""
 
 import argparse
 import math
@@ -23,13 +17,15 @@ RUNS = corners.ROOT / "build" / "resistor_tc"
 TEMPERATURES = (-40, 27, 125)
 CORNER_NAMES = {-40: "m40", 27: "27", 125: "125"}
 PROCESSES = ("tt", "ss", "ff")
-# each unit at the current and height of R1's bottom in the core
+# as in the probe's unit fit: 1 uA with the low end at 0.7 V
 CURRENT_A = 1e-6
 BOTTOM_V = 0.7
 # A unit TC 10 ppm/K away moves the core current at 125 C by about 0.1 % against 27 C, a small
 # part of the 1.38 % margin at each end of the trim range.
 TOLERANCE_PPM_K = 10.0
-# the resistor and current of design review R21's figures for the other library
+# ngspice keeps no tc1 or tc2 for the behavioural body of res_xhigh_po on signoff's lines, only for
+# its heads. The kit's other library file applies both, and design review R21 quotes its figures
+# for this resistor and current.
 R21_WIDTH = 0.69
 R21_LENGTH = 20.0
 R21_CURRENT_A = 10e-6

@@ -1,11 +1,4 @@
-"""ref80u's Q1 and Q8: nine pnp_05v5 in a 3 x 3 group, Q1 in the centre (doc/reference.md).
-
-Every emitter is drawn alike: via1 over the whole emitter met1 of the kit's cell, a met2 plate,
-via2 and a met3 plate of the same size. The eight outer met3 plates are joined by a met3 loop
-through their centres, which is e8. e1 leaves the centre plate in met2 along the corridor between
-the bottom and middle rows. Bases and collectors are joined in li and met1 round every device,
-and the met1 of neighbours forms one vss mesh.
-"""
+"""ref80u's Q1 and Q8: nine pnp_05v5 in a 3 x 3 group, Q1 in the centre."""
 
 from ..layout.guard import enclose
 from ..layout.row import _via

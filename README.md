@@ -23,9 +23,9 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make pictures` | builds the views, then draws a layout and a schematic PNG of each primitive into doc/pictures |
 | `make shield-study` | coupling from a met2 wire beside bias_route to Vb, with and without the shield (doc/primitives.md) |
 | `make reference-probe` | ref80u's core at the nine corners for the trim hand design (doc/reference.md); rewrites doc/reference_probe.json |
-| `make resistor-tc` | the TC of both trim units on signoff's model lines at tt, ss and ff and on the kit's other library file, held to the sizing file's (doc/reference.md) |
-| `make ladder-steps` | trim_ladder and trim_ladder_r2 extracted and run at every code where they sit in the core, at ss_m40 and ff_125 (doc/reference.md) |
-| `make emitter-wiring` | delta VBE of the extracted pnp_group with its wire resistance against its schematic, at tt_27, ss_m40 and ff_125 (doc/reference.md) |
+| `make resistor-tc` | the TC of both trim units on signoff's model lines at tt, ss and ff and on the kit's other library file, held to the sizing file's (Reference, Resistor TC) |
+| `make ladder-steps` | trim_ladder and trim_ladder_r2 extracted and run at every code where they sit in the core, at ss_m40 and ff_125 (Reference, Trim hand design) |
+| `make emitter-wiring` | delta VBE of the extracted pnp_group with its wire resistance against its schematic, at tt_27, ss_m40 and ff_125 (Reference, pnp_group) |
 | `make logic-study` | levels and delays of the extracted logic cells at seven corners (doc/switch_matrix.md) |
 | `make driver-bench` | crossing point, delay and skew of the extracted driver under an MSB switch pair at three corners (doc/switch_matrix.md); rewrites doc/driver_run.json |
 | `make switch-study` | drive coupling into vb2 of the extracted switch cells, their open latches written at seven corners, and switch_msb's margins and output resistance at the five corners of the CI form (doc/switch_matrix.md); rewrites doc/switch_run.json |

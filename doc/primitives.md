@@ -15,8 +15,8 @@ joined in met1 across each seam. abut_bias_route places two (see bias_route belo
 | dummy_ring | dummy units round a 2 x 2 array place, at the array's pitch | 371.63 | abut_dummy_ring |
 | bias_decap | one 30 x 30 um cap_mim_m3_1 from vb to vss | 951.11 | abut_bias_decap |
 | trim_ladder | res_xhigh_po trim ladder of R1 with its bypass switches (doc/reference.md) | 3757.1 | abut_trim_ladder |
-| trim_ladder_r2 | the same ladder with R2's unit (doc/reference.md) | 5075.7 | abut_trim_ladder_r2 |
-| pnp_group | Q1 and Q8, nine pnp_05v5 in a 3 x 3 group (doc/reference.md) | 470.0 | abut_pnp_group |
+| trim_ladder_r2 | the same ladder with R2's unit (Reference, trim_ladder_r2) | 5075.7 | abut_trim_ladder_r2 |
+| pnp_group | Q1 and Q8, nine pnp_05v5 in a 3 x 3 group (Reference, pnp_group) | 470.0 | abut_pnp_group |
 | bias_route | Vb on met2 between vss met2 side wires, vss met1 below and vss met3 above, one corner | 116.42 | abut_bias_route |
 
 The areas are from `signoff run signoff/dac10.toml` at commit 985a4a1, that of bias_decap from
