@@ -61,11 +61,14 @@ SCHEMA = {
     "trim": {
         "unit_w_um": float,
         "unit_l_um": float,
+        "r2_unit_l_um": float,
         "base_units": int,
         "segments": int,
         "switch_w_um": float,
         "switch_l_um": float,
         "switch_fingers": int,
+        "unit_tc_ppm_k": "signed",
+        "r2_unit_tc_ppm_k": "signed",
     },
     "logic": {
         "length_um": float,
@@ -133,6 +136,10 @@ def _value(path, section, name, kind, raw):
         if not isinstance(raw, str) or not raw:
             raise DesignError(f"{where}: expected a name, got {raw!r}")
         return raw
+    if kind == "signed":
+        if isinstance(raw, bool) or not isinstance(raw, (int, float)) or not math.isfinite(raw):
+            raise DesignError(f"{where}: expected a number, got {raw!r}")
+        return float(raw)
     if isinstance(raw, bool) or not isinstance(raw, (int, float)):
         raise DesignError(f"{where}: expected a number, got {raw!r}")
     if kind is int and not isinstance(raw, int):
@@ -178,9 +185,10 @@ def load(path=DEFAULT_PATH, pdk_root=None):
     if trim["unit_w_um"] not in RESISTOR_WIDTHS_UM:
         raise DesignError(f"{path}: trim.unit_w_um is {trim['unit_w_um']} um, but res_xhigh_po is drawn only "
                           f"{', '.join(f'{width:g}' for width in RESISTOR_WIDTHS_UM)} um wide")
-    if trim["unit_l_um"] < RESISTOR_MIN_L_UM:
-        raise DesignError(f"{path}: trim.unit_l_um is {trim['unit_l_um']} um, below the {RESISTOR_MIN_L_UM} um "
-                          "that res_xhigh_po can be drawn")
+    for key in ("unit_l_um", "r2_unit_l_um"):
+        if trim[key] < RESISTOR_MIN_L_UM:
+            raise DesignError(f"{path}: trim.{key} is {trim[key]} um, below the {RESISTOR_MIN_L_UM} um "
+                              "that res_xhigh_po can be drawn")
     if trim["segments"] > MAX_SEGMENTS:
         raise DesignError(f"{path}: trim.segments is {trim['segments']}, more than {MAX_SEGMENTS}")
     if trim["switch_w_um"] / trim["switch_fingers"] < SWITCH_MIN_FINGER_UM:
