@@ -24,7 +24,10 @@ First review
      - blocker
      - branch split taken from a simulated temperature sweep of the devices as ngspice
        evaluates them, and the sweep repeated with the card's TC restored
-     - resistor TC test and reference temperature bench, step 7 (ref80u); open
+     - tests/test_resistor_tc.py (`make resistor-tc`) holds the TC that ngspice gives each
+       trim unit at -40, 27 and 125 C on signoff's lines to the TC the reference was sized for
+       (-123.6 and -13.4 ppm/K with their heads, the body flat); the temperature bench with
+       the card's TC restored is the second half of step 7; open for that
    * - R2
      - a trim ladder in R2 alone scales only part of the current, so ss_m40 and ff_125 end
        near 4.7 % off after the one-point calibration
@@ -209,8 +212,9 @@ gave five more cases.
      - major
      - R1's switches sized for Ron I_PTAT at most 0.1 mV at ss_m40, and R2's ladder at its
        vss end
-     - trim_ladder's test of a monotonic ladder at ss_m40 and ff_125 at R1's voltage (issue
-       10); R1 and R2 in ref80u, step 7
+     - tests/test_trim_ladder.py holds the extracted R1 and R2 ladders, switches in, at the
+       node voltages where they sit in the core at ss_m40 and ff_125: both rise at every code,
+       largest steps 2.70 % (R1) and 2.78 % (R2) against 2.94 % (`make ladder-steps`)
    * - R19
      - the trimmed reference sits near 81.3 uA, not 80 uA, so a start-up check against 80 uA
        fails a correct start-up
@@ -234,8 +238,9 @@ gave five more cases.
      - minor
      - every simulation of the project's own takes its model lines from the deck that
        signoff writes for the same corner
-     - the trim_ladder probe and tests read that header (issue 10); the resistor TC test,
-       step 7
+     - the trim_ladder probe and tests read that header (issue 10); the resistor TC test
+       passes on signoff's lines and fails on the other library (-1316.5 and -1378.7 ppm/K at
+       tt), tests/test_resistor_tc.py
 
 Findings from probes of the built parts
 ---------------------------------------
