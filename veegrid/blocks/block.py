@@ -98,14 +98,16 @@ def layout(cell, layouts, supply, order=None, longest=None):
     top.paint("m3c", Box.centred(ground.cx, tie_y, 0.28, 0.28))
     _via(top, snap(outer.x0 + RING_WIDTH / 2), tie_y)
 
-    # ports: each port's line runs up over the ring to the top edge
+    # ports: each port's line runs up over the ring to the cell's margin, short of the top edge,
+    # so that a copy mirrored above keeps met3 spacing from it
     ceiling = snap(outer.y1 + CELL_MARGIN)
+    end = snap(outer.y1 + 0.05)
     for port in cell.ports:
         line = lines.get(port.name)
         if line is None:
             raise ValueError(f"{cell.name}: port {port.name} reaches no part")
-        top.paint("m3", Box(line.x0, line.y0, line.x1, ceiling))
-        label = Box(line.x0, ceiling - PORT_LENGTH, line.x1, ceiling)
+        top.paint("m3", Box(line.x0, line.y0, line.x1, end))
+        label = Box(line.x0, end - PORT_LENGTH, line.x1, end)
         use = {"vss": "ground", "vdda": "power", "vddd": "power"}.get(port.name, "signal")
         top.paint("m3", label)
         top.port(port.name, "m3", label, port.direction, use)
