@@ -267,3 +267,18 @@ drc,lvs,pex,lef,rebuilt` at commit 4b400c0, figures pnp_group.area_um2 and
 abut_pnp_group.area_um2). Both pass DRC, LVS (9 and 36 devices), extraction, with wire
 resistance for pnp_group, and the LEF check in that run, and the rebuilt views equal the
 committed ones. No picture of the layout is kept yet.
+
+## Layout
+
+ref80u is drawn from its description by veegrid.blocks.block. Its nfets stand in rows of their own
+and its pfets in rows in an n-well, each row inside its own tap ring, cut where a row would grow
+longer than the widest part. The trim inverters' devices stand in those rows too. The resistor units
+at the amplifier's inputs and the compensation capacitors form one more part. pnp_group, the R1
+ladder and the two R2 ladders are placed as cells. Every part brings its nets to met2 pins at its
+left edge, the parts are stacked 1.5 um apart, and a bus of vertical met3 lines at their left joins
+each net, one line a net, with a via2 on each pin. A p-tap guard ring round the parts and the bus is
+tied to the vss line, and every port's line runs up over the ring and ends inside the cell's
+margin, where its pin is. abut_ref80u places four copies in the four orientations.
+
+Each net's line joins only its own pins, and each part is drawn from the same description that
+the schematic is written from, so LVS compares the stack with the description's own devices.
