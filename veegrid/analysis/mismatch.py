@@ -12,11 +12,16 @@ from . import ngspice
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 RUN_TIMEOUT = 300
 FIRST_SEED = 1001
 GATE_LOW = 0.8
 GATE_HIGH = 1.0
 DRAIN = 1.2
+# A pfet pair is mirrored about the supply. Its threshold lies near 1 V, so its two gate drives
+# stand above the nfet's to keep both points in strong inversion.
+SUPPLY = 1.8
+DRIVES = {NFET: (GATE_LOW, GATE_HIGH), PFET: (1.3, 1.5)}
 
 
 class MismatchError(RuntimeError):
@@ -73,23 +78,32 @@ def two_point(gate_low, current_low, gate_high, current_high):
     return threshold, beta
 
 
-def pair_deck(sides, corner="tt_mm"):
-    lines = ["* nfet_01v8 pairs for the mismatch fit", f".lib {models()} {corner}", ".temp 27",
-             f"Vg g 0 {GATE_LOW}", f"Vd d 0 {DRAIN}"]
+def pair_deck(sides, corner="tt_mm", model=NFET):
+    """Pairs of each side at the model's two gate drives and DRAIN of drain drive; a pfet pair has
+    its sources and bodies at SUPPLY and its drives below it."""
+    if model not in DRIVES:
+        raise MismatchError(f"no pair deck for {model}")
+    low, high = DRIVES[model]
+    rail = SUPPLY if model == PFET else 0.0
+    sign = -1 if model == PFET else 1
+    kind = "pfet_01v8" if model == PFET else "nfet_01v8"
+    lines = [f"* {kind} pairs for the mismatch fit", f".lib {models()} {corner}", ".temp 27",
+             f"Vg g 0 {rail + sign * low:g}", f"Vd d 0 {rail + sign * DRAIN:g}"]
     prints = []
     for index, side in enumerate(sides):
         for half in "ab":
             name = f"{index}{half}"
-            lines.append(f"Vs{name} s{name} 0 0")
-            lines.append(f"X{name} d g s{name} 0 {NFET} w={side:g} l={side:g}")
+            lines.append(f"Vs{name} s{name} 0 {rail:g}")
+            lines.append(f"X{name} d g s{name} {'s' + name if model == PFET else 0} {model} w={side:g} l={side:g}")
             prints.append(f"i(vs{name})")
     names = []
     lines += [".control", "set num_threads=1"]
-    for level, gate in (("low", GATE_LOW), ("high", GATE_HIGH)):
-        lines += [f"alter vg dc = {gate}", "op"]
+    for level, gate in (("low", low), ("high", high)):
+        lines += [f"alter vg dc = {rail + sign * gate:g}", "op"]
         for probe in prints:
             name = f"{level}_{probe[4:-1]}"
-            lines += [f"let {name} = {probe}", f"print {name}"]
+            # the source current leaves an nfet's source and enters a pfet's
+            lines += [f"let {name} = {sign} * {probe}", f"print {name}"]
             names.append(name)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
@@ -131,9 +145,10 @@ def fit_through_origin(points):
     return slope, math.sqrt(max(1.0, chi2) / sxx)
 
 
-def pair_fit(sides, samples, folder, workers):
+def pair_fit(sides, samples, folder, workers, model=NFET):
     """A_VT in mV um and A_beta in % um for one device, from pair differences divided by sqrt(2)."""
-    deck, names = pair_deck(sides)
+    deck, names = pair_deck(sides, model=model)
+    low, high = DRIVES[model]
     seeds, results = run_samples(deck, names, samples, folder, workers)
 
     vt_points, beta_points, k_primes = [], [], []
@@ -144,7 +159,7 @@ def pair_fit(sides, samples, folder, workers):
             for half in "ab":
                 key = f"{index}{half}"
                 # the source current flows out of the source, so it is positive in its 0 V probe
-                pair.append(two_point(GATE_LOW, values[f"low_{key}"], GATE_HIGH, values[f"high_{key}"]))
+                pair.append(two_point(low, values[f"low_{key}"], high, values[f"high_{key}"]))
             (vt_a, beta_a), (vt_b, beta_b) = pair
             dvt.append(vt_a - vt_b)
             dbeta.append((beta_a - beta_b) / ((beta_a + beta_b) / 2))
