@@ -29,8 +29,8 @@ def described():
 @pytest.mark.parametrize("name", PRODUCT_CELLS)
 def test_mag_symbol_and_subcircuit_share_the_port_order(name, described):
     done, _ = described
-    cell, _ = done[name]
-    assert views.port_order_faults(name, cell.port_names(), build.BUILD) == []
+    cell, drawn = done[name]
+    assert views.port_order_faults(name, cell.port_names(), build.BUILD, drawn is not None) == []
 
 
 def test_every_committed_lef_has_its_pins_symmetry_and_obstruction(described):

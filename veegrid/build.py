@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
-from .blocks import (abut, bias_decap, bias_route, cc_mirror, cs_array, decoder, logic, pnp_group, rings, switch,
+from .blocks import (abut, bias_decap, bias_route, cc_mirror, cs_array, decoder, logic, pnp_group, ref80u, rings, switch,
                      switch_matrix, tiler, trim_ladder, unit_cell)
 from .checks import structure
 
@@ -71,6 +71,11 @@ def _trim_ladder(name):
 def _pnp_group(design, done, seg):
     cell, core, top = pnp_group.layout()
     return cell, top, [core]
+
+
+def _ref80u(design, done, seg):
+    top, placed = ref80u.layout(design, {name: done[name][1] for name in ref80u.PARTS})
+    return ref80u.describe(design), top, placed
 
 
 def _abut(primitive, shared=("vss",), copies=len(abut.ORIENTATIONS)):
@@ -156,6 +161,8 @@ CELLS = {
     **{name: (_switch(name), SWITCH_PARTS) for name in switch.ALL},
     decoder.NAME: (_decoder, decoder.PARTS),
     switch_matrix.NAME: (_switch_matrix, _matrix_parts),
+    ref80u.NAME: (_ref80u, list(ref80u.PARTS)),
+    "abut_ref80u": (_abut(ref80u.NAME), [ref80u.NAME]),
 }
 
 
@@ -212,6 +219,8 @@ def ring_counts(layouts):
 
 def placed_cells(layouts, name):
     found = set()
+    if layouts[name] is None:
+        return found
     for placement in layouts[name].placements:
         found.add(placement.cell)
         if placement.cell in layouts:
@@ -278,7 +287,7 @@ def check_shield_list(names, layouts, path=STRUCTURE_LIST, seg=None):
             raise BuildError(f"{name} draws {routes}, but {path} lists no shield for it")
         if nets and not counts[name]:
             raise BuildError(f"{path} lists a shield of {nets[0]} for {name}, which draws no shielded route")
-        unlisted = [net for net in layouts[name].shields if net not in nets]
+        unlisted = [net for net in (layouts[name].shields if layouts[name] else []) if net not in nets]
         if unlisted:
             raise BuildError(f"{name} shields {unlisted[0]}, but {path} does not list that net for it")
 
@@ -363,7 +372,7 @@ def build(names, design_path=design_file.DEFAULT_PATH, views=("schematic", "layo
             xschem.write_symbol(cell, folder)
             xschem.write_schematic(cell, folder)
             xschem.netlist(name, folder, BUILD / "spice" / f"{name}.spice")
-        if "layout" in views:
+        if "layout" in views and drawn is not None:
             for child in children[name]:
                 run_magic(child.name, child.tcl())
             run_magic(name, drawn.tcl(cell.port_names()))

@@ -51,6 +51,8 @@ SCHEMA = {
         "a_beta_pct_um": float,
         "a_beta_error_pct_um": float,
         "k_prime_ua_v2": float,
+        "a_vt_pfet_mv_um": float,
+        "a_vt_pfet_error_mv_um": float,
     },
     "bias_decap": {
         "cap_w_um": float,
@@ -85,6 +87,22 @@ SCHEMA = {
     },
     "aoi21": {"nfet_w_um": float, "pfet_w_um": float},
     "decoder": {"line_inverters": int, "clock_line_inverters": int, "clock_root_inverters": int},
+    "ref80u": {
+        "unit_w_um": float, "unit_l_um": float, "unit_fingers": int, "output_units": int,
+        "cascode_w_um": float, "cascode_l_um": float, "cascode_bias_w_um": float, "cascode_bias_l_um": float,
+        "sink_w_um": float, "sink_l_um": float, "sink_fingers": int, "tail_w_um": float, "tail_fingers": int,
+        "pair_w_um": float, "pair_l_um": float, "pair_fingers": int, "load_w_um": float, "load_l_um": float,
+        "load_cascode_w_um": float,
+        "weak_finger_w_um": float, "weak_l_um": float, "weak_diode_fingers": int, "weak_output_fingers": int,
+        "weak_cascode_finger_w_um": float, "weak_cascode_l_um": float, "weak_bias_w_um": float,
+        "weak_bias_l_um": float,
+        "start_bias_w_um": float, "start_bias_l_um": float, "start_bias_stack": int,
+        "start_sink_w_um": float, "start_sink_l_um": float, "start_pull_l_um": float, "start_pair_w_um": float, "start_pair_l_um": float,
+        "start_ratio": int, "start_load_w_um": float, "start_load_l_um": float, "start_kick_w_um": float,
+        "start_kick_l_um": float, "inject_w_um": float, "inject_l_um": float, "inject_sink_w_um": float,
+        "inject_sink_l_um": float,
+        "cap_w_um": float, "cap_l_um": float, "caps": int, "offset_3sigma_mv": float,
+    },
 }
 
 # one section a switch cell: its cascode M2 and its switch pair M3, M4

@@ -68,6 +68,21 @@ def fit(design_path):
           f"k' {k_prime:.1f} uA/V2; unit {width} x {length} um")
 
 
+def pfet_fit(design_path):
+    """A_VT of pfet_01v8 from the same pair fit, for the amplifier's load in ref80u."""
+    design = design_file.load(design_path)
+    result = mismatch.pair_fit(SIDES, design["sizing.fit_samples"], WORK / "pfet_fit", workers(), mismatch.PFET)
+    a_vt = result["a_vt"]
+    record = {"samples": design["sizing.fit_samples"], "seeds": result["seeds"], "sides_um": SIDES,
+              "a_vt_mv_um": a_vt.value, "a_vt_error_mv_um": a_vt.error, "a_vt_points": a_vt.sigmas,
+              "a_beta_pct_um": result["a_beta"].value, "k_prime_ua_v2": result["k_prime_ua_v2"]}
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "pfet_fit.json").write_text(json.dumps(record, indent=1))
+    design_file.update(design_path, {"mismatch.a_vt_pfet_mv_um": round(a_vt.value, 4),
+                                     "mismatch.a_vt_pfet_error_mv_um": round(a_vt.error, 4)})
+    print(f"pfet A_VT {a_vt.value:.3f} +- {a_vt.error:.3f} mV um, k' {result['k_prime_ua_v2']:.1f} uA/V2")
+
+
 def unit_prediction(design):
     """Nominal gate voltage and threshold of the drawn unit, and sigma(I)/I from equation 3.5."""
     width, length = design["unit_cell.source_w_um"], design["unit_cell.source_l_um"]
@@ -234,11 +249,12 @@ def report(design_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m veegrid.analysis.study")
-    parser.add_argument("step", choices=["fit", "spread", "report", "mirror", "shield"])
+    parser.add_argument("step", choices=["fit", "pfet-fit", "spread", "report", "mirror", "shield"])
     parser.add_argument("--design", default=str(design_file.DEFAULT_PATH))
     args = parser.parse_args(argv)
     try:
-        {"fit": fit, "spread": spread, "report": report, "mirror": mirror, "shield": shield}[args.step](args.design)
+        {"fit": fit, "pfet-fit": pfet_fit, "spread": spread, "report": report, "mirror": mirror,
+         "shield": shield}[args.step](args.design)
     except (design_file.DesignError, sizing.SizingError, mismatch.MismatchError, OSError, KeyError,
             subprocess.SubprocessError, RuntimeError, build.BuildError, coupling.CouplingError) as error:
         print(f"veegrid.analysis.study {args.step}: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@
 the cells it places, joined by a bus of met3 lines at the left and closed in a guard ring."""
 
 from ..layout.guard import guard_ring
-from ..layout.row import CELL_MARGIN, DEVICE_GAP, RING_CLEARANCE, RING_WIDTH, _via, draw_row
+from ..layout.row import CELL_MARGIN, DEVICE_GAP, RING_CLEARANCE, RING_WIDTH, TRACK_WIDTH, _via, draw_row
 from ..layout.rules import SD_LENGTH
 from ..layout.rules import snap
 from ..layout.stack import LINE, Part, assemble
@@ -63,7 +63,15 @@ def rows(cell, supply, order=None, longest=None):
     for (suffix, run, ground), own in zip(groups, nets):
         ports = [Port(net, "inout") for net in sorted(own | {ground}) if net in shared or net == ground]
         row = Cell(f"{cell.name}_{suffix}", ports, list(run))
-        found.append((row, draw_row(row, [device.name for device in run], ground=ground)))
+        drawn = draw_row(row, [device.name for device in run], ground=ground)
+
+        # nets that stay in the row are labelled too, so that its LEF has a pin for every track
+        labelled = {text for text, *_ in drawn.labels}
+        for (net, side), track in drawn.tracks.items():
+            if net not in labelled and (side == "up" or (net, "up") not in drawn.tracks):
+                drawn.port(net, "m2", Box(track.x0, track.y0, track.x0 + TRACK_WIDTH, track.y1), "inout", "signal")
+                labelled.add(net)
+        found.append((row, drawn))
     return found
 
 
@@ -75,8 +83,9 @@ def layout(cell, layouts, supply, order=None, longest=None):
     drawn_rows = rows(cell, supply, order, longest)
     parts = [Part(instance.name, layouts[instance.cell], dict(instance.pins)) for instance in cell.instances]
     for row, drawn in drawn_rows:
-        parts.append(Part(f"X{row.name.removeprefix(cell.name + '_')}", drawn,
-                          {port.name: port.name for port in row.ports}))
+        nets = {port.name: port.name for port in row.ports}
+        inner = {text for text, *_ in drawn.labels if text not in nets}
+        parts.append(Part(f"X{row.name.removeprefix(cell.name + '_')}", drawn, nets, inner))
     placed = [drawn for _, drawn in drawn_rows]
     if cell.passives:
         drawn = passive_part(f"{cell.name}_passives", cell.passives)
@@ -231,7 +240,7 @@ def passive_part(name, passives):
     # tracks across the part, labelled at the left edge
     right = snap(right + EDGE)
     for net, track in tracks.items():
-        part.paint("m2", Box(0.2, track.y0, right, track.y1))
+        part.tracks[net, "up"] = part.paint("m2", Box(0.2, track.y0, right, track.y1))
         label = Box(0.2, track.y0, 0.5, track.y1)
         part.port(net, "m2", label, "inout", "ground" if net == GROUND else "signal")
     top_y = max(track.y1 for track in tracks.values())

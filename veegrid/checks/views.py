@@ -93,14 +93,16 @@ def subckt_ports(path, cell):
     return ports
 
 
-def port_order_faults(cell, ports, build):
-    """Each view of cell whose ports are not the description's, in its order."""
+def port_order_faults(cell, ports, build, layout=True):
+    """Each view of cell whose ports are not the description's, in its order; a cell that the
+    build does not draw has no .mag to hold."""
     build = Path(build)
     views = {
-        "mag": mag_ports(build / "mag" / f"{cell}.mag"),
         "sym": symbol_pins(build / "xschem" / f"{cell}.sym"),
         "spice": subckt_ports(build / "spice" / f"{cell}.spice", cell),
     }
+    if layout:
+        views = {"mag": mag_ports(build / "mag" / f"{cell}.mag"), **views}
     return [f"{cell}.{view} orders its ports {' '.join(found)}, not {' '.join(ports)}"
             for view, found in views.items() if found != list(ports)]
 
@@ -240,7 +242,7 @@ def exported_ports(done, children):
     """Port names of each cell that the build writes a LEF for, from veegrid.build.describe.
 
     A core has no ports of its own, so its pins are the nets that have a met2 track."""
-    ports = {name: cell.port_names() for name, (cell, _) in done.items()}
+    ports = {name: cell.port_names() for name, (cell, drawn) in done.items() if drawn is not None}
     for placed in children.values():
         for core in placed:
             ports[core.name] = list(dict.fromkeys(net for net, _ in core.tracks))

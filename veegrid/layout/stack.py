@@ -23,6 +23,7 @@ class Part:
     instance: str
     drawn: Layout
     nets: dict = field(default_factory=dict)   # pin of the part -> net of the stack
+    inner: set = field(default_factory=set)    # pins of nets that stay inside the part
 
 
 def left_pins(part):
@@ -44,7 +45,7 @@ def assemble(layout, parts, order=None, x=0.0, y=0.0):
         missing = [pin for pin in part.nets if pin not in pins]
         if missing:
             raise StackError(f"{part.instance} has no pin {', '.join(missing)}")
-        unjoined = [pin for pin in pins if pin not in part.nets]
+        unjoined = [pin for pin in pins if pin not in part.nets and pin not in part.inner]
         if unjoined:
             raise StackError(f"{part.instance}: pin {', '.join(unjoined)} joins no net")
         for pin, net in part.nets.items():
