@@ -149,8 +149,11 @@ show it, where the part exists.
      - start-up turns off only once the PNPs conduct; the start-up bench measures settling
        against the static bench's reference current at that corner, with both signs of
        worst-case amplifier offset
-     - rule held on the pending rows veegrid:block:ref80u and ref_startup; the reference is
-       step 7; open
+     - the start-up compares the drop across R1 (Q8's emitter current times R1) with n VT ln 2
+       and injects below it; the startup bench (benches/startup.sp) measures against the
+       static solution at the same corner and code with both offset signs, and on the extracted
+       ref80u settles at tt_27, ss_125, ff_m40 and ff_125 (doc/reference.md); ss_m40 finds no
+       working point (veegrid:miss:startup_ss_m40); open
    * - S2
      - the rout bench drives Vb1 and Vb2 from bench sources, so a lower Vb2 in dac10 would
        cut M1's margin without any row seeing it
@@ -221,7 +224,10 @@ gave five more cases.
      - minor
      - the start-up bench fails only a run that never comes within 1 % of the static current
        at that corner and code
-     - startup bench at every corner with both offset signs, step 7; open
+     - the startup bench compares with the static solution's current at the same corner and
+       code, found in the same deck (77.5 to 93.1 uA untrimmed at code 8), at the five corners of
+       the short form with both offset signs (`signoff sim signoff/dac10_ci.toml startup`); open
+       at ss_m40 (veegrid:miss:startup_ss_m40)
    * - R20
      - at SEG 8 the MSB nets need 256 crossings of the array's centre line against about 200
        met3 tracks

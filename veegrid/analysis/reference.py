@@ -428,7 +428,7 @@ def trip_deck(header, design, code, paths=None):
               "dc vgate 1.2 0.2 -0.001",
               "let r1_drop = v(xdut.b) - v(xdut.e8)", "let half = v(vdda) / 2",
               "meas dc trip_v find r1_drop when v(xdut.kick)=0.9 fall=1",
-              "meas dc trip_gate_v find v(vgate) when v(xdut.kick)=0.9 fall=1",
+              "meas dc trip_gate_v find v(xdut.vg) when v(xdut.kick)=0.9 fall=1",
               "print trip_v trip_gate_v", ".endc", ".end"]
     return "\n".join(lines) + "\n", ["trip_v", "trip_gate_v"]
 

@@ -76,7 +76,7 @@ that code.
 The core mismatch covers the resistors and the PNPs with the kit's mismatch models. The
 cc_mirror share is the mirror study's 1.02 % for one unit against 8 (doc/primitives.md),
 scaled to the mean of 1023 units. The amplifier's offset and the mirror from the core to 81.3
-uA are not drawn yet and are not in the tail. The 1.38 % margin at each end is what they may
+uA were not drawn when these figures were made and are not in the tail. The 1.38 % margin at each end is what they may
 take. At a PTAT share of 41.9 % and 54.5 mV across R1 it is about 1.8 mV of amplifier offset
 at 3 sigma, if nothing else uses it.
 
@@ -267,6 +267,52 @@ drc,lvs,pex,lef,rebuilt` at commit 4b400c0, figures pnp_group.area_um2 and
 abut_pnp_group.area_um2). Both pass DRC, LVS (9 and 36 devices), extraction, with wire
 resistance for pnp_group, and the LEF check in that run, and the rebuilt views equal the
 committed ones. No picture of the layout is kept yet.
+
+## Amplifier, start-up and mirrors
+
+Two pfet units on vg, each under a cascode on vc, feed the core's nodes a and b, and 17 more units
+share one cascode that delivers iout to cc_mirror's vb1 diode. A third unit's copy biases the nfets
+on vn, which sink the amplifier's tail and the bias diodes of the cascodes and of the ibias mirror. The amplifier is an nfet
+pair (200 um by 2 um, 20 fingers) with a pfet mirror load (9.72 um by 20 um), b on the side of
+the diode so that vg rises, and the core current falls, as b rises above a. Four cap_mim_m3_1 of
+30 um by 30 um from vg to vdda set its dominant pole. A unit of res_xhigh_po stands in front of
+each input, so that a testbench can hold an offset across one, and carries no current otherwise.
+ibias comes from a cascoded pfet mirror in weak inversion (21 diode fingers to 11 output fingers),
+so that its output stays in saturation under cc_mirror's vb2. The trim inverters are unit logic
+devices on vdda. The sizes are in the [ref80u] table of design/dac10.toml, and the pfet's A_VT,
+6.02 mV um, is fitted with the same pair fit as the nfet's (mismatch.a_vt_pfet_mv_um).
+
+The start-up senses the PNPs' conduction through the drop across R1, which is Q8's emitter
+current times R1. A pair in weak inversion with its e8 side twice as wide compares that drop with
+n VT ln 2, about half the drop at the working point. Below it, kick holds an nfet on that pulls vg
+down and raises the core current, so the loop cannot rest where the PNPs are off and the offset
+alone sets the current (review item S1). Above it the injector is off.
+
+### Start-up bench
+
+benches/startup.sp ramps vdda from 0 to 1.8 V in 1 us at code 8, with the amplifier's offset held
+at +3 sigma and then at -3 sigma by a bench current through the unit in front of the b input, and
+measures the time from the end of the ramp until iout stays within 1 % of the static solution's
+current at the same corner and code, found in the same deck. A run that never comes within 1 %
+prints no time and fails (review items S1 and R19). `signoff sim signoff/dac10_ci.toml startup
+--corner tt_27,ss_m40,ss_125,ff_m40,ff_125` at commit 1fabd28 ran it on the extracted ref80u and
+cc_mirror:
+
+| corner | static iout at code 8 (uA) | settle, +3 sigma / -3 sigma offset (us) |
+|---|---|---|
+| tt_27 | 77.5 to 79.0 | 12.64 to 12.72 |
+| ss_m40 | | no working point after the slow ramp, no time |
+| ss_125 | 67.9 to 69.2 | 8.38 to 8.58 |
+| ff_m40 | 91.4 to 93.1 | 19.27 to 19.35 |
+| ff_125 | 91.4 to 93.1 | 7.22 to 7.37 |
+
+signoff prints each figure's range over the two offset signs. Every settled run is within the 20 us
+of the ref_startup row, ff_m40 with 0.65 us to spare. At ss_m40 the deck's own search for the
+static solution fails on the extracted netlist, so that corner has no figure; it is the listed
+case veegrid:miss:startup_ss_m40. signoff does not judge the row, because the row is about dac10,
+which is not laid out, so both ref_startup rows stay on the pending list with these figures. The
+currents are untrimmed; the calibration that trims each corner to 81.3 uA is the next step of
+the work order. The crossing corners of signoff/dac10_crossings.toml were not run.
 
 ## Layout
 
