@@ -288,6 +288,28 @@ n VT ln 2, about half the drop at the working point. Below it, kick holds an nfe
 down and raises the core current, so the loop cannot rest where the PNPs are off and the offset
 alone sets the current (review item S1). Above it the injector is off.
 
+### Loop
+
+The loop gain is taken by Middlebrook's double injection, breaking the loop at the amplifier's
+output, on the schematic netlists with signoff's model lines for each corner, at codes 0, 8 and
+15. The figures are from the loop runs of `python3 -m veegrid.analysis.reference --workers 6` at
+commit b18464c, read with veegrid.analysis.reference.crossing; that run stopped later, at the
+start-up's trip-point deck, so it wrote no record.
+
+| corner | DC loop gain, codes 0 / 8 / 15 (dB) | unity-gain frequency at code 8 (kHz) | phase margin, codes 0 / 8 / 15 (degrees) |
+|---|---|---|---|
+| tt_27 | 37.5 / 38.7 / 39.5 | 162 | 71.9 / 70.9 / 70.7 |
+| ss_m40 | 37.8 / 39.4 / 40.4 | 203 | 68.2 / 66.9 / 66.5 |
+| ss_125 | 37.5 / 38.4 / 39.1 | 94.5 | 76.1 / 75.5 / 75.3 |
+| ff_m40 | 34.6 / 37.0 / 38.4 | 253 | 68.1 / 66.7 / 66.3 |
+| ff_125 | 36.0 / 37.1 / 37.8 | 120 | 75.6 / 74.9 / 74.7 |
+
+Every corner and code keeps at least 66.3 degrees, above the 60 degrees the design asks. The
+offset at 3 sigma is set to 1.0 mV in the sizing file (ref80u.offset_3sigma_mv); the pair alone
+gives 0.85 mV by hand from A_VT (sqrt(2) x 3.99 mV um over sqrt(200 x 2 um2), times 3), and the
+load's share, which needs the gm ratio of the working point, was not recorded from a run. The
+effect of the finite loop gain and of the offset on the current was not recorded either.
+
 ### Start-up bench
 
 benches/startup.sp ramps vdda from 0 to 1.8 V in 1 us at code 8, with the amplifier's offset held
