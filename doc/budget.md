@@ -33,7 +33,7 @@ The transistor-level runs of the extracted switch_matrix are not in CI either: t
 tt_27 took 780 s and the settling transient at ss_m40 1390 s, one ngspice thread each, at commit
 cbb346e. The study targets (`make driver-bench`, `make logic-study`, `make vss-drop`, `make
 reference-probe`, `make switch-study`) are not in CI, and CI checks their committed results.
-`make switch-study` took 59 s.
+`make switch-study` took 59 s. The startup bench of ref80u took 70 s under `signoff sim` for the five corners of the short form and 71 s for the five crossing corners, at commits 1fabd28 and aa32fbc; the ref_startup row is judged on dac10, so CI does not run it yet.
 
 Every part that exists is far inside its line. The lines for the benches that do not exist
 yet stay estimates until their issues measure them. The sizing and mirror studies (`make

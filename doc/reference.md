@@ -334,7 +334,18 @@ static solution fails on the extracted netlist, so that corner has no figure; it
 case veegrid:miss:startup_ss_m40. signoff does not judge the row, because the row is about dac10,
 which is not laid out, so both ref_startup rows stay on the pending list with these figures. The
 currents are untrimmed; the calibration that trims each corner to 81.3 uA is the next step of
-the work order. The crossing corners of signoff/dac10_crossings.toml were not run.
+the work order.
+
+The same bench at the corners of signoff/dac10_crossings.toml, `signoff sim
+signoff/dac10_crossings.toml startup` at commit aa32fbc, outside CI, settled at every one:
+
+| corner | static iout at code 8 (uA) | settle, both offset signs (us) |
+|---|---|---|
+| tt_27 | 77.5 to 79.0 | 12.64 to 12.72 |
+| ss_m40_low | 91.4 to 93.1 | 16.71 to 16.75 |
+| ff_125_high | 67.8 to 69.1 | 7.80 to 8.00 |
+| sf_27 | 77.4 to 78.9 | 15.83 to 15.87 |
+| fs_27 | 77.6 to 79.1 | 10.48 to 10.56 |
 
 ## Layout
 
