@@ -513,3 +513,32 @@ def test_one_cell_listed_twice_for_one_segmentation_fails(tmp_path, capsys):
                           text=ENTRY + 'rings = 1\nseg = [5, 6]\n' + ENTRY + 'rings = 3\nseg = [4, 5]\n')
     with pytest.raises(StructureError, match="cell top is listed twice"):
         check(config, tmp_path, seg=6)
+
+
+def kit_ring_gds(path):
+    """The clean ring round core, and beside it a cell of its own that holds a closed tap ring,
+    as a kit PNP's collector is."""
+    drawing = Drawing()
+    drawing.top.insert(db.CellInstArray(drawing.core().cell_index(), db.Trans(5000, 5000)))
+    drawing.ring(drawing.top)
+    drawing.label("vss", ON_RING)
+    kit = drawing.layout.create_cell("kit")
+    drawing.ring(kit)
+    drawing.top.insert(db.CellInstArray(kit.cell_index(), db.Trans(40000, 0)))
+    drawing.write(path)
+
+
+def test_taps_of_an_inner_kit_cell_are_left_out(tmp_path):
+    kit_ring_gds(tmp_path / "top.gds")
+    plain = write_config(tmp_path / "plain.toml", core=None)
+    results = check(plain, tmp_path)
+    assert not all(passed for _, passed, _ in results)
+    inner = write_config(tmp_path / "inner.toml", text='[[ring]]\ncell = "top"\nnet = "vss"\nrings = 1\ninner = "kit"\n')
+    assert check(inner, tmp_path) == [("top", True, "ok: top: guard ring tied to vss")]
+
+
+def test_inner_cell_not_placed_fails(tmp_path):
+    kit_ring_gds(tmp_path / "top.gds")
+    config = write_config(tmp_path / "inner.toml", text='[[ring]]\ncell = "top"\nnet = "vss"\nrings = 1\ninner = "nocell"\n')
+    with pytest.raises(StructureError, match="places no nocell"):
+        check(config, tmp_path)

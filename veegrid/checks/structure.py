@@ -13,7 +13,7 @@ DEFAULT_GDS_DIR = Path("build/gds")
 # required and optional keys of each table; seg lists the segmentations at which a cell exists,
 # and an entry without it stands at every one
 TABLES = {
-    "ring": (("cell", "net", "rings"), ("core", "seg")),
+    "ring": (("cell", "net", "rings"), ("core", "seg", "inner")),
     "shield": (("cell", "net", "ground"), ("core", "seg")),
 }
 SEGMENTATIONS = (4, 5, 6, 7)
@@ -346,6 +346,14 @@ def cell_faults(layout, top, entry):
     cell, net, count, core = entry["cell"], entry["net"], entry["rings"], entry.get("core")
     shapes = {name: flat(layout, top, layer) for name, layer in LAYERS.items()}
     ptap = shapes["tap"] & shapes["psdm"]
+
+    # an inner cell's own taps belong to kit devices (a PNP's collector), not to rings of ours
+    inner = entry.get("inner")
+    if inner is not None:
+        if layout.cell(inner) is None or not core_boxes(layout, top, inner):
+            raise StructureError(f"cell {cell} places no {inner}")
+        skip = layout.cell(inner).cell_index()
+        ptap = flat(layout, top, LAYERS["tap"], skip) & flat(layout, top, LAYERS["psdm"], skip)
 
     cores, plate = [], None
     if core is not None:

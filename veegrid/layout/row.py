@@ -47,8 +47,10 @@ def _ring(layout, inner, kind="p"):
         layout.paint("li", strip.grow(RULE["li.5"]))
         layout.paint("viali", strip)
         layout.paint("m1", strip.grow(RULE["m1.5"]))
-    layout.ring = middle.grow(RULE["m1.5"])
-    layout.ring_band = TAP_CONTACT + 2 * RULE["m1.5"]
+    # an n-tap ring ties a well and is no guard ring, so only a p-tap ring is the cell's ring
+    if kind == "p":
+        layout.ring = middle.grow(RULE["m1.5"])
+        layout.ring_band = TAP_CONTACT + 2 * RULE["m1.5"]
     return outer, middle
 
 
