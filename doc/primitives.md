@@ -180,10 +180,20 @@ both lists.
 | switch_bit1 | | 2 |
 | switch_bit2 | | 2 |
 | switch_bit3 | | 2 |
+| decoder | | 1 |
+| switch_matrix | | 135 at SEG 6 (43, 73 and 261 at SEG 4, 5 and 7) |
+| ref80u | inner pnp_group_core | 7 |
+| abut_ref80u | inner pnp_group_core | 28 |
 
 A ring is a closed band of p-tap (tap and psdm) with a hole. Where a core is named, every
 placement of the core cell, at any depth, must sit in the opening of a ring of its own, and a
-plate of tap over the whole core is no ring. Every ring must meet these rules.
+plate of tap over the whole core is no ring. An entry may name an inner cell instead, whose own
+taps belong to kit devices and are left out when rings are counted. ref80u names pnp_group_core,
+whose PNPs each bring a p-tap collector ring, and its count is its own ring and the p-tap rings of
+its parts: pnp_group's, the three ladders' and the two nfet rows'. The pfet rows' n-tap rings tie
+their wells and are no guard rings. A [[shield]] entry may name a list of cores, as switch_matrix
+does with the cores of its switch cells, and an entry with a seg list holds at those SEG only.
+Every ring must meet these rules.
 
 | rule | why |
 |---|---|
