@@ -2,21 +2,21 @@
 
 CI must finish within 60 minutes on 2 cores, or 120 core-minutes. The plan's budget line for
 each part is set against the wall time that the CI log shows. The times below are from
-`.ci/run` on a clean clone of commit bb21034 (this machine, 8 cores, HOME empty), while two
-ngspice runs of other work were busy on two of the cores. The log prints the install time and the
-time of `make check`, pytest prints its own time, and signoff prints the seconds of each check,
-which run side by side. The build's time is what remains of `make check`.
+`.ci/run` on a clean clone of commit a00de9a (this machine, 8 cores, HOME empty). The log prints
+the install time and the time of `make check`, pytest prints its own time, and signoff prints the
+seconds of each check, which run side by side. The build's time is what remains of `make check`.
+An earlier run, at bb21034 before ref80u and its parts, took 368 s.
 
 | part | plan's line (core-minutes) | measured in this run | notes |
 |---|---|---|---|
-| install and pytest | 8 | install 3 s, pytest 110 s | packages were already present; tests/test_codes.py builds and checks the SEG 6 netlist in about 3 s of it |
-| build (`make`) | not in the plan's table | about 60 s | Magic and xschem for 30 cells and the cells they place, cs_array's 1,156 devices and switch_matrix's 67 switch cells and decoder among them |
-| drc, lvs, pex and lef | 20 | drc 122 s, lvs 34 s, pex 43 s, lef 10 s | 30 cells; the drc of cs_array and switch_matrix runs longest |
-| structure check | in the line of the faults | under 5 s | 19 ringed cells and 11 shielded routes of 10 cells |
-| startup and rout | 5 | spec check 13 s for the rout runs | no startup bench yet |
+| install and pytest | 8 | install 2 s, pytest 152 s | packages were already present; tests/test_resistor_tc.py takes about 40 s, tests/test_trim_ladder.py about 18 s and tests/test_codes.py builds and checks the SEG 6 netlist in about 3 s |
+| build (`make`) | not in the plan's table | about 80 s | Magic and xschem for 36 cells and the cells they place, switch_matrix's 67 switch cells and ref80u's rows among them |
+| drc, lvs, pex and lef | 20 | drc 260 s, lvs 86 s, pex 86 s, lef 21 s | 36 cells; the drc of cs_array, switch_matrix and ref80u runs longest |
+| structure check | in the line of the faults | about 45 s | 25 ringed cells and 11 shielded routes of 10 cells |
+| startup and rout | 5 | spec check 123 s | the rout runs and the startup bench at the five corners, whose row stays open until dac10 is laid out |
 | static, spectrum, carry, gradient, macromodel, coupling | 43 | not run | benches not built |
-| faults | 22 | 24 s for guard_removed, shield_removed and guard_removed_array | msb_shrunk, raster_order and trim_segment are not built |
-| whole `make check` | | 368 s | |
+| faults | 22 | 19 s for guard_removed, shield_removed and guard_removed_array | msb_shrunk, raster_order and trim_segment are not built |
+| whole `make check` | | 580 s | |
 
 The SEG variants are not in CI. `make seg-variants` took 720 s at commit 49d0cd9 for SEG 4, 5 and
 7, about 4 minutes a variant: the build of cs_array and switch_matrix with the cells they place,
