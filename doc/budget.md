@@ -10,7 +10,7 @@ An earlier run, at bb21034 before ref80u and its parts, took 368 s.
 | part | plan's line (core-minutes) | measured in this run | notes |
 |---|---|---|---|
 | install and pytest | 8 | install 2 s, pytest 152 s | packages were already present; tests/test_resistor_tc.py takes about 40 s, tests/test_trim_ladder.py about 18 s and tests/test_codes.py builds and checks the SEG 6 netlist in about 3 s |
-| build (`make`) | not in the plan's table | not timed on its own; the rest of `make check` after pytest and signoff is about 125 s, the structure check included | Magic and xschem for 36 cells and the cells they place, switch_matrix's 67 switch cells and ref80u's rows among them |
+| build (`make`) | not in the plan's table | not timed on its own in this run | Magic and xschem for 36 cells and the cells they place, switch_matrix's 67 switch cells and ref80u's rows among them |
 | drc, lvs, pex and lef | 20 | drc 260 s, lvs 86 s, pex 86 s, lef 21 s | 36 cells; the drc of cs_array, switch_matrix and ref80u runs longest |
 | structure check | in the line of the faults | not timed here (44 s in a run on the branch of pnp_group) | 25 ringed cells and 11 shielded routes of 10 cells |
 | startup and rout | 5 | spec check 123 s | the rout runs and the startup bench at the five corners, whose row stays open until dac10 is laid out |
