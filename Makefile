@@ -4,7 +4,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe resistor-tc ladder-steps emitter-wiring seg-variants switch-variants switch-variant segmentation logic-study driver-bench switch-study code-check matrix-netlist matrix-codes matrix-settle clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe calibration-target calibration ref-line ref-temp resistor-tc ladder-steps emitter-wiring seg-variants switch-variants switch-variant segmentation logic-study driver-bench switch-study code-check matrix-netlist matrix-codes matrix-settle clean
 
 all: views
 
@@ -68,6 +68,28 @@ shield-study:
 reference-probe:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
 	$(PYTHON) -m veegrid.analysis.reference_probe --design $(DESIGN) --workers $(WORKERS)
+
+# the current that ref80u is trimmed to, the reference current over cc_mirror's mean ratio; rewrites
+# ref80u.target_ua in design/dac10.toml
+calibration-target:
+	$(PYTHON) -m veegrid.analysis.calibration target --design $(DESIGN)
+
+# veegrid.calibrate on ref80u at the five corners of the CI form and at 10 mismatch samples at tt_27;
+# rewrites doc/calibration_run.json
+calibration:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic ref80u cc_mirror
+	$(PYTHON) -m veegrid.analysis.calibration table --design $(DESIGN) --workers $(WORKERS)
+
+# ref80u at the code calibrated at tt_27, from 1.62 to 1.98 V; rewrites doc/ref_line_run.json
+ref-line:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic ref80u cc_mirror
+	$(PYTHON) -m veegrid.analysis.reference_sweeps line --design $(DESIGN) --workers $(WORKERS)
+
+# ref80u at tt from -40 to 125 C, at code 8, at the calibrated code and with the resistor card's TC
+# restored; rewrites doc/ref_temp_run.json
+ref-temp:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic ref80u cc_mirror
+	$(PYTHON) -m veegrid.analysis.reference_sweeps temperature --design $(DESIGN) --workers $(WORKERS)
 
 # the TC of both trim units on signoff's model lines at tt, ss and ff and on the kit's other library
 resistor-tc:

@@ -97,11 +97,12 @@ SCHEMA = {
         "weak_cascode_finger_w_um": float, "weak_cascode_l_um": float, "weak_bias_w_um": float,
         "weak_bias_l_um": float,
         "start_bias_w_um": float, "start_bias_l_um": float, "start_bias_stack": int,
-        "start_sink_w_um": float, "start_sink_l_um": float, "start_pull_l_um": float, "start_pair_w_um": float, "start_pair_l_um": float,
+        "start_sink_w_um": float, "start_sink_l_um": float, "start_pull_w_um": float, "start_pull_l_um": float,
+        "start_pull_stack": int, "start_pair_w_um": float, "start_pair_l_um": float,
         "start_ratio": int, "start_load_w_um": float, "start_load_l_um": float, "start_kick_w_um": float,
         "start_kick_l_um": float, "inject_w_um": float, "inject_l_um": float, "inject_sink_w_um": float,
         "inject_sink_l_um": float,
-        "cap_w_um": float, "cap_l_um": float, "caps": int, "offset_3sigma_mv": float,
+        "cap_w_um": float, "cap_l_um": float, "caps": int, "offset_3sigma_mv": float, "target_ua": float,
     },
 }
 

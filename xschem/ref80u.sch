@@ -201,126 +201,138 @@ C {sky130_fd_pr/nfet3_01v8.sym} 0 840 0 0 {name=MS1b W=10 L=2 nf=1 mult=1 body=v
 C {lab_pin.sym} 20 810 0 1 {name=l145 lab=sx}
 C {lab_pin.sym} -20 840 0 0 {name=l146 lab=e8}
 C {lab_pin.sym} 20 870 0 1 {name=l147 lab=stail}
-C {sky130_fd_pr/pfet3_01v8.sym} 240 840 0 0 {name=MLS2 W=2 L=2 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 870 0 1 {name=l148 lab=sd}
-C {lab_pin.sym} 220 840 0 0 {name=l149 lab=sd}
-C {lab_pin.sym} 260 810 0 1 {name=l150 lab=vdda}
-C {sky130_fd_pr/pfet3_01v8.sym} 480 840 0 0 {name=MLS1 W=2 L=2 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 870 0 1 {name=l151 lab=sx}
-C {lab_pin.sym} 460 840 0 0 {name=l152 lab=sd}
-C {lab_pin.sym} 500 810 0 1 {name=l153 lab=vdda}
-C {sky130_fd_pr/nfet3_01v8.sym} 720 840 0 0 {name=MSP W=2 L=16 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 810 0 1 {name=l154 lab=sx}
+C {sky130_fd_pr/nfet3_01v8.sym} 240 840 0 0 {name=MSP0 W=1 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 810 0 1 {name=l148 lab=sx}
+C {lab_pin.sym} 220 840 0 0 {name=l149 lab=vsb}
+C {lab_pin.sym} 260 870 0 1 {name=l150 lab=sp1}
+C {sky130_fd_pr/nfet3_01v8.sym} 480 840 0 0 {name=MSP1 W=1 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 810 0 1 {name=l151 lab=sp1}
+C {lab_pin.sym} 460 840 0 0 {name=l152 lab=vsb}
+C {lab_pin.sym} 500 870 0 1 {name=l153 lab=sp2}
+C {sky130_fd_pr/nfet3_01v8.sym} 720 840 0 0 {name=MSP2 W=1 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 810 0 1 {name=l154 lab=sp2}
 C {lab_pin.sym} 700 840 0 0 {name=l155 lab=vsb}
-C {lab_pin.sym} 740 870 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 840 0 0 {name=MKP W=2 L=0.5 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 870 0 1 {name=l157 lab=kick}
-C {lab_pin.sym} 940 840 0 0 {name=l158 lab=sx}
-C {lab_pin.sym} 980 810 0 1 {name=l159 lab=vdda}
-C {sky130_fd_pr/nfet3_01v8.sym} 1200 840 0 0 {name=MKN W=2 L=2 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 810 0 1 {name=l160 lab=kick}
-C {lab_pin.sym} 1180 840 0 0 {name=l161 lab=vsb}
-C {lab_pin.sym} 1220 870 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 1440 840 0 0 {name=MNI W=2 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 810 0 1 {name=l163 lab=vg}
-C {lab_pin.sym} 1420 840 0 0 {name=l164 lab=kick}
-C {lab_pin.sym} 1460 870 0 1 {name=l165 lab=ki}
-C {sky130_fd_pr/nfet3_01v8.sym} 1680 840 0 0 {name=MNL W=60 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 810 0 1 {name=l166 lab=ki}
-C {lab_pin.sym} 1660 840 0 0 {name=l167 lab=vsb}
-C {lab_pin.sym} 1700 870 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 980 0 0 {name=MNJ W=2 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 950 0 1 {name=l169 lab=vc}
-C {lab_pin.sym} -20 980 0 0 {name=l170 lab=kick}
+C {lab_pin.sym} 740 870 0 1 {name=l156 lab=sp3}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 840 0 0 {name=MSP3 W=1 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 810 0 1 {name=l157 lab=sp3}
+C {lab_pin.sym} 940 840 0 0 {name=l158 lab=vsb}
+C {lab_pin.sym} 980 870 0 1 {name=l159 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 840 0 0 {name=MLS2 W=2 L=2 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l160 lab=sd}
+C {lab_pin.sym} 1180 840 0 0 {name=l161 lab=sd}
+C {lab_pin.sym} 1220 810 0 1 {name=l162 lab=vdda}
+C {sky130_fd_pr/pfet3_01v8.sym} 1440 840 0 0 {name=MLS1 W=2 L=2 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 870 0 1 {name=l163 lab=sx}
+C {lab_pin.sym} 1420 840 0 0 {name=l164 lab=sd}
+C {lab_pin.sym} 1460 810 0 1 {name=l165 lab=vdda}
+C {sky130_fd_pr/pfet3_01v8.sym} 1680 840 0 0 {name=MKP W=2 L=0.5 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 870 0 1 {name=l166 lab=kick}
+C {lab_pin.sym} 1660 840 0 0 {name=l167 lab=sx}
+C {lab_pin.sym} 1700 810 0 1 {name=l168 lab=vdda}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 980 0 0 {name=MKN W=2 L=2 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 950 0 1 {name=l169 lab=kick}
+C {lab_pin.sym} -20 980 0 0 {name=l170 lab=vsb}
 C {lab_pin.sym} 20 1010 0 1 {name=l171 lab=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 240 980 0 0 {name=MTN0 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 950 0 1 {name=l172 lab=trim_n0}
-C {lab_pin.sym} 220 980 0 0 {name=l173 lab=trim0}
-C {lab_pin.sym} 260 1010 0 1 {name=l174 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 480 980 0 0 {name=MTP0 W=0.84 L=0.15 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1010 0 1 {name=l175 lab=trim_n0}
-C {lab_pin.sym} 460 980 0 0 {name=l176 lab=trim0}
-C {lab_pin.sym} 500 950 0 1 {name=l177 lab=vdda}
-C {sky130_fd_pr/nfet3_01v8.sym} 720 980 0 0 {name=MTN1 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 950 0 1 {name=l178 lab=trim_n1}
-C {lab_pin.sym} 700 980 0 0 {name=l179 lab=trim1}
+C {sky130_fd_pr/nfet3_01v8.sym} 240 980 0 0 {name=MNI W=2 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 950 0 1 {name=l172 lab=vg}
+C {lab_pin.sym} 220 980 0 0 {name=l173 lab=kick}
+C {lab_pin.sym} 260 1010 0 1 {name=l174 lab=ki}
+C {sky130_fd_pr/nfet3_01v8.sym} 480 980 0 0 {name=MNL W=60 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 950 0 1 {name=l175 lab=ki}
+C {lab_pin.sym} 460 980 0 0 {name=l176 lab=vsb}
+C {lab_pin.sym} 500 1010 0 1 {name=l177 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 720 980 0 0 {name=MNJ W=2 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 950 0 1 {name=l178 lab=vc}
+C {lab_pin.sym} 700 980 0 0 {name=l179 lab=kick}
 C {lab_pin.sym} 740 1010 0 1 {name=l180 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 980 0 0 {name=MTP1 W=0.84 L=0.15 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1010 0 1 {name=l181 lab=trim_n1}
-C {lab_pin.sym} 940 980 0 0 {name=l182 lab=trim1}
-C {lab_pin.sym} 980 950 0 1 {name=l183 lab=vdda}
-C {sky130_fd_pr/nfet3_01v8.sym} 1200 980 0 0 {name=MTN2 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 950 0 1 {name=l184 lab=trim_n2}
-C {lab_pin.sym} 1180 980 0 0 {name=l185 lab=trim2}
-C {lab_pin.sym} 1220 1010 0 1 {name=l186 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 1440 980 0 0 {name=MTP2 W=0.84 L=0.15 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 1010 0 1 {name=l187 lab=trim_n2}
-C {lab_pin.sym} 1420 980 0 0 {name=l188 lab=trim2}
-C {lab_pin.sym} 1460 950 0 1 {name=l189 lab=vdda}
-C {sky130_fd_pr/nfet3_01v8.sym} 1680 980 0 0 {name=MTN3 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 950 0 1 {name=l190 lab=trim_n3}
-C {lab_pin.sym} 1660 980 0 0 {name=l191 lab=trim3}
-C {lab_pin.sym} 1700 1010 0 1 {name=l192 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 1120 0 0 {name=MTP3 W=0.84 L=0.15 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1150 0 1 {name=l193 lab=trim_n3}
-C {lab_pin.sym} -20 1120 0 0 {name=l194 lab=trim3}
-C {lab_pin.sym} 20 1090 0 1 {name=l195 lab=vdda}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 980 0 0 {name=MTN0 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 950 0 1 {name=l181 lab=trim_n0}
+C {lab_pin.sym} 940 980 0 0 {name=l182 lab=trim0}
+C {lab_pin.sym} 980 1010 0 1 {name=l183 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 980 0 0 {name=MTP0 W=0.84 L=0.15 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1010 0 1 {name=l184 lab=trim_n0}
+C {lab_pin.sym} 1180 980 0 0 {name=l185 lab=trim0}
+C {lab_pin.sym} 1220 950 0 1 {name=l186 lab=vdda}
+C {sky130_fd_pr/nfet3_01v8.sym} 1440 980 0 0 {name=MTN1 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 950 0 1 {name=l187 lab=trim_n1}
+C {lab_pin.sym} 1420 980 0 0 {name=l188 lab=trim1}
+C {lab_pin.sym} 1460 1010 0 1 {name=l189 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1680 980 0 0 {name=MTP1 W=0.84 L=0.15 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1010 0 1 {name=l190 lab=trim_n1}
+C {lab_pin.sym} 1660 980 0 0 {name=l191 lab=trim1}
+C {lab_pin.sym} 1700 950 0 1 {name=l192 lab=vdda}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 1120 0 0 {name=MTN2 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1090 0 1 {name=l193 lab=trim_n2}
+C {lab_pin.sym} -20 1120 0 0 {name=l194 lab=trim2}
+C {lab_pin.sym} 20 1150 0 1 {name=l195 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 240 1120 0 0 {name=MTP2 W=0.84 L=0.15 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 1150 0 1 {name=l196 lab=trim_n2}
+C {lab_pin.sym} 220 1120 0 0 {name=l197 lab=trim2}
+C {lab_pin.sym} 260 1090 0 1 {name=l198 lab=vdda}
+C {sky130_fd_pr/nfet3_01v8.sym} 480 1120 0 0 {name=MTN3 W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1090 0 1 {name=l199 lab=trim_n3}
+C {lab_pin.sym} 460 1120 0 0 {name=l200 lab=trim3}
+C {lab_pin.sym} 500 1150 0 1 {name=l201 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 720 1120 0 0 {name=MTP3 W=0.84 L=0.15 nf=1 mult=1 body=vdda model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1150 0 1 {name=l202 lab=trim_n3}
+C {lab_pin.sym} 700 1120 0 0 {name=l203 lab=trim3}
+C {lab_pin.sym} 740 1090 0 1 {name=l204 lab=vdda}
 C {sky130_fd_pr/res_xhigh_po.sym} 2120 0 0 0 {name=RINA W=2.85 L=0.83 model=res_xhigh_po spiceprefix=X}
 N 2120 -30 2120 -40 {lab=a}
 N 2120 30 2120 40 {lab=ina}
-C {lab_pin.sym} 2120 -40 0 1 {name=l196 lab=a}
-C {lab_pin.sym} 2120 40 0 1 {name=l197 lab=ina}
+C {lab_pin.sym} 2120 -40 0 1 {name=l205 lab=a}
+C {lab_pin.sym} 2120 40 0 1 {name=l206 lab=ina}
 N 2100 0 2080 0 {lab=vss}
 N 2080 -40 2080 0 {lab=vss}
-C {lab_pin.sym} 2080 -40 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 2080 -40 0 0 {name=l207 lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 2440 0 0 0 {name=RINB W=2.85 L=0.83 model=res_xhigh_po spiceprefix=X}
 N 2440 -30 2440 -40 {lab=b}
 N 2440 30 2440 40 {lab=inb}
-C {lab_pin.sym} 2440 -40 0 1 {name=l199 lab=b}
-C {lab_pin.sym} 2440 40 0 1 {name=l200 lab=inb}
+C {lab_pin.sym} 2440 -40 0 1 {name=l208 lab=b}
+C {lab_pin.sym} 2440 40 0 1 {name=l209 lab=inb}
 N 2420 0 2400 0 {lab=vss}
 N 2400 -40 2400 0 {lab=vss}
-C {lab_pin.sym} 2400 -40 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 2400 -40 0 0 {name=l210 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 0 0 0 {name=C0 W=30 L=30 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2760 -30 0 1 {name=l202 lab=vg}
-C {lab_pin.sym} 2760 30 0 1 {name=l203 lab=vdda}
+C {lab_pin.sym} 2760 -30 0 1 {name=l211 lab=vg}
+C {lab_pin.sym} 2760 30 0 1 {name=l212 lab=vdda}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 0 0 0 {name=C1 W=30 L=30 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2960 -30 0 1 {name=l204 lab=vg}
-C {lab_pin.sym} 2960 30 0 1 {name=l205 lab=vdda}
+C {lab_pin.sym} 2960 -30 0 1 {name=l213 lab=vg}
+C {lab_pin.sym} 2960 30 0 1 {name=l214 lab=vdda}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 0 0 0 {name=C2 W=30 L=30 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 3160 -30 0 1 {name=l206 lab=vg}
-C {lab_pin.sym} 3160 30 0 1 {name=l207 lab=vdda}
+C {lab_pin.sym} 3160 -30 0 1 {name=l215 lab=vg}
+C {lab_pin.sym} 3160 30 0 1 {name=l216 lab=vdda}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 0 0 0 {name=C3 W=30 L=30 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 3360 -30 0 1 {name=l208 lab=vg}
-C {lab_pin.sym} 3360 30 0 1 {name=l209 lab=vdda}
+C {lab_pin.sym} 3360 -30 0 1 {name=l217 lab=vg}
+C {lab_pin.sym} 3360 30 0 1 {name=l218 lab=vdda}
 C {pnp_group.sym} 3720 0 0 0 {name=Xq}
-C {lab_pin.sym} 3800 -10 0 1 {name=l210 lab=a}
-C {lab_pin.sym} 3800 10 0 1 {name=l211 lab=e8}
-C {lab_pin.sym} 3720 60 3 0 {name=l212 lab=vss}
+C {lab_pin.sym} 3800 -10 0 1 {name=l219 lab=a}
+C {lab_pin.sym} 3800 10 0 1 {name=l220 lab=e8}
+C {lab_pin.sym} 3720 60 3 0 {name=l221 lab=vss}
 C {trim_ladder.sym} 4120 0 0 0 {name=Xr1}
-C {lab_pin.sym} 4200 -10 0 1 {name=l213 lab=b}
-C {lab_pin.sym} 4200 10 0 1 {name=l214 lab=e8}
-C {lab_pin.sym} 4040 -30 0 0 {name=l215 lab=trim_n0}
-C {lab_pin.sym} 4040 -10 0 0 {name=l216 lab=trim_n1}
-C {lab_pin.sym} 4040 10 0 0 {name=l217 lab=trim_n2}
-C {lab_pin.sym} 4040 30 0 0 {name=l218 lab=trim_n3}
-C {lab_pin.sym} 4120 80 3 0 {name=l219 lab=vss}
+C {lab_pin.sym} 4200 -10 0 1 {name=l222 lab=b}
+C {lab_pin.sym} 4200 10 0 1 {name=l223 lab=e8}
+C {lab_pin.sym} 4040 -30 0 0 {name=l224 lab=trim_n0}
+C {lab_pin.sym} 4040 -10 0 0 {name=l225 lab=trim_n1}
+C {lab_pin.sym} 4040 10 0 0 {name=l226 lab=trim_n2}
+C {lab_pin.sym} 4040 30 0 0 {name=l227 lab=trim_n3}
+C {lab_pin.sym} 4120 80 3 0 {name=l228 lab=vss}
 C {trim_ladder_r2.sym} 3720 320 0 0 {name=Xr2a}
-C {lab_pin.sym} 3800 310 0 1 {name=l220 lab=a}
-C {lab_pin.sym} 3800 330 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 3640 290 0 0 {name=l222 lab=trim_n0}
-C {lab_pin.sym} 3640 310 0 0 {name=l223 lab=trim_n1}
-C {lab_pin.sym} 3640 330 0 0 {name=l224 lab=trim_n2}
-C {lab_pin.sym} 3640 350 0 0 {name=l225 lab=trim_n3}
-C {lab_pin.sym} 3720 400 3 0 {name=l226 lab=vss}
+C {lab_pin.sym} 3800 310 0 1 {name=l229 lab=a}
+C {lab_pin.sym} 3800 330 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 3640 290 0 0 {name=l231 lab=trim_n0}
+C {lab_pin.sym} 3640 310 0 0 {name=l232 lab=trim_n1}
+C {lab_pin.sym} 3640 330 0 0 {name=l233 lab=trim_n2}
+C {lab_pin.sym} 3640 350 0 0 {name=l234 lab=trim_n3}
+C {lab_pin.sym} 3720 400 3 0 {name=l235 lab=vss}
 C {trim_ladder_r2.sym} 4120 320 0 0 {name=Xr2b}
-C {lab_pin.sym} 4200 310 0 1 {name=l227 lab=b}
-C {lab_pin.sym} 4200 330 0 1 {name=l228 lab=vss}
-C {lab_pin.sym} 4040 290 0 0 {name=l229 lab=trim_n0}
-C {lab_pin.sym} 4040 310 0 0 {name=l230 lab=trim_n1}
-C {lab_pin.sym} 4040 330 0 0 {name=l231 lab=trim_n2}
-C {lab_pin.sym} 4040 350 0 0 {name=l232 lab=trim_n3}
-C {lab_pin.sym} 4120 400 3 0 {name=l233 lab=vss}
+C {lab_pin.sym} 4200 310 0 1 {name=l236 lab=b}
+C {lab_pin.sym} 4200 330 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 4040 290 0 0 {name=l238 lab=trim_n0}
+C {lab_pin.sym} 4040 310 0 0 {name=l239 lab=trim_n1}
+C {lab_pin.sym} 4040 330 0 0 {name=l240 lab=trim_n2}
+C {lab_pin.sym} 4040 350 0 0 {name=l241 lab=trim_n3}
+C {lab_pin.sym} 4120 400 3 0 {name=l242 lab=vss}
 C {ipin.sym} -160 -140 0 0 {name=p1 lab=trim0}
 C {ipin.sym} -160 -100 0 0 {name=p2 lab=trim1}
 C {ipin.sym} -160 -60 0 0 {name=p3 lab=trim2}

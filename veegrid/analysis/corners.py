@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 FULL_TABLE = ROOT / "signoff" / "dac10.toml"
 SHORT_FORM = ROOT / "signoff" / "dac10_ci.toml"
-BENCH = "rout"
+BENCH = "models"
 SIM_TIMEOUT = 300
 
 _FIRST = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C")
@@ -117,7 +117,7 @@ def _read(path, corner):
 
 
 def corner_header(name, config=FULL_TABLE, root=ROOT):
-    """Model set-up of one corner, from the deck that `signoff sim` writes for the rout bench."""
+    """Model set-up of one corner, from the deck that `signoff sim` writes for the models bench."""
     table = corners(config, root)
     if name not in table:
         raise CornerError(f"{config}: no corner {name}; corners are {', '.join(table)}")

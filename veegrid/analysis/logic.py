@@ -64,10 +64,10 @@ def _signoff(*arguments):
 
 
 def signoff_header(config, corner):
-    """Model lines for corner, from the deck of signoff's rout bench run there."""
-    _signoff("sim", config, "rout", "--corner", corner)
+    """Model lines for corner, from the deck of signoff's models bench run there."""
+    _signoff("sim", config, "models", "--corner", corner)
     name = Path(config).stem
-    return model_header(ROOT / "build" / "signoff" / f"{name}.sim.rout" / "spec" / "rout" / corner / "run.sp")
+    return model_header(ROOT / "build" / "signoff" / f"{name}.sim.models" / "spec" / "models" / corner / "run.sp")
 
 
 def extract(cells=NAMES):

@@ -270,10 +270,11 @@ def static_measures():
     return measures
 
 
-def static_deck(header, design, code, offset_ua=None, paths=None):
+def static_deck(header, design, code, offset_ua=None, paths=None, extra=None):
+    """The operating point at a code; extra maps more names to the expressions they print."""
     paths = paths or netlist_paths()
     lines = bench_lines(header, design, code, [paths[ref80u.NAME], paths["cc_mirror"]], offset_ua=offset_ua)
-    measures = static_measures()
+    measures = dict(static_measures(), **(extra or {}))
     points = start_points(design, code, *start_vbe(header))
     lines += [f".option {TIGHT}", *nodeset_lines(points), ".control", "set num_threads=1", "op"]
     for name, expression in measures.items():
@@ -281,11 +282,11 @@ def static_deck(header, design, code, offset_ua=None, paths=None):
     return "\n".join(lines + [".endc", ".end"]) + "\n", list(measures)
 
 
-def run(folder, deck, names, timeout=RUN_TIMEOUT):
+def run(folder, deck, names, timeout=RUN_TIMEOUT, harmless=None):
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     try:
-        stdout = ngspice.batch(folder, deck, timeout)
+        stdout = ngspice.batch(folder, deck, timeout, harmless)
     except ngspice.NgspiceError as error:
         raise ReferenceError(str(error)) from None
     try:
@@ -399,10 +400,17 @@ def crossing(rows):
     return {"dc_db": dc_db, "ugf_hz": None, "pm_deg": None}
 
 
-def loop_table(headers, design, workers):
+def write_copy(design):
+    """The loop copy's netlist, which the loop and trip benches include."""
     folder = RUNS / "netlists"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ref80u_loop.spice").write_text(copy_netlist(design, "ref80u_loop"))
+    path = folder / "ref80u_loop.spice"
+    path.write_text(copy_netlist(design, "ref80u_loop"))
+    return path
+
+
+def loop_table(headers, design, workers):
+    write_copy(design)
 
     def one(job):
         corner, code = job
@@ -429,11 +437,12 @@ def trip_deck(header, design, code, paths=None):
               "let r1_drop = v(xdut.b) - v(xdut.e8)", "let half = v(vdda) / 2",
               "meas dc trip_v find r1_drop when v(xdut.kick)=0.9 fall=1",
               "meas dc trip_gate_v find v(xdut.vg) when v(xdut.kick)=0.9 fall=1",
-              "print trip_v trip_gate_v", ".endc", ".end"]
+              ".endc", ".end"]
     return "\n".join(lines) + "\n", ["trip_v", "trip_gate_v"]
 
 
 def trip_table(headers, design, static, workers):
+    write_copy(design)
     jobs = {f"trip_{corner}": trip_deck(header, design, REFERENCE_CODE) for corner, header in headers.items()}
     values = run_all(jobs, workers)
     rows = {}
@@ -536,9 +545,15 @@ def sensitivity(headers, design, static, workers, step_ua=1.0):
     return found
 
 
+def headers_for(config=SHORT_FORM):
+    """The model set-up of each corner that config names, from signoff's decks."""
+    name, names = config
+    return {corner: corners.corner_header(corner, ROOT / name) for corner in names}
+
+
 def study(design, workers, config=SHORT_FORM):
     name, names = config
-    headers = {corner: corners.corner_header(corner, ROOT / name) for corner in names}
+    headers = headers_for(config)
     mirror = mirror_ratio()
     target = design["dac.reference_current_ua"] / mirror
     static = static_table(headers, design, workers)

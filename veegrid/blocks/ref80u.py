@@ -38,6 +38,8 @@ def check(size):
         raise ValueError(f"ref80u.output_units is {size['output_units']}; iout needs at least two units")
     if size["start_ratio"] < 2:
         raise ValueError(f"ref80u.start_ratio is {size['start_ratio']}; the start-up pair needs a wider e8 side")
+    if size["start_pull_stack"] < 1:
+        raise ValueError(f"ref80u.start_pull_stack is {size['start_pull_stack']}; the sink on sx needs a device")
     if size["weak_output_fingers"] >= size["weak_diode_fingers"]:
         raise ValueError("ref80u.weak_output_fingers must be fewer than ref80u.weak_diode_fingers")
     for key in ("unit", "sink", "tail", "pair"):
@@ -119,11 +121,18 @@ def _start_up(size):
                 _nfet("MS2", *pair, d="sd", g="b", s="stail")]
     devices += [_nfet(f"MS1{chr(ord('a') + index)}", *pair, d="sx", g="e8", s="stail")
                 for index in range(size["start_ratio"])]
-    # a weak sink on sx holds the start-up on while the pair's gates sit near vss and both sides
-    # carry only leakage
+
+    # A weak sink on sx, a stack of long devices that draws a few % of the tail, holds the start-up
+    # on while the pair's gates sit near vss and both sides carry only leakage. At the working
+    # point the load's copy must outweigh it and the e8 side together: one long device that drew
+    # about a quarter of the tail left kick half on in a mismatch sample at tt_27 (Calibration in
+    # doc/reference.md).
+    pull = size["start_pull_stack"]
+    chain = ["sx"] + [f"sp{index}" for index in range(1, pull)] + [GROUND]
+    devices += [_nfet(f"MSP{index}", size["start_pull_w_um"], size["start_pull_l_um"], d=chain[index], g="vsb",
+                      s=chain[index + 1]) for index in range(pull)]
     devices += [_pfet("MLS2", *load, d="sd", g="sd", s=SUPPLY),
                 _pfet("MLS1", *load, d="sx", g="sd", s=SUPPLY),
-                _nfet("MSP", size["start_sink_w_um"], size["start_pull_l_um"], d="sx", g="vsb", s=GROUND),
                 _pfet("MKP", size["start_kick_w_um"], size["start_kick_l_um"], d="kick", g="sx", s=SUPPLY),
                 _nfet("MKN", *sink, d="kick", g="vsb", s=GROUND),
                 _nfet("MNI", size["inject_w_um"], size["inject_l_um"], d="vg", g="kick", s="ki"),
