@@ -26,14 +26,18 @@ First review
        evaluates them, and the sweep repeated with the card's TC restored
      - tests/test_resistor_tc.py (`make resistor-tc`) holds the TC that ngspice gives each
        trim unit at -40, 27 and 125 C on signoff's lines to the TC the reference was sized for
-       (-123.6 and -13.4 ppm/K with their heads, the body flat); the temperature bench with
-       the card's TC restored is the second half of step 7; open for that
+       (-123.6 and -13.4 ppm/K with their heads, the body flat); ref_temp repeats the sweep
+       with a copy of the resistor that restores the card's tc1 and tc2, held by hand to the
+       card's factor in tests/test_reference_sweeps.py (`make ref-temp`, Reference, Line and
+       temperature); closed
    * - R2
      - a trim ladder in R2 alone scales only part of the current, so ss_m40 and ff_125 end
        near 4.7 % off after the one-point calibration
      - blocker
      - ganged ladders of the same drawn ratio in R1 and R2 take the same trim bits
-     - reference at codes 0 and 15 at the extremes, step 7; open
+     - codes 0 and 15 bracket the target at ss_m40, ff_m40 and ff_125 over 10 samples each,
+       by 0.81 % at the nearest (`make calibration`, tests/test_calibration.py); the
+       full-scale rows at every CI corner wait for dac10's static bench, step 8; open for that
    * - R3
      - one sample a period gives the spectrum of the codes, not of the held output, so
        49.2 dB reads as 53 dB
@@ -57,8 +61,9 @@ First review
      - losing one unit of the trim ladder is absorbed by the one-point calibration
      - major
      - trim_segment loses the whole 8-unit segment of the R2 ladder
-     - trim_segment caught on full_scale_corners, step 8, and the calibration unit test,
-       step 7; open
+     - tests/test_calibrate.py keeps the absorbed one-unit loss as a listed case and shows a
+       whole lost segment missing by more than 2 %; trim_segment caught on
+       full_scale_corners waits for step 8; open for that
    * - R7
      - the quadratic gradient survives mirroring about both axes
      - minor
@@ -102,7 +107,9 @@ First review
        2.94 %, so 2.6 % steps end the range at -13.1 %
      - major
      - steps of at most 2.94 % and a calibration that also tries the neighbouring code
-     - reference at codes 0 and 15 at the extremes, step 7; open
+     - the calibration trims ref80u within 0.96 % at the five CI corners and 0.79 % at 10
+       samples at tt_27, and codes 0 and 15 bracket the target (`make calibration`,
+       Reference, Calibration); the full-scale rows wait for step 8; open for that
    * - R14
      - bench times scaled to 2,600 devices use the whole CI budget, and the build had no line
      - major
@@ -160,9 +167,10 @@ show it, where the part exists.
      - minor
      - drive unit_cell from Vb1 and Vb2 of the extracted dac10 at its calibrated trim code
        once dac10 exists
-     - partly fixed: the rout bench takes Vb1 and Vb2 from the drawn cc_mirror (issue 4), whose
-       80 uA and 2.5 uA still come from bench sources in place of ref80u at its calibrated
-       trim; listed as veegrid:miss:rout_bias_stand_in until dac10 exists; open
+     - the rout bench takes Vb1 and Vb2 from the extracted ref80u and cc_mirror at the code
+       that the calibration rule picks in the deck, and the row holds 418 MOhm at worst over
+       the nine corners (Unit cell, Output resistance); dac10's own bias lines follow when it
+       is laid out; closed for the reference
    * - S3
      - spectrum and carry benches at a fixed trim code run ss_m40 at about 8.9 mA, with more
        headroom than the trimmed part has
@@ -207,8 +215,10 @@ gave five more cases.
      - major
      - the calibration simulates code 8, the computed code and its neighbour toward the
        residual, and keeps the better
-     - calibration unit test with a stub current a/r + b ln(r)/r, and the full-scale rows at
-       every CI corner, step 7; open
+     - tests/test_calibrate.py with a stub current a/r + b ln(r)/r at 0.847 of the target,
+       where the computed code alone is one off and the neighbour corrects it, and the
+       calibration of ref80u at the CI corners and samples (`make calibration`); the
+       full-scale rows at every CI corner wait for step 8; open for that
    * - R18
      - R1's bypass switches float near VBE, where a 10/0.15 nfet_01v8 measures 992 ohm at
        ss_m40, so the 7 to 8 step of R1 reaches 3.8 to 4.9 % and R1 is not monotonic

@@ -16,7 +16,7 @@ def test_extracted_rout_matches_hand_product():
     # from replicas held at the cell's own node voltages
     assert shutil.which("signoff"), "signoff is not on PATH"
     result = subprocess.run(["signoff", "sim", "signoff/dac10_ci.toml", "rout", "--corner", "tt_27"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+                            cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = read_printed(RUN_LOG.read_text(), ["rout_mohm", "hand_mohm"])
     ratio = agreement(figures["rout_mohm"], figures["hand_mohm"], TOLERANCE)

@@ -494,12 +494,16 @@ def read_waveform(path):
 
 
 def startup_run(folder, header, design, code=REFERENCE_CODE):
+    """Both offset runs of the deck. A deck that stops on a run that never settles, or on a slow
+    ramp that reaches no working point, gives one run without a time and with the deck's reason."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     try:
         stdout = ngspice.batch(folder, startup_deck(header, design, code), RUN_TIMEOUT)
     except ngspice.NgspiceError as error:
-        raise ReferenceError(str(error)) from None
+        output = (folder / "run.out").read_text() if (folder / "run.out").is_file() else ""
+        reasons = [line.strip() for line in output.splitlines() if line.startswith("startup:")]
+        return [{"settle_us": None, "waveform_us": None, "error": reasons[0] if reasons else str(error)}]
     printed = read_settle(stdout)
     targets = [_number(raw, "target_ua") for raw in re.findall(r"^\s*target_ua\s*=\s*(\S+)\s*$", stdout, re.M)]
     if len(targets) != 2:

@@ -14,7 +14,8 @@ The values come from a schematic-level probe of the core. The amplifier is ideal
 forces both branch currents and searches for the current at which a and b are equal. The
 pnp_05v5 is the kit's fixed device, R1 and R2 are chains of res_xhigh_po units and the bypass
 switches are nfet_01v8 of the sizing file's size. The model lines of each corner come from the
-deck that `signoff sim` writes for the rout bench at that corner.
+deck that `signoff sim` writes for the rout bench at that corner; the studies now take them from
+the models bench, which loads the same lines and runs in a second.
 
 | quantity | value |
 |---|---|
@@ -286,7 +287,13 @@ The start-up senses the PNPs' conduction through the drop across R1, which is Q8
 current times R1. A pair in weak inversion with its e8 side twice as wide compares that drop with
 n VT ln 2, about half the drop at the working point. Below it, kick holds an nfet on that pulls vg
 down and raises the core current, so the loop cannot rest where the PNPs are off and the offset
-alone sets the current (review item S1). Above it the injector is off.
+alone sets the current (review item S1). Above it the injector is off. A stack of four long nfets
+(1 um by 20 um each) on the tail's bias draws a few % of the tail from the comparator's output,
+which holds the start-up on while both inputs sit near vss and carry only leakage. At the working
+point the load's copy of the b side must outweigh the e8 side and that sink together. A single
+device of 2 um by 16 um drew about a quarter of the tail there, and in the second mismatch sample
+at tt_27 the load pair's mismatch left kick at 0.48 V and 35 nA flowing into vg, which the
+calibration's working-point check caught. The stack replaced it.
 
 ### Loop
 
@@ -316,25 +323,25 @@ benches/startup.sp ramps vdda from 0 to 1.8 V in 1 us at code 8, with the amplif
 at +3 sigma and then at -3 sigma by a bench current through the unit in front of the b input, and
 measures the time from the end of the ramp until iout stays within 1 % of the static solution's
 current at the same corner and code, found in the same deck. A run that never comes within 1 %
-prints no time and fails (review items S1 and R19). `signoff sim signoff/dac10_ci.toml startup
---corner tt_27,ss_m40,ss_125,ff_m40,ff_125` at commit 1fabd28 ran it on the extracted ref80u and
-cc_mirror:
+prints no time and fails (review items S1 and R19). `signoff sim signoff/dac10_ci.toml startup`
+at commit ab426a9 ran it on the extracted ref80u and cc_mirror:
 
 | corner | static iout at code 8 (uA) | settle, +3 sigma / -3 sigma offset (us) |
 |---|---|---|
-| tt_27 | 77.5 to 79.0 | 12.64 to 12.72 |
-| ss_m40 | | no working point after the slow ramp, no time |
-| ss_125 | 67.9 to 69.2 | 8.38 to 8.58 |
-| ff_m40 | 91.4 to 93.1 | 19.27 to 19.35 |
-| ff_125 | 91.4 to 93.1 | 7.22 to 7.37 |
+| tt_27 | 77.5 to 79.0 | 10.08 to 10.12 |
+| ss_m40 | 67.8 to 69.1 | 14.83 to 14.88 |
+| ss_125 | 67.9 to 69.2 | 7.54 to 7.70 |
+| ff_m40 | 91.4 to 93.1 | 16.12 to 16.16 |
+| ff_125 | 91.4 to 93.1 | 6.19 to 6.31 |
 
-signoff prints each figure's range over the two offset signs. Every settled run is within the 20 us
-of the ref_startup row, ff_m40 with 0.65 us to spare. At ss_m40 the deck's own search for the
-static solution fails on the extracted netlist, so that corner has no figure; it is the listed
-case veegrid:miss:startup_ss_m40. signoff does not judge the row, because the row is about dac10,
-which is not laid out, so both ref_startup rows stay on the pending list with these figures. The
-currents are untrimmed; the calibration that trims each corner to 81.3 uA is the next step of
-the work order.
+signoff prints each figure's range over the two offset signs. Every run settles within the 20 us
+of the ref_startup row, ff_m40 with 3.8 us to spare. signoff does not judge the row, because the
+row is about dac10, which is not laid out, so both ref_startup rows stay on the pending list with
+these figures. The currents are untrimmed.
+
+Before the start-up's sink on sx became the stack of long devices, the same bench at commit
+1fabd28 found no working point after its slow ramp at ss_m40 and settled in 12.7, 8.6, 19.4 and
+7.4 us at the other four corners.
 
 The same bench at the corners of signoff/dac10_crossings.toml, `signoff sim
 signoff/dac10_crossings.toml startup` at commit aa32fbc, outside CI, settled at every one:
@@ -346,6 +353,121 @@ signoff/dac10_crossings.toml startup` at commit aa32fbc, outside CI, settled at 
 | ff_125_high | 67.8 to 69.1 | 7.80 to 8.00 |
 | sf_27 | 77.4 to 78.9 | 15.83 to 15.87 |
 | fs_27 | 77.6 to 79.1 | 10.48 to 10.56 |
+
+## Calibration
+
+veegrid.calibrate picks the trim code as a production test would. It reads the current at code
+8, takes from the ladders' drawn ratios the code that brings it nearest the target (code c puts
+36 + c units in series, so the current goes as 1/(36 + c)), clamps that code to 0 to 15, reads the
+current there and then at the neighbour in the direction of the residual, and keeps the nearer of
+the two (design review R13 and R17). A code is read once, so the computed code 8 costs no second
+run. Every reading carries the threshold shifts that its mismatch draw gave the core's two pfet
+units and the amplifier's pair, and readings whose shifts differ stop the calibration. Until
+dac10 exists the routine trims the current that ref80u delivers into cc_mirror's diode to
+ref80u.target_ua, 81.322 uA, which is 80 uA over cc_mirror's mean ratio of 0.98374 in
+doc/mirror_run.json (`make calibration-target`). The static bench of dac10 will point it at
+10.23 mA.
+
+For ref80u each reading is the static solution of the schematic netlists with signoff's model
+lines, started from VBE spread over the ladders as in the trim hand design, and rejected unless
+the start-up is off and R1 drops 30 to 90 mV. `python3 -m veegrid.analysis.calibration table`
+(`make calibration`) at commit ab426a9 wrote doc/calibration_run.json. At the five corners of
+the short form:
+
+| corner | code 8 (uA) | computed code (unrounded) | neighbour read | kept code | trimmed (uA) | residual |
+|---|---|---|---|---|---|---|
+| tt_27 | 78.27 | 6 (6.35) | 7 (80.17 uA) | 6 | 82.10 | +0.96 % |
+| ss_m40 | 68.44 | 1 (1.03) | 2 (79.43 uA) | 1 | 81.61 | +0.35 % |
+| ss_125 | 68.46 | 1 (1.04) | 2 (79.62 uA) | 1 | 81.83 | +0.63 % |
+| ff_m40 | 92.25 | 14 (13.91) | 13 (82.72 uA) | 14 | 81.04 | -0.35 % |
+| ff_125 | 92.21 | 14 (13.89) | 13 (82.58 uA) | 14 | 80.88 | -0.55 % |
+
+At ten mismatch samples at tt_27 (signoff's seeds 1 to 10):
+
+| sample | code 8 (uA) | kept code | trimmed (uA) | residual |
+|---|---|---|---|---|
+| 1 | 77.35 | 6 | 81.06 | -0.32 % |
+| 2 | 77.71 | 6 | 81.66 | +0.42 % |
+| 3 | 77.58 | 6 | 81.29 | -0.03 % |
+| 4 | 76.89 | 6 | 80.68 | -0.79 % |
+| 5 | 79.48 | 7 | 81.37 | +0.06 % |
+| 6 | 77.55 | 6 | 81.40 | +0.09 % |
+| 7 | 78.76 | 7 | 80.68 | -0.79 % |
+| 8 | 77.80 | 6 | 81.73 | +0.50 % |
+| 9 | 77.89 | 6 | 81.77 | +0.55 % |
+| 10 | 78.69 | 7 | 80.68 | -0.79 % |
+
+Every residual lies within the 1.47 % that quantization may take (half of R13's 2.94 % step), the
+largest being +0.96 % at tt_27. In this run the computed code was always the one kept, so the
+neighbour made no difference. The unit tests hold the case where it does: tests/test_calibrate.py
+builds a stub current a/r + b ln(r)/r at 0.847 of the target, as R17 gives for ss_125, where the
+computed code alone lands one code off and the neighbour puts it right. The same tests run both
+switch senses, the clamp at 0 and at 15, readings of another draw, and a missing, non-finite or
+negative current, which must fail. They also keep design review R6's listed case: a ladder that
+loses one unit of its 8-unit segment is absorbed, because the routine picks the next code and
+lands where the intact ladder does, while a ladder that loses the whole segment misses by more
+than 2 % at a current that needs many units.
+
+tests/test_calibration.py runs sample 1 at codes 8 and 3 and sample 2 at code 8 and shows the
+threshold shifts equal within sample 1 and different between the samples, so the three readings
+of a calibration share one draw.
+
+The ends of the ladder must bracket the target with mismatch (design review R2). The same run
+read codes 0 and 15 at the three corners that lie nearest the ends, with samples 1 to 10 at each:
+
+| corner | least current at code 0 (uA) | greatest current at code 15 (uA) | margin at the nearer end |
+|---|---|---|---|
+| ss_m40 | 82.19 | 59.94 | 1.07 % above the target |
+| ff_m40 | 111.11 | 80.67 | 0.81 % below the target |
+| ff_125 | 111.64 | 80.41 | 1.12 % below the target |
+
+The trimmed current at tt_27 is checked by hand from the core's equation, 17 (VT ln 8 / R1 + VBE /
+R2), with the units' resistances of the trim hand design's probe and the VBE of the run. At the
+kept code 6 it gives 81.75 uA against 82.10 uA simulated (+0.43 %), and at codes 7 and 8 the
+simulation lies +0.45 % and +0.40 % above it. The test allows 3 %. A factor of 2 fails it, and
+so does a swapped trim sense, which would read code 9 where the equation takes code 6 and gives
+6.7 % less.
+
+The rout bench (doc/unit_cell.md) runs the same rule in its own control script on the extracted
+ref80u and cc_mirror, with each reading a power-up from zero. At commit ab426a9 it kept the same
+code as this table at every corner of the short form, and its trimmed currents lie within 0.07 %
+of the schematic's (82.10, 81.60, 81.86, 81.04 and 80.93 uA at tt_27, ss_m40, ss_125, ff_m40 and
+ff_125).
+
+## Line and temperature
+
+ref_line holds the code kept at tt_27 and sweeps the supply. ref_temp runs the untrimmed code 8
+and that code from -40 to 125 C at tt, and the kept code once more with a copy of res_xhigh_po
+whose body carries the model card's tc1 and tc2. ngspice builds the kit's body as a behavioural
+resistor, because its value depends on its own voltage, and drops the card's TC there (Resistor
+TC). The copy multiplies the body by 1 + tc1 (T - 25) + tc2 (T - 25)^2 with the card's own
+expressions (tc1 = -2.47e-3 /K at 2000 ohm/sq, tc2 = 2.7e-6 /K^2). The heads keep their own card
+in both. Both benches run the static solution on the schematic netlists with signoff's tt model
+lines, and were made by `python3 -m veegrid.analysis.reference_sweeps line` and `temperature`
+(`make ref-line`, `make ref-temp`) at commit ab426a9, which wrote doc/ref_line_run.json and
+doc/ref_temp_run.json.
+
+| supply (V) | 1.62 | 1.71 | 1.80 | 1.89 | 1.98 |
+|---|---|---|---|---|---|
+| iout at code 6 (uA) | 82.06 | 82.09 | 82.10 | 82.11 | 82.11 |
+
+The current moves by 0.064 % over the supply range, 0.18 %/V.
+
+| temperature (C) | -40 | -15 | 0 | 27 | 50 | 75 | 100 | 125 | span | box TC |
+|---|---|---|---|---|---|---|---|---|---|---|
+| code 8 (uA) | 78.57 | 78.45 | 78.38 | 78.27 | 78.22 | 78.24 | 78.35 | 78.58 | 0.46 % | 28 ppm/K |
+| code 6 (uA) | 82.40 | 82.28 | 82.20 | 82.10 | 82.06 | 82.08 | 82.21 | 82.46 | 0.49 % | 30 ppm/K |
+| code 6, card's TC (uA) | 70.72 | 74.89 | 77.51 | 82.49 | 87.02 | 92.31 | 98.05 | 104.31 | 40.7 % | 2369 ppm/K |
+
+The span is taken against the current at 27 C. As ngspice evaluates the kit, the current stays
+within 0.5 % over temperature, trimmed or not, as the branch split was sized to do. With the
+card's TC restored, every resistor of the core falls by 22 % from 25 to 125 C and the current rises
+with it, from 0.86 to 1.26 times the kit's figure at -40 and 125 C. That is what silicon would
+show if the card's TC is right, and it is the figure that the datasheet will quote. The ratio of
+the two currents at the same temperature is held by hand to 1 over the card's factor within 5 %:
+0.858 against 0.853 at -40 C and 1.265 against 1.282 at 125 C, the rest being VBE's shift as the
+current changes. The specification's full-scale rows are judged on ngspice's evaluation, where
+the branch split holds the current.
 
 ## Layout
 

@@ -569,8 +569,8 @@ the figures of ss_m40 and ff_125, and sf and fs lie between them.
 
 - The driver's crossing and delay were measured by its own bench with an ideal tail, at three
   corners. No transient of a whole switch cell, with its cascode and unit sources, has been run.
-- The bench feeds cc_mirror from bench currents, as the rout bench does, not from ref80u at its
-  calibrated trim code.
+- The bench feeds cc_mirror from bench currents, not from ref80u at its calibrated trim code as
+  the rout bench now does.
 - The matrix that places the cells against cs_array and beside the decoder block is not built, so
   the cells' pins are placed for the cells alone.
 
