@@ -11,6 +11,7 @@ from veegrid.analysis import calibration, corners, reference
 from veegrid.calibrate import RESIDUAL_LIMIT, CalibrationError
 
 DESIGN = design_file.load(design_file.DEFAULT_PATH)
+HEADER = "* run at tt, 1.8 V, 27 C\n.temp 27\n"
 
 
 @pytest.fixture(scope="module")
@@ -54,7 +55,7 @@ def _printed(**changes):
 
 def test_the_reader_takes_a_whole_output(monkeypatch, tmp_path):
     _fake_run(monkeypatch, _printed())
-    found, values = calibration.reading(tmp_path / "run", "* header\n", DESIGN, 8)
+    found, values = calibration.reading(tmp_path / "run", HEADER, DESIGN, 8)
     assert found.current == pytest.approx(81.3e-6)
     assert found.draw == (1.0, 2.0, 3.0, 4.0)
 
@@ -64,19 +65,19 @@ def test_the_reader_takes_a_whole_output(monkeypatch, tmp_path):
 def test_a_missing_or_garbled_output_fails(monkeypatch, tmp_path, changes):
     _fake_run(monkeypatch, _printed(**changes))
     with pytest.raises(reference.ReferenceError):
-        calibration.reading(tmp_path / "run", "* header\n", DESIGN, 8)
+        calibration.reading(tmp_path / "run", HEADER, DESIGN, 8)
 
 
 def test_a_point_with_the_start_up_on_fails(monkeypatch, tmp_path):
     _fake_run(monkeypatch, _printed(kick_v=0.48))
     with pytest.raises(reference.ReferenceError, match="start-up is on"):
-        calibration.reading(tmp_path / "run", "* header\n", DESIGN, 8)
+        calibration.reading(tmp_path / "run", HEADER, DESIGN, 8)
 
 
 def test_an_overflow_left_unfinished_fails(monkeypatch, tmp_path):
     _fake_run(monkeypatch, _printed() + "Error: 5.9e+203, 2 out of range for ^\n")
     with pytest.raises(CalibrationError, match="did not complete"):
-        calibration.reading(tmp_path / "run", "* header\n", DESIGN, 8)
+        calibration.reading(tmp_path / "run", HEADER, DESIGN, 8)
 
 
 def test_the_target_is_the_reference_current_over_the_mirror():

@@ -69,3 +69,29 @@ def test_hand_current_catches_a_factor_of_two_and_a_swapped_trim_sense():
     assert reference.hand_faults({0: 2 * low, 15: high}, hand)
     assert reference.hand_faults({0: high, 15: low}, hand)
     assert math.isclose(low / high, (36 + 15) / 36, rel_tol=0.02)
+
+
+# the committed record of the reference study (python3 -m veegrid.analysis.reference)
+
+RECORD = __import__("json").loads(reference.RECORD.read_text())
+
+
+def test_the_committed_study_has_no_fault():
+    assert reference.faults(RECORD) == []
+
+
+def test_the_committed_study_covers_every_corner_and_code():
+    corners = reference.SHORT_FORM[1]
+    assert {key.split()[0] for key in RECORD["static"]} == set(corners)
+    assert len(RECORD["static"]) == 16 * len(corners)
+    assert {key for key in RECORD["loop"]} == {f"{corner} {code}" for corner in corners for code in reference.LOOP_CODES}
+    assert set(RECORD["trip"]) == set(corners)
+    for row in RECORD["trip"].values():
+        assert 0 < row["fraction"] < 1
+
+
+def test_the_start_up_ran_at_the_sizing_files_offset():
+    runs = [run for found in RECORD["startup"].values() for run in found]
+    assert sorted({run["offset_mv"] for run in runs}) == [-design.load(design.DEFAULT_PATH)["ref80u.offset_3sigma_mv"],
+                                                           design.load(design.DEFAULT_PATH)["ref80u.offset_3sigma_mv"]]
+    assert abs(RECORD["offset"]["three_sigma_mv"] / runs[0]["offset_mv"] - 1) < 0.01

@@ -71,7 +71,8 @@ def test_the_tc_copy_scales_the_body_by_the_card():
     assert copy.splitlines()[0].startswith(f".subckt {sweeps.TC_RESISTOR} ")
     assert copy.rstrip().endswith(f".ends {sweeps.TC_RESISTOR}")
     assert card == {"tc1": "-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs", "tc2": "2.7e-6", "tnom": "25"}
-    assert "r = {rbody*(1+(-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper-25)+(2.7e-6)*(temper-25)**2)*(1-bp2)}" in copy
+    factor = "(1+(-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper-25)+(2.7e-6)*(temper-25)**2)"
+    assert f"r = {{rbody*{factor}*(1-bp2)}}" in copy
     # the heads keep their own card
     assert "rend1 r0 t1 reshead r = 10" in copy
 

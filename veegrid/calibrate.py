@@ -72,7 +72,8 @@ class Calibration:
     def as_dict(self):
         return {"code": self.code, "current": self.current, "target": self.target,
                 "error_pct": 100 * self.error, "computed": self.computed, "ideal": self.ideal,
-                "clamped": self.clamped, "neighbour": self.neighbour, "runs": [[code, current] for code, current in self.runs]}
+                "clamped": self.clamped, "neighbour": self.neighbour,
+                "runs": [[code, current] for code, current in self.runs]}
 
 
 def computed_code(trim, code, current, target):

@@ -19,7 +19,7 @@ from pathlib import Path
 from .. import build
 from .. import design as design_file
 from ..calibrate import CalibrationError, Reading, Trim, calibrate, residual_faults
-from . import corners, reference
+from . import corners, reference, reference_probe
 
 ROOT = corners.ROOT
 RUNS = ROOT / "build" / "calibration"
@@ -196,8 +196,8 @@ def main(argv=None):
             print(f"ref80u.target_ua = {value}")
             return 0
         record = table(design, args.workers, samples=args.samples)
-    except (CalibrationError, reference.ReferenceError, corners.CornerError, design_file.DesignError,
-            build.BuildError) as error:
+    except (CalibrationError, reference.ReferenceError, corners.CornerError, reference_probe.ProbeError,
+            design_file.DesignError, build.BuildError) as error:
         print(f"veegrid.analysis.calibration: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(json.dumps(record, indent=1) + "\n")

@@ -21,7 +21,7 @@ from pathlib import Path
 from .. import build
 from .. import design as design_file
 from ..blocks import ref80u
-from . import corners, reference
+from . import corners, reference, reference_probe
 
 ROOT = corners.ROOT
 RUNS = ROOT / "build" / "reference_sweeps"
@@ -254,8 +254,8 @@ def main(argv=None):
     try:
         design = design_file.load(args.design)
         record = line(design, args.workers) if args.step == "line" else temperature(design, args.workers)
-    except (SweepError, reference.ReferenceError, corners.CornerError, design_file.DesignError,
-            build.BuildError) as error:
+    except (SweepError, reference.ReferenceError, corners.CornerError, reference_probe.ProbeError,
+            design_file.DesignError, build.BuildError) as error:
         print(f"veegrid.analysis.reference_sweeps: {error}", file=sys.stderr)
         return 1
     out = Path(args.out) if args.out else (LINE_RECORD if args.step == "line" else TEMP_RECORD)

@@ -299,23 +299,31 @@ calibration's working-point check caught. The stack replaced it.
 
 The loop gain is taken by Middlebrook's double injection, breaking the loop at the amplifier's
 output, on the schematic netlists with signoff's model lines for each corner, at codes 0, 8 and
-15. The figures are from the loop runs of `python3 -m veegrid.analysis.reference --workers 6` at
-commit b18464c, read with veegrid.analysis.reference.crossing; that run stopped later, at the
-start-up's trip-point deck, so it wrote no record.
+15. `python3 -m veegrid.analysis.reference --workers 3` at commit 6c9fbf0 made the figures of
+this section and wrote them to doc/reference_run.json, with the static solution at every code, the
+start-up's trip point and the startup bench on the schematic netlists.
 
 | corner | DC loop gain, codes 0 / 8 / 15 (dB) | unity-gain frequency at code 8 (kHz) | phase margin, codes 0 / 8 / 15 (degrees) |
 |---|---|---|---|
-| tt_27 | 37.5 / 38.7 / 39.5 | 162 | 71.9 / 70.9 / 70.7 |
-| ss_m40 | 37.8 / 39.4 / 40.4 | 203 | 68.2 / 66.9 / 66.5 |
+| tt_27 | 37.5 / 38.7 / 39.5 | 162 | 71.8 / 70.8 / 70.5 |
+| ss_m40 | 37.8 / 39.4 / 40.4 | 202 | 67.9 / 66.5 / 66.0 |
 | ss_125 | 37.5 / 38.4 / 39.1 | 94.5 | 76.1 / 75.5 / 75.3 |
-| ff_m40 | 34.6 / 37.0 / 38.4 | 253 | 68.1 / 66.7 / 66.3 |
-| ff_125 | 36.0 / 37.1 / 37.8 | 120 | 75.6 / 74.9 / 74.7 |
+| ff_m40 | 34.6 / 37.0 / 38.4 | 252 | 67.7 / 66.3 / 65.8 |
+| ff_125 | 36.0 / 37.1 / 37.8 | 120 | 75.5 / 74.9 / 74.7 |
 
-Every corner and code keeps at least 66.3 degrees, above the 60 degrees the design asks. The
-offset at 3 sigma is set to 1.0 mV in the sizing file (ref80u.offset_3sigma_mv); the pair alone
-gives 0.85 mV by hand from A_VT (sqrt(2) x 3.99 mV um over sqrt(200 x 2 um2), times 3), and the
-load's share, which needs the gm ratio of the working point, was not recorded from a run. The
-effect of the finite loop gain and of the offset on the current was not recorded either.
+Every corner and code keeps at least 65.8 degrees, above the 60 degrees the design asks. The
+input offset at one sigma is 0.28 mV from the nfet pair's A_VT and 0.17 mV from the pfet load's,
+referred through the load's gm over the pair's (0.285 at tt_27, code 8), so 0.99 mV at 3 sigma.
+The sizing file holds 1.0 mV (ref80u.offset_3sigma_mv), which the startup bench applies. An offset
+at the b input moves iout by -0.94 to -0.96 % per mV over the five corners, so 3 sigma of offset
+is 0.94 % of the current, which the calibration trims out with the rest. The amplifier's finite
+gain leaves at most 20.7 uV between its inputs at the working point (ss_125, code 0), which
+moves iout by 0.02 %.
+
+The start-up's comparator trips where R1 drops 0.54 to 0.57 of its working drop (29.9 of 54.4 mV
+at tt_27), so the PNPs carry about half their nominal current before the injection stops. On the
+schematic netlists the startup bench settles in 5.1 to 7.1 us at the five corners, against 6.1
+to 16.2 us on the extracted ones below, whose wiring capacitance slows vg.
 
 ### Start-up bench
 
@@ -323,25 +331,31 @@ benches/startup.sp ramps vdda from 0 to 1.8 V in 1 us at code 8, with the amplif
 at +3 sigma and then at -3 sigma by a bench current through the unit in front of the b input, and
 measures the time from the end of the ramp until iout stays within 1 % of the static solution's
 current at the same corner and code, found in the same deck. A run that never comes within 1 %
-prints no time and fails (review items S1 and R19). `signoff sim signoff/dac10_ci.toml startup`
-at commit ab426a9 ran it on the extracted ref80u and cc_mirror:
+prints no time and fails (review items S1 and R19). The deck finds that current by powering up
+once more from zero with the supply ramped over 20 us and held to 60 us, at steps of at most 20 ns,
+and accepts it only with the start-up off, 30 to 90 mV across R1 and less than 0.01 % of change
+over the last 10 us. iout is read across a 1 kOhm sense resistor, because the current of a 0 V
+source there was seen to drift by 0.3 % over 100 us of a run from uic while every node voltage
+stood still. `signoff sim signoff/dac10_ci.toml startup` at commit 6c9fbf0 ran it on the
+extracted ref80u and cc_mirror:
 
 | corner | static iout at code 8 (uA) | settle, +3 sigma / -3 sigma offset (us) |
 |---|---|---|
-| tt_27 | 77.5 to 79.0 | 10.08 to 10.12 |
-| ss_m40 | 67.8 to 69.1 | 14.83 to 14.88 |
-| ss_125 | 67.9 to 69.2 | 7.54 to 7.70 |
-| ff_m40 | 91.4 to 93.1 | 16.12 to 16.16 |
-| ff_125 | 91.4 to 93.1 | 6.19 to 6.31 |
+| tt_27 | 77.5 to 79.0 | 10.03 to 10.06 |
+| ss_m40 | 67.8 to 69.1 | 14.82 to 14.87 |
+| ss_125 | 67.9 to 69.2 | 7.49 to 7.69 |
+| ff_m40 | 91.4 to 93.1 | 16.12 to 16.15 |
+| ff_125 | 91.4 to 93.1 | 6.09 to 6.22 |
 
 signoff prints each figure's range over the two offset signs. Every run settles within the 20 us
 of the ref_startup row, ff_m40 with 3.8 us to spare. signoff does not judge the row, because the
 row is about dac10, which is not laid out, so both ref_startup rows stay on the pending list with
 these figures. The currents are untrimmed.
 
-Before the start-up's sink on sx became the stack of long devices, the same bench at commit
-1fabd28 found no working point after its slow ramp at ss_m40 and settled in 12.7, 8.6, 19.4 and
-7.4 us at the other four corners.
+Before the start-up's sink on sx became the stack of long devices, the bench at commit 1fabd28,
+which then found its target with a ramp of 200 us at 1 us steps, found no working point at ss_m40
+and settled in 12.7, 8.6, 19.4 and 7.4 us at the other four corners. With the stack and that
+older target, at commit ab426a9, every corner settled, in 10.1 to 16.2 us.
 
 The same bench at the corners of signoff/dac10_crossings.toml, `signoff sim
 signoff/dac10_crossings.toml startup` at commit aa32fbc, outside CI, settled at every one:
