@@ -358,15 +358,15 @@ and settled in 12.7, 8.6, 19.4 and 7.4 us at the other four corners. With the st
 older target, at commit ab426a9, every corner settled, in 10.1 to 16.2 us.
 
 The same bench at the corners of signoff/dac10_crossings.toml, `signoff sim
-signoff/dac10_crossings.toml startup` at commit aa32fbc, outside CI, settled at every one:
+signoff/dac10_crossings.toml startup` at commit 6c9fbf0, outside CI, settled at every one:
 
 | corner | static iout at code 8 (uA) | settle, both offset signs (us) |
 |---|---|---|
-| tt_27 | 77.5 to 79.0 | 12.64 to 12.72 |
-| ss_m40_low | 91.4 to 93.1 | 16.71 to 16.75 |
-| ff_125_high | 67.8 to 69.1 | 7.80 to 8.00 |
-| sf_27 | 77.4 to 78.9 | 15.83 to 15.87 |
-| fs_27 | 77.6 to 79.1 | 10.48 to 10.56 |
+| tt_27 | 77.5 to 79.0 | 10.03 to 10.06 |
+| ss_m40_low | 91.4 to 93.1 | 14.82 to 14.87 |
+| ff_125_high | 67.8 to 69.1 | 6.69 to 6.88 |
+| sf_27 | 77.4 to 78.9 | 13.38 to 13.39 |
+| fs_27 | 77.6 to 79.0 | 8.04 to 8.08 |
 
 ## Calibration
 
