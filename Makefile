@@ -4,7 +4,7 @@ CELLS ?=
 DESIGN ?= design/dac10.toml
 SEG ?=
 
-.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe calibration-target calibration ref-line ref-temp resistor-tc ladder-steps emitter-wiring seg-variants switch-variants switch-variant segmentation logic-study driver-bench switch-study code-check matrix-netlist matrix-codes matrix-settle clean
+.PHONY: all views update-views check test signoff full sizing mirror-study vss-drop pictures gradient-study shield-study reference-probe reference calibration-target calibration ref-line ref-temp resistor-tc ladder-steps emitter-wiring seg-variants switch-variants switch-variant segmentation logic-study driver-bench switch-study code-check matrix-netlist matrix-codes matrix-settle clean
 
 all: views
 
@@ -68,6 +68,12 @@ shield-study:
 reference-probe:
 	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic unit_cell cc_mirror
 	$(PYTHON) -m veegrid.analysis.reference_probe --design $(DESIGN) --workers $(WORKERS)
+
+# ref80u's static solution at every code, loop gain, start-up trip point and startup bench at the
+# five corners of the CI form, on the schematic netlists; rewrites doc/reference_run.json
+reference:
+	$(PYTHON) -m veegrid.build --design $(DESIGN) --views schematic ref80u cc_mirror
+	$(PYTHON) -m veegrid.analysis.reference --design $(DESIGN) --workers $(WORKERS)
 
 # the current that ref80u is trimmed to, the reference current over cc_mirror's mean ratio; rewrites
 # ref80u.target_ua in design/dac10.toml

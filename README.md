@@ -23,6 +23,11 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make pictures` | builds the views, then draws a layout and a schematic PNG of each primitive into doc/pictures |
 | `make shield-study` | coupling from a met2 wire beside bias_route to Vb, with and without the shield (doc/primitives.md) |
 | `make reference-probe` | ref80u's core at the nine corners for the trim hand design (doc/reference.md); rewrites doc/reference_probe.json |
+| `make reference` | ref80u's static solution at every code, loop gain, start-up trip point and startup bench at the five corners of the CI form, on the schematic netlists (Reference, Amplifier, start-up and mirrors); rewrites doc/reference_run.json |
+| `make calibration-target` | the current that ref80u is trimmed to, 80 uA over cc_mirror's mean ratio; rewrites ref80u.target_ua in design/dac10.toml |
+| `make calibration` | veegrid.calibrate trims ref80u at the five corners of the CI form and at 10 mismatch samples at tt_27, and reads codes 0 and 15 at the extreme corners (Reference, Calibration); rewrites doc/calibration_run.json |
+| `make ref-line` | ref80u at its calibrated code from 1.62 to 1.98 V at tt_27 (Reference, Line and temperature); rewrites doc/ref_line_run.json |
+| `make ref-temp` | ref80u from -40 to 125 C at tt, untrimmed, trimmed and with the resistor card's TC restored; rewrites doc/ref_temp_run.json |
 | `make resistor-tc` | the TC of both trim units on signoff's model lines at tt, ss and ff and on the kit's other library file, held to the sizing file's (Reference, Resistor TC) |
 | `make ladder-steps` | trim_ladder and trim_ladder_r2 extracted and run at every code where they sit in the core, at ss_m40 and ff_125 (Reference, Trim hand design) |
 | `make emitter-wiring` | delta VBE of the extracted pnp_group with its wire resistance against its schematic, at tt_27, ss_m40 and ff_125 (Reference, pnp_group) |

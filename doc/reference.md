@@ -299,7 +299,7 @@ calibration's working-point check caught. The stack replaced it.
 
 The loop gain is taken by Middlebrook's double injection, breaking the loop at the amplifier's
 output, on the schematic netlists with signoff's model lines for each corner, at codes 0, 8 and
-15. `python3 -m veegrid.analysis.reference --workers 3` at commit 6c9fbf0 made the figures of
+15. `python3 -m veegrid.analysis.reference --workers 3` (`make reference`) at commit 6c9fbf0 made the figures of
 this section and wrote them to doc/reference_run.json, with the static solution at every code, the
 start-up's trip point and the startup bench on the schematic netlists.
 
