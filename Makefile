@@ -27,6 +27,7 @@ check: views
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m veegrid.checks.structure
 	signoff run signoff/dac10_ci.toml
+	$(PYTHON) -m veegrid.checks.trim_codes
 
 # the whole table, run before a release and at each review
 full: views

@@ -11,7 +11,7 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | command | what it does |
 |---|---|
 | `make` | builds every view into build/ (schematics, netlists, Magic Tcl, .mag, GDS, LEF) |
-| `make check` | runs the tests, then `signoff run signoff/dac10_ci.toml` |
+| `make check` | runs the tests and the structure check, then `signoff run signoff/dac10_ci.toml`, then the trim-code check |
 | `make full` | the whole specification table, nine corners with 40 mismatch samples at each |
 | `make update-views` | copies the rebuilt schematics and LEF over the committed ones in xschem/ and lef/ |
 | `make CELLS="unit_cell"` | builds only the named cells and the cells they place |
@@ -39,6 +39,10 @@ SPICE netlist for LVS, and the Magic Tcl that draws the layout.
 | `make code-check` | builds the schematic of switch_matrix at SEG 4, 5, 6 and 7 and holds every MSB and binary cell to its code at all 1024 codes with clk high (`python3 -m veegrid.checks.codes`), then builds the product's SEG again |
 | `make matrix-codes` | the extracted switch_matrix at tt_27 at each of the 64 MSB codes, held to the code check cell by cell and to the hand value of the outp current; runs in build/matrix_codes |
 | `make matrix-settle` | the extracted switch_matrix at ss_m40 at 200 MS/s over the decoder's worst code transitions; prints the least settling margin before the latches open; runs in build/matrix_settle |
+
+After signoff, `make check` holds the trim code that the rout bench picked at each corner of the
+CI form, on the extracted ref80u, to the code and current of the calibration table,
+`python3 -m veegrid.checks.trim_codes` (Reference, Calibration).
 
 `make check` also runs the structure check, `python3 -m veegrid.checks.structure`, which
 requires a closed, contacted p-tap guard ring, tied to vss, round every device of each cell

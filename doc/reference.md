@@ -446,7 +446,9 @@ The rout bench (doc/unit_cell.md) runs the same rule in its own control script o
 ref80u and cc_mirror, with each reading a power-up from zero. At commit ab426a9 it kept the same
 code as this table at every corner of the short form, and its trimmed currents lie within 0.07 %
 of the schematic's (82.10, 81.60, 81.86, 81.04 and 80.93 uA at tt_27, ss_m40, ss_125, ff_m40 and
-ff_125).
+ff_125). `make check` holds this after every signoff run: `python3 -m veegrid.checks.trim_codes`
+reads the code and current that the rout bench printed at each corner of the CI form and fails
+on another code than the table's or a current more than 0.2 % from it.
 
 ## Line and temperature
 
