@@ -4,8 +4,8 @@
 * veegrid.calibrate (doc/reference.md, Calibration): code 8, the code that the ladders' drawn
 * ratios give, clamped to 0 to 15, and its neighbour toward the target, keeping the nearer. Every
 * reading is a power-up from zero, the supply ramped over 20 us and held to 60 us, because an
-* operating point of the extracted ref80u was seen to settle where the ladders' units hold volts
-* (at ss_m40). All readings of one run share its mismatch draw.
+* operating point of the extracted ref80u was seen to settle at a wrong point at ss_m40, with
+* 0.37 V across R1 and 261 uA. All readings of one run share its mismatch draw.
 * Then ref80u's supply, a PWL source that is 0 V at DC, leaves it off, and unit_cell's gates are
 * held at the vb1 and vb2 of the kept code while its output is swept.
 
