@@ -2,7 +2,7 @@ import pytest
 
 from veegrid import design
 from veegrid.blocks import abut, unit_cell
-from veegrid.layout.devices import nfet
+from veegrid.layout.devices import transistor
 from veegrid.layout.row import draw_row
 from veegrid.layout.tcl import Box, Layout
 from veegrid.netlist import NFET, Device
@@ -30,10 +30,10 @@ def test_cell_sits_at_origin_inside_boundary(product):
 
 def test_finger_below_minimum_is_refused():
     with pytest.raises(ValueError, match="below the PDK minimum"):
-        nfet(Layout("x"), 0, 0, Device("M1", NFET, 0.41, 0.15, "d", "g", "s", "vss"))
+        transistor(Layout("x"), 0, 0, Device("M1", NFET, 0.41, 0.15, "d", "g", "s", "vss"))
     with pytest.raises(ValueError, match="below the PDK minimum"):
-        nfet(Layout("x"), 0, 0, Device("M1", NFET, 0.42, 0.14, "d", "g", "s", "vss"))
-    nfet(Layout("x"), 0, 0, Device("M1", NFET, 0.42, 0.15, "d", "g", "s", "vss"))
+        transistor(Layout("x"), 0, 0, Device("M1", NFET, 0.42, 0.14, "d", "g", "s", "vss"))
+    transistor(Layout("x"), 0, 0, Device("M1", NFET, 0.42, 0.15, "d", "g", "s", "vss"))
 
 
 def test_row_order_must_name_every_device(product):

@@ -161,10 +161,9 @@ def table(design, workers, config=reference.SHORT_FORM, samples=SAMPLES):
         row["current_ua"] = 1e6 * row.pop("current")
         row["target_ua"] = 1e6 * row.pop("target")
         row["runs"] = [[code, 1e6 * current] for code, current in row["runs"]]
+        draws = {tuple(values[key] for key in draw_measures()) for values in seen.values()}
         row["draw"] = {key: seen[result.runs[0][0]][key] for key in draw_measures()}
-        row["draws_equal"] = all(tuple(values[key] for key in draw_measures()) ==
-                                 tuple(seen[result.runs[0][0]][key] for key in draw_measures())
-                                 for values in seen.values())
+        row["draws_equal"] = len(draws) == 1
         record["calibrations"][name] = row
     if SAMPLE_CORNER in found:
         record["hand"], record["hand_faults"] = hand_check(design, *found[SAMPLE_CORNER])

@@ -14,7 +14,7 @@ from . import mismatch, sizing
 from . import coupling
 from ..blocks import bias_route
 from .figures_plot import plot_sweep
-from ..layout.devices import nfet
+from ..layout.devices import transistor
 from ..layout.row import DEVICE_GAP
 from ..layout.tcl import Layout
 from ..netlist import NFET, Device
@@ -196,7 +196,7 @@ def drawn_unit_area(design):
     """Extent of one M1 as veegrid.layout.devices draws it, with the row's device gap."""
     device = Device("M1", NFET, design["unit_cell.source_w_um"], design["unit_cell.source_l_um"],
                     "d", "g", "s", "vss")
-    _, extent = nfet(Layout("unit"), 0, 0, device)
+    _, extent = transistor(Layout("unit"), 0, 0, device)
     return (extent.width + DEVICE_GAP) * (extent.height + DEVICE_GAP)
 
 

@@ -1,13 +1,14 @@
 """A block drawn from its description: its nfets in one row and its pfets in another, stacked with
 the cells it places, joined by a bus of met3 lines at the left and closed in a guard ring."""
 
+from ..layout.capacitor import mim
 from ..layout.guard import guard_ring
 from ..layout.row import CELL_MARGIN, DEVICE_GAP, RING_CLEARANCE, RING_WIDTH, TRACK_WIDTH, _via, draw_row
-from ..layout.rules import SD_LENGTH
-from ..layout.rules import snap
-from ..layout.stack import LINE, Part, assemble
+from ..layout.rules import RULE, SD_LENGTH, VIA2_DRAWN, snap
+from ..layout.stack import Part, assemble
 from ..layout.tcl import Box, Layout
 from ..netlist import NFET, PFET, Cell, Port
+from . import trim_ladder as ladder
 
 GROUND = "vss"
 PORT_LENGTH = 0.4
@@ -144,10 +145,6 @@ def passive_part(name, passives):
     """Layout of the block's resistor units and capacitors, every net on a met2 track that runs to
     the left edge and is labelled there; resistors hang from tracks above and below, capacitors
     sit on a shared met3 plate of their c1 net."""
-    from ..layout.capacitor import mim
-    from ..layout.rules import RULE, VIA2_DRAWN
-    from . import trim_ladder as ladder
-
     resistors = [passive for passive in passives if passive.model == RESISTOR]
     capacitors = [passive for passive in passives if passive.model == MIM]
     other = [passive.name for passive in passives if passive not in resistors + capacitors]

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from ..analysis.gradient import SPARE
 from ..layout import route
-from ..layout.devices import nfet
+from ..layout.devices import transistor
 from ..layout.guard import guard_ring, label_tracks
 from ..layout.row import CELL_MARGIN, RING_CLEARANCE, RING_WIDTH, _via
 from ..layout.rules import RULE, VIA1_DRAWN, snap
@@ -78,7 +78,7 @@ def pitch(design):
     pitch_x, pitch_y, extent = rings.unit_pitch(design)
     half = (pitch_x - extent.width) / 2
     probe = Layout("probe")
-    terminals, _ = nfet(probe, half, half - extent.y0, _unit_device(design, "M1", "d", "g"))
+    terminals, _ = transistor(probe, half, half - extent.y0, _unit_device(design, "M1", "d", "g"))
     source, drain, gate = (next(t.box for t in terminals if t.net == net) for net in ("vss", "d", "g"))
 
     vb1_y = snap(gate.cy)
@@ -158,7 +158,7 @@ def unit_layout(design):
     """One M1 in its place, with its gate on the vb1 rail and its source on the vss stack."""
     grid = pitch(design)
     unit = Layout(UNIT)
-    terminals, extent = nfet(unit, grid.device_x, grid.device_y, _unit_device(design, "M1", "d", "g"))
+    terminals, extent = transistor(unit, grid.device_x, grid.device_y, _unit_device(design, "M1", "d", "g"))
     source = next(t.box for t in terminals if t.net == "vss")
 
     # the drain strip runs nearly the place's height, so that every slot can reach it

@@ -2,6 +2,7 @@
 (doc/reference.md)."""
 
 from ..netlist import NFET, PFET, Cell, Device, Instance, Passive, Port
+from . import block
 from .trim_ladder import RESISTOR
 
 NAME = "ref80u"
@@ -172,5 +173,4 @@ def describe(design):
 
 def layout(design, layouts):
     """The top cell and the rows and passives it places; layouts holds the drawn parts."""
-    from . import block
     return block.layout(describe(design), layouts, SUPPLY)

@@ -1,6 +1,6 @@
 """The p-tap guard ring and the dummy ring as cells of their own."""
 
-from ..layout.devices import nfet
+from ..layout.devices import transistor
 from ..layout.guard import enclose, guard_ring
 from ..layout.row import CELL_MARGIN, DEVICE_GAP, TRACK_WIDTH, _via
 from ..layout.rules import snap
@@ -36,7 +36,7 @@ def dummy_unit(design):
 
 def unit_pitch(design):
     """Pitch of M1 units in x and y, and the offset of a unit's diffusion in its place."""
-    _, extent = nfet(Layout("pitch"), 0, 0, Device("M", d="d", g="g", s="s", b="b", **dummy_unit(design)))
+    _, extent = transistor(Layout("pitch"), 0, 0, Device("M", d="d", g="g", s="s", b="b", **dummy_unit(design)))
     return snap(extent.width + DEVICE_GAP), snap(extent.height + DEVICE_GAP), extent
 
 
@@ -62,7 +62,7 @@ def dummy_ring_core(design, rows, columns, name="dummy_ring"):
     drain_x = {}
     for device, (row, column) in zip(devices, places):
         x, y = column * pitch_x, row * pitch_y - extent.y0
-        terminals, _ = nfet(core, x, y, device)
+        terminals, _ = transistor(core, x, y, device)
         drain = next(t.box for t in terminals if t.net == "drain")
         bottom, top = row * pitch_y - half, (row + 1) * pitch_y - half
         # source strip and gate pad share one met1 plate; the drain strip runs the unit's height

@@ -5,7 +5,7 @@ import math
 
 from ..design import SWITCH_CELLS, TRANSISTOR_MIN_W_UM
 from ..layout import logic, route
-from ..layout.devices import mcon, nfet
+from ..layout.devices import mcon, transistor
 from ..layout.guard import label_tracks
 from ..layout.row import CELL_MARGIN, DEVICE_GAP, RING_CLEARANCE, RING_WIDTH, TRACK_PITCH, TRACK_WIDTH, _ring, _via
 from ..layout.rules import RULE, VIA1_DRAWN, VIA2_DRAWN, snap
@@ -200,7 +200,7 @@ def core_layout(cell, bias):
     terminals, extents = [], {}
     x = 0.0
     for name in ORDER:
-        found, extent = nfet(core, x, 0.0, devices[name])
+        found, extent = transistor(core, x, 0.0, devices[name])
         terminals += found
         extents[name] = extent
         x = snap(extent.x1 + DEVICE_GAP)

@@ -1,4 +1,4 @@
-"""Own drawing of nfet_01v8 devices with contacted fingers, and the parts of the logic cells' devices."""
+"""Own drawing of nfet_01v8 and pfet_01v8 devices with contacted fingers, and the parts of the logic cells' devices."""
 
 from dataclasses import dataclass
 
@@ -20,7 +20,7 @@ class Terminal:
     side: str          # up for source and drain, down for gates
 
 
-def nfet(layout, x, y, device):
+def transistor(layout, x, y, device):
     """Draws device, an nfet_01v8 or a pfet_01v8, with its diffusion's lower left corner at (x, y)
     and returns its terminals; a pfet's n-well is the caller's."""
     if device.model not in DIFFUSION:

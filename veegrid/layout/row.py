@@ -1,7 +1,7 @@
 """A row of devices with met2 tracks above for sources and drains and below for gates."""
 
 from ..netlist import PFET
-from .devices import TAP, nfet
+from .devices import TAP, transistor
 from .rules import RULE, VIA1_DRAWN, snap
 from .tcl import Box, Layout
 
@@ -75,7 +75,7 @@ def draw_row(cell, order=None, ground="vss", ring=True, name=None):
     extents = []
     x = 0.0
     for name in order:
-        found, extent = nfet(layout, x, 0.0, devices[name])
+        found, extent = transistor(layout, x, 0.0, devices[name])
         terminals += found
         extents.append(extent)
         x = snap(extent.x1 + DEVICE_GAP)
