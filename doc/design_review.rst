@@ -159,7 +159,8 @@ show it, where the part exists.
      - the start-up compares the drop across R1 (Q8's emitter current times R1) with n VT ln 2
        and injects below it; the startup bench (benches/startup.sp) measures against the
        static solution at the same corner and code with both offset signs, and on the extracted
-       ref80u settles at all five corners of the short form within 16.2 us (Reference,
+       ref80u settles at all five corners of the short form within 16.2 us from a discharged
+       circuit, while a restart after a supply interruption fails the row (Reference,
        Start-up bench); the row is judged once dac10 is laid out; open for that
    * - S2
      - the rout bench drives Vb1 and Vb2 from bench sources, so a lower Vb2 in dac10 would

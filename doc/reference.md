@@ -347,10 +347,13 @@ extracted ref80u and cc_mirror:
 | ff_m40 | 91.4 to 93.1 | 16.12 to 16.15 |
 | ff_125 | 91.4 to 93.1 | 6.09 to 6.22 |
 
-signoff prints each figure's range over the two offset signs. Every run settles within the 20 us
-of the ref_startup row, ff_m40 with 3.8 us to spare. signoff does not judge the row, because the
-row is about dac10, which is not laid out, so both ref_startup rows stay on the pending list with
-these figures. The currents are untrimmed.
+signoff prints each figure's range over the two offset signs. Every run settles within the 20 us of
+the ref_startup row, ff_m40 with 3.8 us to spare. These runs start from a discharged circuit. A
+restart after the supply has been off for 2 to 100 us, and a dip to 0.9 V, fail the row at -40 and
+27 C, because sx rises with the returning supply and holds the start-up off until the stack on the
+tail's bias discharges it. At 125 C the restart settles within the row. signoff does not judge the
+row, because the row is about dac10, which is not laid out, so both ref_startup rows stay on the
+pending list with these figures. The currents are untrimmed.
 
 Before the start-up's sink on sx became the stack of long devices, the bench at commit 1fabd28,
 which then found its target with a ramp of 200 us at 1 us steps, found no working point at ss_m40
